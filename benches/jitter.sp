@@ -1,0 +1,39 @@
+jitter: cf first-stage noise over the slope at the crossing of a 100 mv lso pulse, fast range
+.include spice/cfd_channel.spice
+.include benches/stim/jitter.pwl
+
+xdut vdd 0 inp inn ibias ithr dsel out arm cfd_channel
+vdd vdd 0 {vdd}
+vbias bsup 0 {vdd}
+iibias bsup ibias 20u
+iithr bsup ithr 30u
+vdsel dsel 0 0
+
+* source and common mode through 50 ohm; vcm is the noise input reference
+vcm cm 0 dc 1.65 ac 1
+rsrc src inp 50
+rcm cm inn 50
+
+cout out 0 50f
+carm arm 0 50f
+.option method=gear reltol=1e-4
+.option sparse
+
+.control
+set num_threads=1
+
+* noise with the restorer loop closed at its operating point
+noise v(xdut.cfpp, xdut.cfpn) vcm dec 20 1k 10g 1
+setplot noise2
+print all > noise.txt
+
+* slope at the crossing
+save v(xdut.cfpp) v(xdut.cfpn) v(xdut.xcore.zc)
+tran 20p 1u 0 50p
+let ppd = v(xdut.cfpp) - v(xdut.cfpn)
+let zc = v(xdut.xcore.zc)
+set wr_singlescale
+set wr_vecnames
+wrdata slope.dat ppd zc
+.endc
+.end

@@ -1,0 +1,241 @@
+import math
+
+import numpy as np
+import pytest
+
+import cfdmeas
+from cfdmeas import MeasureError
+
+VDD = 3.3
+
+
+def square_pulses(time, rises, widths):
+    out = np.zeros_like(time)
+    for rise, width in zip(rises, widths):
+        out[(time >= rise) & (time < rise + width)] = VDD
+    return out
+
+
+@pytest.fixture
+def grid():
+    return np.arange(0.0, 4e-6, 10e-12)
+
+
+def test_crossings_rising_and_falling_are_not_swapped():
+    t = np.linspace(0.0, 1.0, 100001)
+    v = np.sin(2 * np.pi * t)
+    up = cfdmeas.crossings(t, v, 0.5, +1)
+    down = cfdmeas.crossings(t, v, 0.5, -1)
+    assert up == pytest.approx([1.0 / 12.0], abs=1e-5)
+    assert down == pytest.approx([5.0 / 12.0], abs=1e-5)
+
+
+def test_walk_from_known_delays(grid):
+    onsets = np.array([0.5e-6, 1.1e-6, 1.7e-6, 2.3e-6, 2.9e-6])
+    amplitudes = np.array([0.015, 0.1, 0.15, 0.22, 0.37])
+    delays = [10.00e-9, 10.05e-9, 10.12e-9, 10.02e-9]
+    out = square_pulses(grid, onsets[1:] + delays, [20e-9] * 4)
+    errors, measured = cfdmeas.count_errors(grid, out, onsets, amplitudes, 3.5e-6, VDD / 2, 30.0)
+    assert errors == 0
+    assert [measured[i] for i in range(1, 5)] == pytest.approx(delays, abs=6e-12)
+    assert cfdmeas.walk_ps(measured, amplitudes, errors, 30.0) == pytest.approx(120.0, abs=2.0)
+
+
+def test_walk_picks_the_spread_in_either_order():
+    amplitudes = np.array([0.1, 0.37])
+    assert cfdmeas.walk_ps({0: 10.0e-9, 1: 10.2e-9}, amplitudes, 0, 30.0) == pytest.approx(200.0)
+    assert cfdmeas.walk_ps({0: 10.2e-9, 1: 10.0e-9}, amplitudes, 0, 30.0) == pytest.approx(200.0)
+
+
+def test_missing_edge_fails_walk(grid):
+    onsets = np.array([0.5e-6, 1.1e-6, 1.7e-6])
+    amplitudes = np.array([0.1, 0.22, 0.37])
+    out = square_pulses(grid, [onsets[0] + 10e-9, onsets[2] + 10e-9], [20e-9] * 2)
+    errors, delays = cfdmeas.count_errors(grid, out, onsets, amplitudes, 2.3e-6, VDD / 2, 30.0)
+    assert errors == 1
+    assert cfdmeas.walk_ps(delays, amplitudes, errors, 30.0) is None
+
+
+def test_extra_short_and_subthreshold_outputs_count(grid):
+    onsets = np.array([0.5e-6, 1.1e-6, 1.7e-6])
+    amplitudes = np.array([0.015, 0.1, 0.37])
+    rises = [onsets[0] + 9e-9, onsets[1] + 10e-9, onsets[1] + 60e-9, onsets[2] + 10e-9]
+    widths = [20e-9, 20e-9, 20e-9, 3e-9]
+    out = square_pulses(grid, rises, widths)
+    errors, _ = cfdmeas.count_errors(grid, out, onsets, amplitudes, 2.3e-6, VDD / 2, 30.0)
+    # output on 15 mV, two outputs on 100 mV, one output of 3 ns
+    assert errors == 3
+
+
+def test_output_before_the_first_pulse_counts(grid):
+    onsets = np.array([0.5e-6])
+    out = square_pulses(grid, [0.2e-6, onsets[0] + 10e-9], [20e-9, 20e-9])
+    errors, _ = cfdmeas.count_errors(grid, out, onsets, np.array([0.1]), 1.0e-6, VDD / 2, 30.0)
+    assert errors == 1
+
+
+def test_baseline_shift_is_a_magnitude_of_the_peak():
+    t = np.arange(0.0, 2e-6, 0.1e-9)
+    onsets = 0.5e-6 + 100e-9 * np.arange(10)
+    cf = np.zeros_like(t)
+    for k, onset in enumerate(onsets):
+        shift = -0.004 if k >= 2 else 0.0
+        cf[t >= onset - 20e-9] = shift
+        cf[(t >= onset + 5e-9) & (t < onset + 10e-9)] = 0.1 + shift
+    assert cfdmeas.baseline_shift_pct(t, cf, onsets, 100e-9, 5) == pytest.approx(4.0, rel=1e-3)
+    assert cfdmeas.baseline_shift_pct(t, -cf * 0 + np.where(cf == -0.004, 0.004, cf), onsets, 100e-9, 5) == \
+        pytest.approx(4.0, rel=1e-3)
+
+
+def test_mean_current_is_a_magnitude_in_ma():
+    t = np.linspace(0.0, 1e-6, 1001)
+    i = np.where(t < 0.5e-6, -3.0e-3, -3.4e-3)
+    assert cfdmeas.mean_current_ma(t, i, 0.0, 1e-6) == pytest.approx(3.2, rel=1e-3)
+    assert cfdmeas.mean_current_ma(t, -i, 0.0, 1e-6) == pytest.approx(3.2, rel=1e-3)
+
+
+def test_arm_lead_sign():
+    t = np.linspace(0.0, 100e-9, 100001)
+    ar = np.where(t > 40e-9, VDD, 0.0)
+    zc = np.where(t > 42e-9, VDD, 0.0)
+    assert cfdmeas.arm_lead_ns(t, zc, ar, VDD / 2, 30e-9, 90e-9, 43e-9) == pytest.approx(2.0, abs=1e-3)
+    late = np.where(t > 44e-9, VDD, 0.0)
+    assert cfdmeas.arm_lead_ns(t, zc, late, VDD / 2, 30e-9, 90e-9, 43e-9) == pytest.approx(-2.0, abs=1e-3)
+
+
+def model_loop(freq, gm0, wz, wp):
+    # driver: integrator gm with a pole; loads: output and input admittances
+    s = 2j * np.pi * freq
+    gm = gm0 / (s / wz) / (1 + s / wp)
+    y_out = 1e-4 + s * 1e-13
+    y_in = 2e-4 + s * 3e-13
+    return gm, y_out, y_in
+
+
+def tian_runs(gm, y_out, y_in):
+    # run 1: unit series voltage, load side v = v_a + 1; i from load side toward driver
+    v1 = (y_out) / (y_out + y_in + gm) * 1.0
+    i1 = -y_in * v1
+    # run 2: unit current into the load side
+    v2 = 1.0 / (y_out + y_in + gm)
+    i2 = -(y_in * v2 - 1.0)
+    return v1, i1, v2, i2
+
+
+def test_tian_recovers_a_known_loop_gain():
+    freq = np.logspace(3, 10, 400)
+    gm, y_out, y_in = model_loop(freq, 1e-3, 2 * np.pi * 1e6, 2 * np.pi * 50e6)
+    gain = cfdmeas.loop_gain_tian(*tian_runs(gm, y_out, y_in))
+    assert np.allclose(gain, gm / (y_out + y_in), rtol=1e-9)
+
+
+def test_phase_margin_of_an_integrator_with_a_pole():
+    freq = np.logspace(4, 10, 4000)
+    s = 2j * np.pi * freq
+    crossover_guess = 20e6
+    pole = 40e6
+    gain = (2 * np.pi * crossover_guess / s) / (1 + s / (2 * np.pi * pole))
+    margin, crossover = cfdmeas.phase_margin(freq, gain)
+    true_fc = crossover_guess / math.sqrt((1 + math.sqrt(1 + 4 * (crossover_guess / pole) ** 2)) / 2)
+    assert crossover == pytest.approx(true_fc, rel=1e-3)
+    assert margin == pytest.approx(90.0 - math.degrees(math.atan(true_fc / pole)), abs=0.1)
+
+
+def test_phase_margin_without_crossover_fails():
+    freq = np.logspace(4, 10, 100)
+    with pytest.raises(MeasureError):
+        cfdmeas.phase_margin(freq, 0.5 / (1 + 1j * freq / 1e6))
+
+
+def test_settle_time_of_an_exponential():
+    t = np.linspace(0.0, 2e-6, 20001)
+    v = 0.1 * np.exp(-t / 100e-9)
+    settled = cfdmeas.settle_time(t, [v], [1e-3], [0.0], 0.0, 2e-6)
+    assert settled == pytest.approx(100e-9 * math.log(100), rel=1e-3)
+    assert cfdmeas.settle_time(t, [v], [1e-3], [0.0], 0.0, 300e-9) is None
+
+
+def test_trip_point_finds_the_rising_edge():
+    sweep = np.linspace(-0.01, 0.01, 2001)
+    state = np.where(sweep > 0.0012, VDD, 0.0)
+    assert cfdmeas.trip_point(sweep, state, VDD / 2) == pytest.approx(0.0012, abs=2e-5)
+    with pytest.raises(MeasureError):
+        cfdmeas.trip_point(sweep, np.zeros_like(sweep), VDD / 2)
+
+
+def test_noise_shares_split_by_block():
+    shares = cfdmeas.noise_shares([("n.xdut.xcore.xgm.xm1", 3.0), ("n.xdut.xcore.xdelay.xm2", 4.0)],
+                                  ["xgm", "xdelay"])
+    assert shares["xgm"] == pytest.approx(36.0)
+    assert shares["xdelay"] == pytest.approx(64.0)
+
+
+def write_table(path, names, columns):
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for row in zip(*columns):
+            handle.write(" ".join("%.12e" % x for x in row) + "\n")
+
+
+def test_missing_garbled_and_short_tables_fail(tmp_path):
+    with pytest.raises(MeasureError):
+        cfdmeas.read_table(str(tmp_path / "none.dat"), ["time"])
+    garbled = tmp_path / "garbled.dat"
+    garbled.write_text("time out\n1.0 2.0\nabc def\n")
+    with pytest.raises(MeasureError):
+        cfdmeas.read_table(str(garbled), ["time", "out"])
+    short = tmp_path / "short.dat"
+    write_table(short, ["time", "out"], [[0.0, 1.0], [0.0, 0.0]])
+    with pytest.raises(MeasureError):
+        cfdmeas.read_table(str(short), ["time", "out", "cf"])
+    nan = tmp_path / "nan.dat"
+    nan.write_text("time out\n0 1\n1 nan\n")
+    with pytest.raises(MeasureError):
+        cfdmeas.read_table(str(nan), ["time", "out"])
+
+
+def test_stimulus_without_header_fails(tmp_path):
+    bare = tmp_path / "bare.pwl"
+    bare.write_text("vpulse src cm pwl(0 0 1n 1)\n")
+    with pytest.raises(MeasureError):
+        cfdmeas.read_stimulus(str(bare))
+
+
+def test_walk_command_prints_nothing_on_missing_data(tmp_path, capsys):
+    stim = tmp_path / "s.pwl"
+    stim.write_text("* onsets_ns 500\n* amplitudes_mv 100\n* stop_ns 1000\nvpulse src cm pwl(0 0)\n")
+    code = cfdmeas.main(["--dir", str(tmp_path), "walk", str(stim)])
+    assert code != 0
+    assert "=" not in capsys.readouterr().out
+
+
+def test_jitter_command_from_known_noise_and_slope(tmp_path, capsys):
+    stim = tmp_path / "s.pwl"
+    stim.write_text("* onsets_ns 500\n* amplitudes_mv 100\n* stop_ns 1000\n")
+    t = np.arange(0.0, 1e-6, 10e-12)
+    slope = 30e-6 / 1e-12
+    base = 0.02
+    # negative lobe first, then a rising crossing of the baseline at 30 uV/ps
+    dip = np.interp(t, [0.0, 505e-9, 507e-9, 1e-6], [base, base, base - 0.07, base - 0.07])
+    ppd = np.minimum(dip + np.clip(t - 507e-9, 0.0, None) * slope, base + 0.3)
+    write_table(tmp_path / "slope.dat", ["time", "ppd", "zc"], [t, ppd, np.zeros_like(t)])
+    (tmp_path / "noise.txt").write_text("onoise_total = 6.0e-04\n")
+    assert cfdmeas.main(["--dir", str(tmp_path), "jitter", str(stim)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["slope_uv_per_ps"]) == pytest.approx(30.0, rel=1e-3)
+    assert float(printed["jitter_ps"]) == pytest.approx(20.0, rel=1e-3)
+
+
+def test_threshold_command_counts_arm_outputs(tmp_path, capsys):
+    stim = tmp_path / "s.pwl"
+    stim.write_text("* onsets_ns 300 800\n* amplitudes_mv 25.5 34.5\n* stop_ns 1300\n")
+    t = np.arange(0.0, 1.3e-6, 50e-12)
+    good = square_pulses(t, [810e-9], [3e-9])
+    write_table(tmp_path / "walk.dat", ["time", "armout"], [t, good])
+    assert cfdmeas.main(["--dir", str(tmp_path), "threshold", str(stim)]) == 0
+    assert capsys.readouterr().out.strip() == "errors = 0"
+    # low pulse arms, high pulse does not: two errors
+    swapped = square_pulses(t, [310e-9], [3e-9])
+    write_table(tmp_path / "walk.dat", ["time", "armout"], [t, swapped])
+    assert cfdmeas.main(["--dir", str(tmp_path), "threshold", str(stim)]) == 0
+    assert capsys.readouterr().out.strip() == "errors = 2"

@@ -165,6 +165,22 @@ def arm_lead_ns(time, zc, ar, level, start, end, out_rise):
     return (clocks[-1] - arms[0]) * 1e9
 
 
+def zero_crossing(time, value, start, end):
+    """rising crossing of zero that follows the negative lobe, before the positive peak"""
+    inside = (time >= start) & (time < end)
+    t, v = time[inside], value[inside]
+    if len(t) < 3:
+        raise MeasureError("no samples in the pulse window")
+    peak = np.argmax(v)
+    if peak == 0 or v[peak] <= 0:
+        raise MeasureError("no positive lobe in the pulse window")
+    dip = np.argmin(v[:peak])
+    if v[dip] >= 0:
+        raise MeasureError("no negative lobe before the positive one")
+    ups = crossings(t[dip:peak + 1], v[dip:peak + 1], 0.0, +1)
+    return float(ups[0])
+
+
 def loop_gain_tian(v1, i1, v2, i2):
     """return ratio from the two runs of Tian's method at a break with a series voltage source
 
@@ -354,11 +370,7 @@ def command_jitter(args):
     noise = read_scalar(os.path.join(args.dir, "noise.txt"), "onoise_total")
     time, ppd = table["time"], table["ppd"]
     base = baseline(time, ppd, onsets[0] - 50e-9, onsets[0] - 1e-9)
-    inside = (time >= onsets[0]) & (time < stop)
-    ups = crossings(time[inside], ppd[inside] - base, 0.0, +1)
-    if len(ups) == 0:
-        raise MeasureError("the first-stage output never crosses its baseline rising")
-    crossing = ups[0]
+    crossing = zero_crossing(time, ppd - base, onsets[0], min(stop, onsets[0] + 60e-9))
     span = 0.1e-9
     slope = (np.interp(crossing + span, time, ppd) - np.interp(crossing - span, time, ppd)) / (2 * span)
     if slope <= 0:

@@ -30,7 +30,7 @@ print cf_base > offset_base.txt
 * freeze the loop at its operating point, then sweep the input across the trip point
 alter vhold dc = $&vint
 alter rhold resistance = 1
-dc vdiff -20m 20m 20u
+dc vdiff -100m 100m 50u
 let cf = v(xdut.xcore.cfp) - v(xdut.xcore.cfn)
 let zc = v(xdut.xcore.zc)
 let sweep = v(src) - v(cm)

@@ -239,3 +239,13 @@ def test_threshold_command_counts_arm_outputs(tmp_path, capsys):
     write_table(tmp_path / "walk.dat", ["time", "armout"], [t, swapped])
     assert cfdmeas.main(["--dir", str(tmp_path), "threshold", str(stim)]) == 0
     assert capsys.readouterr().out.strip() == "errors = 2"
+
+
+def test_zero_crossing_skips_a_wiggle_at_onset():
+    t = np.linspace(0.0, 60e-9, 60001)
+    # a small rise at onset, the negative lobe, then the crossing at 12 ns and the positive lobe
+    v = 1e-5 * np.exp(-((t - 1e-9) / 0.3e-9) ** 2) - 0.05 * np.sin(np.pi * t / 12e-9) * (t < 12e-9) \
+        + 0.15 * np.sin(np.pi * (t - 12e-9) / 20e-9) * (t >= 12e-9) * (t < 32e-9)
+    assert cfdmeas.zero_crossing(t, v, 0.0, 60e-9) == pytest.approx(12e-9, abs=2e-12)
+    with pytest.raises(MeasureError):
+        cfdmeas.zero_crossing(t, np.abs(v), 0.0, 60e-9)

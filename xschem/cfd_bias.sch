@@ -68,12 +68,12 @@ C {lab_pin.sym} 1020 160 0 0 {name=l40 lab=ibias}
 C {lab_pin.sym} 1060 190 0 1 {name=l41 lab=vss}
 C {lab_pin.sym} 1060 160 0 1 {name=l42 lab=vss}
 T {10/2: 20 uA through RV} 1100 120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1040 320 0 0 {name=MP7 l=2u w=6u ng=1 m=8 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1040 320 0 0 {name=MP7 l=2u w=6u ng=1 m=4 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 290 0 1 {name=l43 lab=vdd}
 C {lab_pin.sym} 1020 320 0 0 {name=l44 lab=pbias}
 C {lab_pin.sym} 1060 350 0 1 {name=l45 lab=vref}
 C {lab_pin.sym} 1060 320 0 1 {name=l46 lab=vdd}
-T {eight 6/2 units: 80 uA follower bias} 1100 280 0 0 0.2 0.2 {}
+T {four 6/2 units: 40 uA follower bias} 1100 280 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1040 480 0 0 {name=MF l=0.45u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 450 0 1 {name=l47 lab=vref}
 C {lab_pin.sym} 1020 480 0 0 {name=l48 lab=vlevel}
@@ -198,14 +198,14 @@ C {lab_pin.sym} 2580 800 0 0 {name=l126 lab=dsel}
 C {lab_pin.sym} 2620 830 0 1 {name=l127 lab=vss}
 C {lab_pin.sym} 2620 800 0 1 {name=l128 lab=vss}
 T {dsel inverter} 2660 760 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 3120 0 0 0 {name=RTP w=2u l=4.82u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 3120 0 0 0 {name=RTP w=2u l=3.94u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3120 -30 0 1 {name=l129 lab=thp}
 C {lab_pin.sym} 3120 30 0 1 {name=l130 lab=vref}
-T {660 ohm: first-stage gain 2 times 0.33 mV/uA} 3160 -40 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 3120 160 0 0 {name=RTN w=2u l=4.82u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {546 ohm: node threshold 0.565 x 1 mV/uA times first-stage gain 1.97, halved} 3160 -40 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 3120 160 0 0 {name=RTN w=2u l=3.94u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3120 130 0 1 {name=l131 lab=vref}
 C {lab_pin.sym} 3120 190 0 1 {name=l132 lab=thn}
-T {660 ohm: as RTP} 3160 120 0 0 0.2 0.2 {}
+T {546 ohm: as RTP} 3160 120 0 0 0.2 0.2 {}
 C {iopin.sym} -300 -200 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -300 -180 0 0 {name=p2 lab=vss}
 C {ipin.sym} -300 -160 0 0 {name=p3 lab=ibias}

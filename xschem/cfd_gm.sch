@@ -10,18 +10,18 @@ C {lab_pin.sym} -20 0 0 0 {name=l2 lab=ib}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=vss}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
 T {5/2 unit at 10 uA: every NMOS source is a copy of it} 60 -40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 160 0 0 {name=MTP l=2u w=5u ng=1 m=16 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 160 0 0 {name=MTP l=2u w=5u ng=1 m=14 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 130 0 1 {name=l5 lab=sp}
 C {lab_pin.sym} -20 160 0 0 {name=l6 lab=ib}
 C {lab_pin.sym} 20 190 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} 20 160 0 1 {name=l8 lab=vss}
-T {16 units: 160 uA tail, twice the largest side signal} 60 120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 320 0 0 {name=MTN l=2u w=5u ng=1 m=16 model=sg13_hv_nmos spiceprefix=X}
+T {14 units: 140 uA tail, 1.5 times the largest side signal} 60 120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 320 0 0 {name=MTN l=2u w=5u ng=1 m=14 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 290 0 1 {name=l9 lab=sn}
 C {lab_pin.sym} -20 320 0 0 {name=l10 lab=ib}
 C {lab_pin.sym} 20 350 0 1 {name=l11 lab=vss}
 C {lab_pin.sym} 20 320 0 1 {name=l12 lab=vss}
-T {16 units: as MTP} 60 280 0 0 0.2 0.2 {}
+T {14 units: as MTP} 60 280 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 520 0 0 0 {name=M1 l=0.45u w=80u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 -30 0 1 {name=l13 lab=da}
 C {lab_pin.sym} 500 0 0 0 {name=l14 lab=inp}
@@ -49,13 +49,13 @@ T {wire} 560 600 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1040 0 0 0 {name=RDA w=1u l=3u model=rppd body=vss spiceprefix=X b=0 m=2}
 C {lab_pin.sym} 1040 -30 0 1 {name=l27 lab=vdd}
 C {lab_pin.sym} 1040 30 0 1 {name=l28 lab=sa}
-T {630 ohm: 0.1 V at 160 uA, cuts mirror noise} 1080 -40 0 0 0.2 0.2 {}
+T {630 ohm: 0.09 V at 140 uA, cuts mirror noise} 1080 -40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1040 160 0 0 {name=MDA l=1u w=20u ng=1 m=4 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 130 0 1 {name=l29 lab=sa}
 C {lab_pin.sym} 1020 160 0 0 {name=l30 lab=da}
 C {lab_pin.sym} 1060 190 0 1 {name=l31 lab=da}
 C {lab_pin.sym} 1060 160 0 1 {name=l32 lab=vdd}
-T {four 20/1 units of 40 uA} 1100 120 0 0 0.2 0.2 {}
+T {four 20/1 units of 35 uA} 1100 120 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1040 320 0 0 {name=RDB w=1u l=3u model=rppd body=vss spiceprefix=X b=0 m=2}
 C {lab_pin.sym} 1040 290 0 1 {name=l33 lab=vdd}
 C {lab_pin.sym} 1040 350 0 1 {name=l34 lab=sb}
@@ -75,7 +75,7 @@ C {lab_pin.sym} 1580 130 0 1 {name=l41 lab=s1}
 C {lab_pin.sym} 1540 160 0 0 {name=l42 lab=da}
 C {lab_pin.sym} 1580 190 0 1 {name=l43 lab=dp}
 C {lab_pin.sym} 1580 160 0 1 {name=l44 lab=vdd}
-T {x2 copy, 320 uA bias} 1620 120 0 0 0.2 0.2 {}
+T {x2 copy, 280 uA bias} 1620 120 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1560 320 0 0 {name=RCU1 w=1u l=3u model=rppd body=vss spiceprefix=X b=0 m=2}
 C {lab_pin.sym} 1560 290 0 1 {name=l45 lab=vdd}
 C {lab_pin.sym} 1560 350 0 1 {name=l46 lab=s2}
@@ -85,7 +85,7 @@ C {lab_pin.sym} 1580 450 0 1 {name=l47 lab=s2}
 C {lab_pin.sym} 1540 480 0 0 {name=l48 lab=da}
 C {lab_pin.sym} 1580 510 0 1 {name=l49 lab=up}
 C {lab_pin.sym} 1580 480 0 1 {name=l50 lab=vdd}
-T {x1 copy, 160 uA bias} 1620 440 0 0 0.2 0.2 {}
+T {x1 copy, 140 uA bias} 1620 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1560 640 0 0 {name=RCA1 w=1u l=3u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1560 610 0 1 {name=l51 lab=vdd}
 C {lab_pin.sym} 1560 670 0 1 {name=l52 lab=s3}
@@ -95,7 +95,7 @@ C {lab_pin.sym} 1580 770 0 1 {name=l53 lab=s3}
 C {lab_pin.sym} 1540 800 0 0 {name=l54 lab=da}
 C {lab_pin.sym} 1580 830 0 1 {name=l55 lab=ap}
 C {lab_pin.sym} 1580 800 0 1 {name=l56 lab=vdd}
-T {x1/2 copy, 80 uA bias} 1620 760 0 0 0.2 0.2 {}
+T {x1/2 copy, 70 uA bias} 1620 760 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2080 0 0 0 {name=RCD2 w=1u l=3u model=rppd body=vss spiceprefix=X b=0 m=4}
 C {lab_pin.sym} 2080 -30 0 1 {name=l57 lab=vdd}
 C {lab_pin.sym} 2080 30 0 1 {name=l58 lab=s4}
@@ -126,37 +126,37 @@ C {lab_pin.sym} 2060 800 0 0 {name=l72 lab=db}
 C {lab_pin.sym} 2100 830 0 1 {name=l73 lab=an}
 C {lab_pin.sym} 2100 800 0 1 {name=l74 lab=vdd}
 T {as MCA1} 2140 760 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2600 0 0 0 {name=MRD1 l=2u w=5u ng=1 m=32 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2600 0 0 0 {name=MRD1 l=2u w=5u ng=1 m=28 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2620 -30 0 1 {name=l75 lab=dp}
 C {lab_pin.sym} 2580 0 0 0 {name=l76 lab=ib}
 C {lab_pin.sym} 2620 30 0 1 {name=l77 lab=vss}
 C {lab_pin.sym} 2620 0 0 1 {name=l78 lab=vss}
-T {320 uA: returns the x2 bias} 2660 -40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2600 160 0 0 {name=MRD2 l=2u w=5u ng=1 m=32 model=sg13_hv_nmos spiceprefix=X}
+T {280 uA: returns the x2 bias} 2660 -40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2600 160 0 0 {name=MRD2 l=2u w=5u ng=1 m=28 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2620 130 0 1 {name=l79 lab=dn}
 C {lab_pin.sym} 2580 160 0 0 {name=l80 lab=ib}
 C {lab_pin.sym} 2620 190 0 1 {name=l81 lab=vss}
 C {lab_pin.sym} 2620 160 0 1 {name=l82 lab=vss}
 T {as MRD1} 2660 120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2600 320 0 0 {name=MRU1 l=2u w=5u ng=1 m=16 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2600 320 0 0 {name=MRU1 l=2u w=5u ng=1 m=14 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2620 290 0 1 {name=l83 lab=up}
 C {lab_pin.sym} 2580 320 0 0 {name=l84 lab=ib}
 C {lab_pin.sym} 2620 350 0 1 {name=l85 lab=vss}
 C {lab_pin.sym} 2620 320 0 1 {name=l86 lab=vss}
-T {160 uA: returns the x1 bias} 2660 280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2600 480 0 0 {name=MRU2 l=2u w=5u ng=1 m=16 model=sg13_hv_nmos spiceprefix=X}
+T {140 uA: returns the x1 bias} 2660 280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2600 480 0 0 {name=MRU2 l=2u w=5u ng=1 m=14 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2620 450 0 1 {name=l87 lab=un}
 C {lab_pin.sym} 2580 480 0 0 {name=l88 lab=ib}
 C {lab_pin.sym} 2620 510 0 1 {name=l89 lab=vss}
 C {lab_pin.sym} 2620 480 0 1 {name=l90 lab=vss}
 T {as MRU1} 2660 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2600 640 0 0 {name=MRA1 l=2u w=5u ng=1 m=8 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2600 640 0 0 {name=MRA1 l=2u w=5u ng=1 m=7 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2620 610 0 1 {name=l91 lab=ap}
 C {lab_pin.sym} 2580 640 0 0 {name=l92 lab=ib}
 C {lab_pin.sym} 2620 670 0 1 {name=l93 lab=vss}
 C {lab_pin.sym} 2620 640 0 1 {name=l94 lab=vss}
-T {80 uA: returns the x1/2 bias} 2660 600 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2600 800 0 0 {name=MRA2 l=2u w=5u ng=1 m=8 model=sg13_hv_nmos spiceprefix=X}
+T {70 uA: returns the x1/2 bias} 2660 600 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2600 800 0 0 {name=MRA2 l=2u w=5u ng=1 m=7 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2620 770 0 1 {name=l95 lab=an}
 C {lab_pin.sym} 2580 800 0 0 {name=l96 lab=ib}
 C {lab_pin.sym} 2620 830 0 1 {name=l97 lab=vss}

@@ -10,7 +10,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 STIMULI := $(wildcard benches/stim/*.pwl)
 SIMDIR = build/signoff/cfd.sim.$(1)/spec/$(1)/tt
 
-.PHONY: all netlist stimuli sim channel plots test signoff check clean
+.PHONY: all netlist stimuli sim channel plots test signoff check block clean
 
 all: netlist test signoff
 
@@ -54,3 +54,10 @@ clean:
 check: netlist
 	$(PYTHON) -m pytest -q tests
 	scripts/signoff_all.sh
+
+# one leaf cell on its own testbench at tt: make block CELL=cfd_cmp
+CELL ?= cfd_gm
+block: build/netlist/$(CELL).spice
+	mkdir -p build/block/$(CELL)
+	cp build/netlist/$(CELL).spice $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/block/$(CELL)/
+	cd build/block/$(CELL) && PDK=ihp-sg13g2 ngspice -b $(CURDIR)/benches/block/tb_$(CELL).sp

@@ -100,7 +100,7 @@ def windows(onsets, stop):
 
 # figures
 
-def count_errors(time, out, onsets, amplitudes, stop, level, threshold, min_width=MIN_WIDTH):
+def count_errors(time, out, onsets, amplitudes, stop, level, threshold, min_width=MIN_WIDTH, count_early=True):
     """pulses without exactly the due number of outputs, outputs under 5 ns, and the delays of good ones"""
     pulses = output_pulses(time, out, level)
     errors = 0
@@ -113,8 +113,8 @@ def count_errors(time, out, onsets, amplitudes, stop, level, threshold, min_widt
         errors += sum(1 for _, width in inside if width < min_width)
         if due and len(inside) == 1:
             delays[i] = inside[0][0] - start
-    early = [r for r, _ in pulses if r < onsets[0]]
-    errors += len(early)
+    if count_early:
+        errors += sum(1 for r, _ in pulses if r < onsets[0])
     return errors, delays
 
 
@@ -246,6 +246,39 @@ def noise_shares(names_values, blocks):
     return {b: 100.0 * p / total for b, p in shares.items()}
 
 
+def read_ascii_raw(path):
+    """names and a (points, variables) array from an ngspice ascii raw file of one real plot"""
+    if not os.path.isfile(path):
+        raise MeasureError("missing %s" % path)
+    with open(path) as handle:
+        lines = handle.read().split("\n")
+    try:
+        count = int(next(l for l in lines if l.startswith("No. Variables:")).split(":")[1])
+        points = int(next(l for l in lines if l.startswith("No. Points:")).split(":")[1])
+        start = lines.index("Variables:")
+        names = [lines[start + 1 + k].split("\t")[2] for k in range(count)]
+        values = [float(l.split()[-1]) for l in lines[lines.index("Values:") + 1:] if l.strip()]
+    except (StopIteration, ValueError, IndexError) as error:
+        raise MeasureError("unreadable raw file %s: %s" % (path, error))
+    if len(values) != count * points:
+        raise MeasureError("%s holds %d values for %d x %d" % (path, len(values), points, count))
+    return names, np.array(values).reshape(points, count)
+
+
+def device_noise(names, data):
+    """rms output noise of each device (its total density, not its parts) and of the whole"""
+    freq = data[:, 0]
+    total = math.sqrt(np.trapezoid(data[:, names.index("onoise_spectrum")] ** 2, freq))
+    devices = []
+    for k, name in enumerate(names):
+        if not name.startswith("onoise_") or name == "onoise_spectrum":
+            continue
+        device = name[len("onoise_"):]
+        if re.search(r"(nsg13_hv_[np]mos|\.nr1)$", device):
+            devices.append((device, math.sqrt(np.trapezoid(data[:, k] ** 2, freq))))
+    return total, devices
+
+
 # commands
 
 def emit(name, value, fmt="%.4g"):
@@ -329,7 +362,9 @@ def command_startup(args):
     signals = [table["cf"], table["armd"], table["out"], table["q"]]
     tolerances = [args.tolerance_mv * 1e-3, args.tolerance_mv * 1e-3, 0.1 * args.vdd, 0.1 * args.vdd]
     settle = settle_time(time, signals, tolerances, finals, t90, onsets[0])
-    errors, delays = count_errors(time, table["out"], onsets, amplitudes, stop, level, args.threshold)
+    # an output while the supply comes up is part of settling, which requires out low
+    errors, delays = count_errors(time, table["out"], onsets, amplitudes, stop, level, args.threshold,
+                                  count_early=False)
     emit("errors", errors, "%d")
     if 0 in delays and 1 in delays:
         emit("first_delay_ns", delays[0] * 1e9)
@@ -375,18 +410,17 @@ def command_jitter(args):
     slope = (np.interp(crossing + span, time, ppd) - np.interp(crossing - span, time, ppd)) / (2 * span)
     if slope <= 0:
         raise MeasureError("slope at the crossing is not positive")
+    names, data = read_ascii_raw(os.path.join(args.dir, "noise.raw"))
+    total, devices = device_noise(names, data)
+    found = math.sqrt(sum(v * v for _, v in devices))
+    if abs(found - total) > 0.05 * total or abs(total - noise) > 0.05 * noise:
+        raise MeasureError("device noise %.3g, spectrum %.3g and total %.3g V rms disagree" % (found, total, noise))
+    shares = noise_shares(devices, args.blocks.split(","))
     emit("noise_uv", noise * 1e6)
     emit("slope_uv_per_ps", slope * 1e-6)
     emit("jitter_ps", noise / slope * 1e12)
-    contributions = []
-    with open(os.path.join(args.dir, "noise.txt")) as handle:
-        for line in handle:
-            match = re.match(r"\s*onoise_total_(\S+)\s*=\s*(\S+)", line)
-            if match and not re.search(r"_(thermal|1overf|flicker|shot|id|ig|rs|rd|rg|sid|sig)\w*$", match.group(1)):
-                contributions.append((match.group(1), float(match.group(2))))
-    if contributions:
-        for block, share in noise_shares(contributions, args.blocks.split(",")).items():
-            emit("share_%s_pct" % block, share)
+    for block, share in shares.items():
+        emit("share_%s_pct" % block, share)
     return 0
 
 
@@ -403,7 +437,7 @@ def main(argv=None):
             p.add_argument("--tolerance-mv", type=float, default=2.0)
             p.add_argument("--delay-tolerance-ps", type=float, default=100.0)
         if name == "jitter":
-            p.add_argument("--blocks", default="xgm,xdelay,xblrcf,xcmpcf,xbias")
+            p.add_argument("--blocks", default="xgm,xdelay,xblrcf,xcmpcf,xbias,xblrarm,xcmparm,xarm")
     sub.add_parser("loop")
     sub.add_parser("offset")
     args = parser.parse_args(argv)

@@ -25,7 +25,13 @@ set num_threads=1
 * noise with the restorer loop closed at its operating point
 noise v(xdut.cfpp, xdut.cfpn) vcm dec 20 1k 10g 1
 setplot noise2
-print all > noise.txt
+print onoise_total > noise.txt
+
+* the integrated share of each device in noise2 is wrong for osdi devices here, so the
+* densities are written and integrated by the measurement script
+setplot noise1
+set filetype=ascii
+write noise.raw
 
 * slope at the crossing
 save v(xdut.cfpp) v(xdut.cfpn) v(xdut.xcore.zc)

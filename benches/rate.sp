@@ -21,7 +21,7 @@ carm arm 0 50f
 .control
 set num_threads=1
 save v(out) v(xdut.xcore.cfp) v(xdut.xcore.cfn) i(vdd)
-tran 20p 3.5u 0 100p
+tran 20p 2.3u 0 100p
 let out = v(out)
 let cf = v(xdut.xcore.cfp) - v(xdut.xcore.cfn)
 let idd = i(vdd)

@@ -209,6 +209,21 @@ def test_walk_command_prints_nothing_on_missing_data(tmp_path, capsys):
     assert "=" not in capsys.readouterr().out
 
 
+def write_noise_raw(path, freq, columns, drop=0):
+    names = ["frequency", "inoise_spectrum", "onoise_spectrum"] + list(columns)
+    spectrum = np.sqrt(sum(np.asarray(v) ** 2 for v in columns.values()))
+    data = [freq, np.zeros_like(freq), spectrum] + list(columns.values())
+    lines = ["Title: noise", "Plotname: Noise Spectral Density Curves", "Flags: real",
+             "No. Variables: %d" % len(names), "No. Points: %d" % len(freq), "Variables:"]
+    lines += ["\t%d\t%s\tvoltage-density" % (k, n) for k, n in enumerate(names)]
+    lines.append("Values:")
+    for i in range(len(freq)):
+        for k in range(len(names)):
+            lines.append(("%d" % i if k == 0 else "") + "\t%.12e" % data[k][i])
+    path.write_text("\n".join(lines[:len(lines) - drop]) + "\n")
+    return float(np.sqrt(np.trapezoid(spectrum ** 2, freq)))
+
+
 def test_jitter_command_from_known_noise_and_slope(tmp_path, capsys):
     stim = tmp_path / "s.pwl"
     stim.write_text("* onsets_ns 500\n* amplitudes_mv 100\n* stop_ns 1000\n")
@@ -219,11 +234,28 @@ def test_jitter_command_from_known_noise_and_slope(tmp_path, capsys):
     dip = np.interp(t, [0.0, 505e-9, 507e-9, 1e-6], [base, base, base - 0.07, base - 0.07])
     ppd = np.minimum(dip + np.clip(t - 507e-9, 0.0, None) * slope, base + 0.3)
     write_table(tmp_path / "slope.dat", ["time", "ppd", "zc"], [t, ppd, np.zeros_like(t)])
-    (tmp_path / "noise.txt").write_text("onoise_total = 6.0e-04\n")
+    freq = np.linspace(1.0, 1e8, 201)
+    # 3 and 4 units of density: 36 % and 64 % of the power
+    density = 6e-4 / 5.0 / np.sqrt(1e8 - 1.0)
+    total = write_noise_raw(tmp_path / "noise.raw", freq,
+                            {"onoise_n.xdut.xcore.xgm.xm1.nsg13_hv_nmos": 3 * density * np.ones_like(freq),
+                             "onoise_n.xdut.xcore.xdelay.xr1.nr1": 4 * density * np.ones_like(freq)})
+    (tmp_path / "noise.txt").write_text("onoise_total = %.10e\n" % total)
     assert cfdmeas.main(["--dir", str(tmp_path), "jitter", str(stim)]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["slope_uv_per_ps"]) == pytest.approx(30.0, rel=1e-3)
     assert float(printed["jitter_ps"]) == pytest.approx(20.0, rel=1e-3)
+    assert float(printed["share_xgm_pct"]) == pytest.approx(36.0, rel=1e-3)
+    assert float(printed["share_xdelay_pct"]) == pytest.approx(64.0, rel=1e-3)
+
+    # a cut raw file, and a total that disagrees with the densities, both fail and print nothing
+    write_noise_raw(tmp_path / "noise.raw", freq, {"onoise_n.xdut.xcore.xgm.xm1.nsg13_hv_nmos":
+                                                   5 * density * np.ones_like(freq)}, drop=3)
+    assert cfdmeas.main(["--dir", str(tmp_path), "jitter", str(stim)]) == 1
+    write_noise_raw(tmp_path / "noise.raw", freq, {"onoise_n.xdut.xcore.xgm.xm1.nsg13_hv_nmos":
+                                                   10 * density * np.ones_like(freq)})
+    assert cfdmeas.main(["--dir", str(tmp_path), "jitter", str(stim)]) == 1
+    assert capsys.readouterr().out == ""
 
 
 def test_threshold_command_counts_arm_outputs(tmp_path, capsys):
@@ -249,3 +281,29 @@ def test_zero_crossing_skips_a_wiggle_at_onset():
     assert cfdmeas.zero_crossing(t, v, 0.0, 60e-9) == pytest.approx(12e-9, abs=2e-12)
     with pytest.raises(MeasureError):
         cfdmeas.zero_crossing(t, np.abs(v), 0.0, 60e-9)
+
+
+def startup_case(tmp_path, glitch_end, first_delay):
+    stim = tmp_path / "s.pwl"
+    stim.write_text("* onsets_ns 1700 3200\n* amplitudes_mv 100 100\n* stop_ns 3600\n")
+    t = np.arange(0.0, 3.6e-6, 0.2e-9)
+    vdd = np.clip(t / 200e-9, 0.0, 1.0) * VDD
+    out = square_pulses(t, [210e-9, 1700e-9 + first_delay, 3200e-9 + 15e-9], [glitch_end - 210e-9, 20e-9, 20e-9])
+    cf = 0.01 * np.exp(-t / 100e-9)
+    write_table(tmp_path / "startup.dat", ["time", "vdd", "out", "cf", "armd", "q"],
+                [t, vdd, out, cf, np.zeros_like(t), out])
+    assert cfdmeas.main(["--dir", str(tmp_path), "startup", str(stim)]) == 0
+
+
+def test_startup_allows_a_power_up_output_that_ends(tmp_path, capsys):
+    startup_case(tmp_path, 230e-9, 15e-9)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert printed["errors"] == "0"
+    # cf is within 2 mV after 161 ns; the output glitch ends at 230 ns, 50 ns after 90 % supply
+    assert float(printed["settle_us"]) == pytest.approx(0.05, abs=0.002)
+
+
+def test_startup_without_timing_prints_no_settle(tmp_path, capsys):
+    startup_case(tmp_path, 230e-9, 15.3e-9)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert "settle_us" not in printed

@@ -95,14 +95,12 @@ meas ac h0 find hm at=1e5
 let h3 = hm / h0
 meas ac f3db when h3=0.7071 fall=1
 let pole_ns = 1e9 / (2 * pi * f3db)
-let yin = i(vmp) / v(inp)
-let cinp = imag(yin) / (2 * pi * frequency)
-let cinn = imag(i(vmn) / v(inn)) / (2 * pi * frequency)
-meas ac cin_p find cinp at=10e6
-meas ac cin_n find cinn at=10e6
-let cin_p_ff = 1e15 * cin_p
-let cin_n_ff = 1e15 * cin_n
-print pole_ns cin_p_ff cin_n_ff
+* differential input capacitance, half the difference of the input currents over the input difference
+let ydiff = (i(vmp) - i(vmn)) / 2 / (v(inp) - v(inn))
+let cdiff = imag(ydiff) / (2 * pi * frequency)
+meas ac cin_diff find cdiff at=10e6
+let cin_diff_ff = 1e15 * cin_diff
+print pole_ns cin_diff_ff
 
 * delays
 tran 5p 410n 0 20p

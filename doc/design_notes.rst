@@ -1,0 +1,143 @@
+Design notes
+============
+
+Each entry is a failure met while the channel was designed, with its cause and the fix as built.
+Figures are from the schematic at tt (3.3 V, 27 C) unless the entry says otherwise.
+
+Zero-crossing comparator
+------------------------
+
+Delay dispersion set the walk
+   The first assembled channel timed every pulse (walk_fast errors 0) but walked 339 ps in the fast
+   range and 466 ps in the slow range. Probing the channel showed that the CF zero crossing itself walks
+   16 ps (fast) and 5 ps (slow). The rest was the comparator, whose delay from the CF crossing to q fell
+   from 2.18 ns at 100 mV to 1.86 ns at 370 mV. A replay of the channel's own CF waveforms into the
+   comparator alone placed all of it in the last stage, where a 30 uA pair and a 20 uA load slewed a
+   rail-to-rail node from its resting rail. The linear first stage added none. The comparator now has
+   three resistor-loaded gain stages of about 5 after the first stage, so the final stage is switched
+   within tens of picoseconds whatever the slope, and an 80 uA pair with three mirrors drives the
+   rail-to-rail node. The replayed dispersion fell from 331 ps to 108 ps, and walk_fast reads 127 ps.
+
+Slow-range walk at ss_hot (open)
+   With the comparator above, walk_slow reads 212 ps at tt and 255.5 ps at ss_hot against 250 ps. The
+   slow CF crossing is shallower, so the same comparator dispersion costs more. Three further changes
+   were tried on the replayed fast-range waveforms and each was worse than the 108 ps of the kept design:
+
+   - 80 uA tails with 9 kohm loads in the gain stages and a 160 uA final stage gave 196 ps, because
+     the slower gain stages saturated on the negative CF lobe and recovered at a rate set by its depth.
+   - A 120 uA final stage alone gave 138 ps. It is faster but passes through its linear range in a
+     slope-dependent way sooner after the crossing.
+   - 16/0.45 pairs with 8 kohm loads, for more gain ahead of the final stage, gave 204 ps, again from
+     saturation and recovery of the slower gain stages.
+
+   The gain stages must stay fast enough not to saturate, and the final stage must see a steeper
+   input. The next step is a limiting stage with clamped swing ahead of the rail-to-rail node.
+
+Resting state of the output
+   With a plain two-mirror output, q rested at mid-rail at zero input because the single-ended node
+   could not swing below the tail of its pair. Three mirrors give a rail-to-rail node, and a 1 uA
+   pull-down holds q low at rest. A 10 uA pull-down was tried first and moved the trip point to
+   +1.27 mV, which alone is worth about 40 ps of fast-range walk.
+
+First-stage gain
+   A 20/0.45 pair with 2 kohm degeneration gave a gain of 1.58, because 1/gm with body effect is near
+   1.3 kohm at 140 uA. The degeneration is now 1.3 kohm per side for a gain of 2.08. An asymmetric
+   degeneration resistor left from an edit gave 190 mV of first-stage offset and was found from the
+   replay.
+
+Restorer
+--------
+
+OTA offset and noise (open)
+   The OTA is degenerated for a linear range of about 1.2 V at its input, which leaves its Gm near
+   21 uS. The current mismatch of its fold sources, divided by that Gm, puts the restored CF baseline
+   tens of millivolts from the comparator's trip point in some mismatch samples (offset row), and the
+   OTA's input noise, which the loop copies to pp/pn below its crossover, is most of the 2.4 mV rms at
+   the comparator first stage (jitter row, about 58 ps). Both need a higher Gm with quieter, better
+   matched fold sources for the same linear range. Not fixed yet.
+
+   One step was tried: each input pair on a single 40 uA tail with 42.5 kohm in each source, so that
+   tail mismatch is common mode, and a larger output mirror. The offset fell from 29 to 22.6 mV rms
+   (30 samples, tt), but the tail node was squeezed at 3.0 V and the loop crossover fell from 14 to
+   11.7 MHz at ss_hot, which moves the restorer time constant outside 8 ns +/- 25 %. The change was
+   not kept. The fold sources carry 57 uA against a Gm of 11.8 uS a side, so a fold mismatch of
+   delta appears as delta x 4.8 V at the sensed node. A mirror-loaded difference stage, whose load
+   carries only the pair current, lowers that ratio by about three and is the planned fix.
+
+Common-mode current into vref
+   The first restorer drove 12 uA a side of common-mode current into the loads, because unequal finger
+   widths and V_DS separated the PMOS returns from the correction sinks. All sources now use 4 um
+   fingers and the replica sink is cascoded. The residual is about 1 uA a side.
+
+Cascode bias at 3.0 V
+   With the replica cascode gated from vcp the replica sink went into triode at ss_hot and the returns
+   fell 7 uA below the sinks. The cascode is now gated from vcn.
+
+Slewing on large pulses
+   Undegenerated OTA pairs (80 uS) slewed on the largest arming pulse and made the restored peak 22 %
+   high. The pairs were degenerated and the integrating capacitor reduced to 0.36 pF, which is the
+   origin of the low Gm above.
+
+Delay filter
+------------
+
+Headroom of the stack
+   Five stages sized for the planned 2 pF per node (about 23/0.45 at V_DSsat 0.28 V) do not fit the
+   1.9 V below the CF node. The stages are 120/0.45 with V_DSsat 0.18 V, and because the pole is set by
+   gm + gmb each node needs 4.3 pF of cap_cmim.
+
+Return mismatch
+   The ib copy that sets the PMOS returns ran at V_DS 2.2 V while the sinks ran at 0.42 V, and the
+   returns came out 7 % strong (52 uA a side into the CF loads). The mirrors use L = 2 um and the copy
+   is cascoded by a stage-1 replica. The residual is 0.4 uA a side.
+
+Stage four at ss_hot (open)
+   At 3.0 V and 85 C the fifth gate level leaves its PMOS source 0.14 V, which clips g5 and leaves
+   stage four at the edge of saturation. The cell still works. Lowering the stack by about 50 mV and
+   making the level steps follow V_DSsat are the planned fixes.
+
+Bias and threshold
+------------------
+
+Threshold set from the planned arming gain
+   The threshold resistors were first sized for a restored arming gain of 0.66 (fast). The channel
+   measures 0.565 (fast) and 0.354 (slow), so a 34.5 mV pulse did not arm (threshold_fast errors 1).
+   The resistors are now 546 ohm each, from the measured gains and the first-stage gain of 1.97, which
+   gives 30 mV in the fast range and 29 mV in the slow range at ithr = 30 uA.
+
+Mirror units
+   Threshold units of 1/1 beside a 5/1 master gave 43 uA for 30 uA because of the narrow-width effect,
+   and the PMOS outputs gave 11 uA for 10 uA through channel-length modulation. Every mirror now uses
+   identical units, with L = 2 um on the PMOS outputs.
+
+Supply current
+   The first assembly drew 5.02 mA at its operating point against the 5 mA limit, mostly because each
+   comparator first stage needs about 0.5 mA to hold pp/pn at vdd - 0.73 V with a 0.7 ns pole. The
+   transconductor pair was taken from 160 to 140 uA a side (copies scaled with it) and the vref follower
+   from 80 to 40 uA.
+
+Restorer port list
+   The loads of each restorer return to vref, which the restorer port list of the plan did not carry.
+   cfd_blr has vref as its fourth port.
+
+Measurement code
+----------------
+
+Zero crossing taken at onset
+   The jitter bench first took the first rising crossing of the baseline after onset, which a
+   sub-millivolt wiggle at onset supplied, and the slope there was negative. The crossing is now the
+   rising one between the negative lobe and the positive peak, with a test for the wiggle.
+
+Integrated noise of osdi devices
+   ngspice's integrated per-device noise (the noise2 plot) came out at tens of volts for every PSP and
+   rppd device, while the total was right. The densities of the noise1 plot add up to the total within
+   1 %, so the jitter bench writes them and the script integrates them for each block's share.
+
+Power-up output at ff_cold
+   At ff_cold the channel gives one output as the supply reaches 3.6 V, and the start-up script counted
+   it as a timing error. An output while the supply comes up is part of settling, which already
+   requires out low, so only the two test pulses are now counted.
+
+Offset sweep too narrow
+   Seven of 30 mismatch samples did not trip within the +/-20 mV input sweep of the first offset deck,
+   which would have left the row without a figure. The sweep is now +/-100 mV.

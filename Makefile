@@ -10,9 +10,13 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 STIMULI := $(wildcard benches/stim/*.pwl)
 SIMDIR = build/signoff/cfd.sim.$(1)/spec/$(1)/tt
 
-.PHONY: all netlist stimuli sim channel plots test signoff check block clean
+.PHONY: all setup netlist stimuli sim channel plots test signoff check block clean
 
 all: netlist test signoff
+
+# python packages that the benches, tests and plots import
+setup:
+	$(PYTHON) -m pip install -q --disable-pip-version-check numpy scipy pytest matplotlib
 
 netlist: $(NETLISTS)
 
@@ -30,7 +34,7 @@ sim: netlist
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # main job: the channel on lso pulses at tt, with its plot
-channel: netlist
+channel: setup netlist
 	signoff sim $(CONFIG) walk_fast --corner tt
 	$(PYTHON) scripts/plot_channel.py $(call SIMDIR,walk_fast)/walk.dat benches/stim/walk_fast.pwl doc/channel_tt.png
 
@@ -51,7 +55,7 @@ clean:
 	rm -rf build
 
 # the project's tests: measurement code, then sign-off of every configuration
-check: netlist
+check: setup netlist
 	$(PYTHON) -m pytest -q tests
 	scripts/signoff_all.sh
 

@@ -16,10 +16,11 @@ Delay dispersion set the walk
    rail-to-rail node from its resting rail. The linear first stage added none. The comparator now has
    three resistor-loaded gain stages of about 5 after the first stage, so the final stage is switched
    within tens of picoseconds whatever the slope, and an 80 uA pair with three mirrors drives the
-   rail-to-rail node. The replayed dispersion fell from 331 ps to 108 ps, and walk_fast reads 127 ps.
+   rail-to-rail node. The replayed dispersion fell from 331 ps to 108 ps, and walk_fast reads 126.5 ps
+   at tt and at most 139.2 ps over the corners.
 
 Slow-range walk at ss_hot (open)
-   With the comparator above, walk_slow reads 212 ps at tt and 255.5 ps at ss_hot against 250 ps. The
+   With the comparator above, walk_slow reads 211.4 ps at tt and 254.3 ps at ss_hot against 250 ps. The
    slow CF crossing is shallower, so the same comparator dispersion costs more. Three further changes
    were tried on the replayed fast-range waveforms and each was worse than the 108 ps of the kept design:
 
@@ -114,11 +115,21 @@ Supply current
    The first assembly drew 5.02 mA at its operating point against the 5 mA limit, mostly because each
    comparator first stage needs about 0.5 mA to hold pp/pn at vdd - 0.73 V with a 0.7 ns pole. The
    transconductor pair was taken from 160 to 140 uA a side (copies scaled with it) and the vref follower
-   from 80 to 40 uA.
+   from 80 to 40 uA. The rate bench now reads 4.78 mA at tt, switching included.
 
 Restorer port list
    The loads of each restorer return to vref, which the restorer port list of the plan did not carry.
    cfd_blr has vref as its fourth port.
+
+Departures from the plan's numbers
+   Each comparator draws 0.85 mA against 0.28 mA in the cell table, because its first stage needs
+   about 0.5 mA to hold pp/pn at vdd - 0.73 V with a fast pole and the gain stages need 0.36 mA to stay
+   out of saturation. The transconductor copies are PMOS mirror outputs with NMOS returns rather than
+   NMOS copies with PMOS returns, which saves a mirror in the signal path. The delay filter carries
+   4.3 pF per node instead of about 2 pF (see Headroom of the stack). The total current is 4.78 mA
+   against the 5 mA limit and the 3.2 mA target. None of these changes a block, a signal path or a
+   loop, but the budgets of the plan no longer hold as written and need the same review before the
+   plan is revised.
 
 Measurement code
 ----------------

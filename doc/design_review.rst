@@ -37,20 +37,22 @@ does yet.
      - high
      - Copies biased at twice their peak, degenerated PMOS mirrors in cfd_gm, noise bandwidth set by
        the node and the comparator first stage.
-     - jitter, which prints each block's share of the noise.
+     - jitter, which prints each block's share of the noise. Still open: 57 ps at tt, most of it
+       from the restorer OTA.
    * - R4
      - A restorer OTA linear to +/-0.8 V had an input-referred offset of 13.5 mV at 3 sigma.
      - high
      - Each restorer senses the first-stage outputs of its comparator, so the loop nulls that stage
        and the OTA offset is divided by its gain.
-     - offset (30 seeded samples).
+     - offset (30 seeded samples). Still open: 87 mV at 3 sigma, from the fold sources of the
+       restorer OTA.
    * - R5
      - A comparator pair sized for its own offset loaded the summing node with up to 0.62 pF and took
        the restorer phase margin to 45.5 deg.
      - high
      - The comparator pair stays small because the loop nulls its offset. The deliberate RC sampling
        pole sits in cfd_blr.
-     - restorer_loop prints pm_cf_deg and pm_arm_deg at every corner.
+     - restorer_loop prints pm_cf_deg and pm_arm_deg at every corner (64.5 deg at least).
    * - R6
      - Offset at the comparator was missing from the walk budget.
      - medium
@@ -60,7 +62,8 @@ does yet.
      - Seven stacked devices of the delay chain were pushed into weak inversion at ss_hot.
      - medium
      - Five grounded-gate stages with the CF node at vdd - 0.8 V and biases from replica devices.
-     - Walk rows at ss_hot and ss_cold.
+     - Walk rows at ss_hot and ss_cold, met in the fast range. Stage four of the delay chain is at the
+       edge of saturation at ss_hot, which is open.
    * - R8
      - cf_baseline_shift and supply_current have only a maximum, and both come out negative, so a
        signed figure would pass at any size.

@@ -79,7 +79,7 @@ C {lab_pin.sym} 1060 450 0 1 {name=l47 lab=vref}
 C {lab_pin.sym} 1020 480 0 0 {name=l48 lab=vlevel}
 C {lab_pin.sym} 1060 510 0 1 {name=l49 lab=vss}
 C {lab_pin.sym} 1060 480 0 1 {name=l50 lab=vdd}
-T {40/0.45: follower, 1/gm near 1 kohm} 1100 440 0 0 0.2 0.2 {}
+T {40/0.45: follower, about 1.9 kohm at 40 uA} 1100 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1040 640 0 0 {name=CV model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
 C {lab_pin.sym} 1040 610 0 1 {name=l51 lab=vref}
 C {lab_pin.sym} 1040 670 0 1 {name=l52 lab=vss}

@@ -65,7 +65,7 @@ C {lab_pin.sym} 540 290 0 1 {name=l33 lab=xb}
 C {lab_pin.sym} 500 320 0 0 {name=l34 lab=pp}
 C {lab_pin.sym} 540 350 0 1 {name=l35 lab=t2}
 C {lab_pin.sym} 540 320 0 1 {name=l36 lab=vss}
-T {8/0.45: gm near 0.9 mS at 60 uA, gain about 5} 580 280 0 0 0.2 0.2 {}
+T {8/0.45: gm near 0.5 mS at 60 uA, gain about 3, fast enough not to saturate on the negative lobe} 580 280 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 520 480 0 0 {name=M5 l=0.45u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 450 0 1 {name=l37 lab=xa}
 C {lab_pin.sym} 500 480 0 0 {name=l38 lab=pn}
@@ -213,7 +213,7 @@ C {lab_pin.sym} 1060 1410 0 1 {name=l125 lab=y}
 C {lab_pin.sym} 1020 1440 0 0 {name=l126 lab=ib}
 C {lab_pin.sym} 1060 1470 0 1 {name=l127 lab=vss}
 C {lab_pin.sym} 1060 1440 0 1 {name=l128 lab=vss}
-T {about 1 uA pull-down, so q rests low at zero input; 0.1 mV at the input} 1100 1400 0 0 0.2 0.2 {}
+T {about 1 uA pull-down, so q rests low at zero input; trip point near +0.6 mV} 1100 1400 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1040 1600 0 0 {name=C7 model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 1040 1570 0 1 {name=l129 lab=y}
 C {lab_pin.sym} 1040 1630 0 1 {name=l130 lab=vss}

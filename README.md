@@ -10,30 +10,58 @@ sections III and IV). Continuous-time baseline restorers on the CF and arming pa
 pulse tails, and an arming latch with slow-rise-time reject gives the output.
 
 ```
-             dp/dn x2   +-----------+  cfp/cfn   +---------+ zc/zcb
- inp ---+--------------->| cfd_delay |-----+----->| cfd_cmp |--------+
-        | cfd_gm         | 5 poles   |     |      | (CF)    |        |
- inn ---+ up/un x1 ----->| 2 D(i)-i  |   +-v------+--+ pp/pn|        v
-        |                +-----------+   | cfd_blr (CF)|<---+   +---------+
-        |                                +-------------+        | cfd_arm |--> out
-        | ap/an x1/2                     +-------------+        |  (SRT)  |--> arm
-        +------------------------+------>| cfd_blr     |<---+   +---------+
-                        armp/armn|       | (arming)    |    |        ^
-                                 |       +-------------+  pp/pn      | ar/arb
-                                 +------------------------->+---------+
-                                                            | cfd_cmp |
-                                                            | (arming)|
-                                                            +---------+
- ibias, ithr, dsel --> cfd_bias: one 10 uA bias per block, vref, threshold thp/thn
+               dp/dn (x2)   +-------------+  cfp/cfn
+ inp --+--------+---------->|  cfd_delay  |---------+-------------------+
+       |        | up/un (x1)|  5 poles,   |         |                   v
+       | cfd_gm +---------->|  2 D(i) - i | +-------+-------+  pp/pn +-----------+ zc/zcb
+ inn --+        |           +-------------+ | cfd_blr (CF)  |<-------| cfd_cmp   |-------+
+                |                           +---------------+        | (CF)      |       v
+                | ap/an (x1/2), armp/armn                            +-----------+  +---------+
+                +-------------------+-------------------+                           | cfd_arm |--> out
+                                    |                   v                           |  (SRT)  |--> arm
+                            +-------+-------+  pp/pn +-----------+   ar/arb        +---------+
+                            | cfd_blr (arm) |<-------| cfd_cmp   |-------------------->^
+                            +---------------+        | (arming)  |
+                                                     +-----------+
+ ibias, ithr, dsel --> cfd_bias: a 10 uA bias for each block, vref, threshold thp/thn
 ```
 
 ## Results
 
-The figures below come from the CI run of `make check` on this commit, on the schematic netlists of the
-six leaf cells (no layout is extracted yet), with the kit's corner models. Corners are tt (3.3 V, 27 C),
-ss_hot (3.0 V, 85 C), ss_cold (3.0 V, 0 C) and ff_cold (3.6 V, 0 C).
+The figures below come from one run of `make check` in a fresh clone of commit 5edbd1b (21 minutes on
+8 cores), on the schematic netlists of the six leaf cells (no layout is extracted yet), with the kit's
+corner models. Later commits change only documents and the text notes of two schematics. Corners are
+tt (3.3 V, 27 C), ss_hot (3.0 V, 85 C), ss_cold (3.0 V, 0 C) and ff_cold (3.6 V, 0 C).
 
-RESULTS_TABLE
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold | State |
+|---|---|---|---|---|---|---|
+| walk_fast, LSO, peak to peak (ps) | 150 max | 126.5 | 139.2 | 113.6 | 124.7 | met |
+| walk_slow, BGO, peak to peak (ps) | 250 max | 211.4 | 254.3 | 148.7 | 233.2 | open at ss_hot |
+| cf_baseline_shift, 10 Mc/s LSO 100 mV (%) | 8 max | 5.63 | | | | met |
+| pm_cf_restorer (deg) | 50 min | 66.2 | 66.7 | 66.9 | 64.5 | met |
+| pm_arm_restorer (deg) | 50 min | 69.5 | 72.0 | 70.2 | 67.1 | met |
+| offset at 3 sigma, 30 mismatch samples (mV) | +/-6 | -84.7 to +87.3 | | | | open |
+| jitter_fast, estimate from .noise (ps rms) | 30 max | 57.0 | | | | open |
+| supply_current, mean over 10 Mc/s (mA) | 5 max | 4.78 | | | | met |
+| function_typical, errors at 10 Mc/s | 0 | 0 | | | | met |
+| function_corners, errors on isolated pulses | 0 | 0 | 0 | 0 | 0 | met |
+| startup, supply ramp to a channel that times its first pulse (us) | 2 max | 0.80 | 1.11 | 1.03 | 0.74 | met |
+| threshold_fast, arm output at 25.5 and 34.5 mV (errors) | 0 | 0 | 0 | 0 | 0 | met (project row) |
+| threshold_slow, the same for BGO (errors) | 0 | 0 | 0 | 0 | 0 | met (project row) |
+| model_fast, model_slow (ps) | 100 max | | | | | open, model not built |
+| walk_fast_low_rate, stretch (ps) | 80 max | 126.5 | 139.2 | 113.6 | 124.7 | stretch, missed |
+| baseline_sigma_poisson, stretch (%) | 30 max | | | | | stretch, model not built |
+
+Other figures of the same run at tt: the output follows the onset of a 100 mV LSO pulse by 15.16 ns
+(21.97 ns for BGO), the arming comparator leads the zero crossing by 6.4 ns (10.3 ns for BGO), and the
+restored CF peak is 138 mV (88 mV for BGO). The jitter bench gives 2.39 mV rms at the comparator
+first-stage output against a slope of 42.0 uV/ps there, with 57 % of the noise from the CF restorer,
+19 % from the transconductor and 19 % from the delay filter. The plots below come from `make plots`
+(walk_fast and walk_slow at tt, schematic) on the same circuits.
+
+![CF, arming node and output for a 100 mV and a 370 mV LSO pulse](doc/channel_tt.png)
+
+![Change of output delay with amplitude in both ranges](doc/delay_tt.png)
 
 Rows marked open stand in signoff/pending with their reason. The Verilog-A model, the drawing of
 cfd_delay and the datasheet are not built yet.
@@ -45,8 +73,10 @@ make channel    # netlist the schematics, run the channel on LSO pulses at tt, w
 make check      # tests of the measurement code, then sign-off of every configuration in signoff/
 ```
 
-`make sim BENCH=rate CORNER=ss_hot` runs one bench at one corner, `make plots` renews both plots in doc/,
-and `make stimuli` rewrites the committed pulse stimuli from the command in their first line.
+Both install the Python packages that the project imports (numpy, scipy, pytest, matplotlib) with pip
+first. `make sim BENCH=rate CORNER=ss_hot` runs one bench at one corner, `make plots` renews both plots in doc/,
+`make block CELL=cfd_cmp` runs one leaf cell on its own testbench at tt, and `make stimuli` rewrites the
+committed pulse stimuli from the command in their first line.
 
 ## Sign-off
 

@@ -12,7 +12,7 @@ SIMDIR = build/signoff/cfd.sim.$(1)/spec/$(1)/tt
 
 .PHONY: all setup netlist stimuli sim channel plots test signoff check block clean
 
-all: netlist test signoff
+all: check
 
 # python packages that the benches, tests and plots import
 setup:

@@ -291,20 +291,22 @@ def command_walk(args):
     time, out = table["time"], table["out"]
     level = args.vdd / 2.0
     errors, delays = count_errors(time, out, onsets, amplitudes, stop, level, args.threshold)
-    emit("errors", errors, "%d")
-    for i, delay in sorted(delays.items()):
-        emit("delay_%dmv_ns" % round(amplitudes[i] * 1e3), delay * 1e9)
+    figures = [("errors", errors, "%d")]
+    figures += [("delay_%dmv_ns" % round(amplitudes[i] * 1e3), d * 1e9, "%.4g") for i, d in sorted(delays.items())]
     reference = [i for i, a in enumerate(amplitudes) if abs(a - 0.1) < 1e-6]
     if reference:
         i = reference[0]
         start, end = windows(onsets, stop)[i]
         base = baseline(time, table["cf"], start - 50e-9, start - 1e-9)
-        emit("cf_peak_mv", pulse_peak(time, table["cf"], start, end, base) * 1e3)
+        figures.append(("cf_peak_mv", pulse_peak(time, table["cf"], start, end, base) * 1e3, "%.4g"))
         if i in delays:
-            emit("arm_lead_ns", arm_lead_ns(time, table["zc"], table["ar"], level, start, end, start + delays[i]))
+            lead = arm_lead_ns(time, table["zc"], table["ar"], level, start, end, start + delays[i])
+            figures.append(("arm_lead_ns", lead, "%.4g"))
     walk = walk_ps(delays, amplitudes, errors, args.threshold)
     if walk is not None:
-        emit("walk_ps", walk)
+        figures.append(("walk_ps", walk, "%.4g"))
+    for name, value, fmt in figures:
+        emit(name, value, fmt)
     return 0
 
 
@@ -322,9 +324,11 @@ def command_rate(args):
     onsets, amplitudes, stop = read_stimulus(args.stimulus)
     time = table["time"]
     errors, _ = count_errors(time, table["out"], onsets, amplitudes, stop, args.vdd / 2.0, args.threshold)
+    shift = baseline_shift_pct(time, table["cf"], onsets, 100e-9, 5)
+    current = mean_current_ma(time, table["idd"], onsets[0], stop)
     emit("errors", errors, "%d")
-    emit("cf_shift_pct", baseline_shift_pct(time, table["cf"], onsets, 100e-9, 5))
-    emit("idd_ma", mean_current_ma(time, table["idd"], onsets[0], stop))
+    emit("cf_shift_pct", shift)
+    emit("idd_ma", current)
     return 0
 
 

@@ -74,17 +74,34 @@ def test_output_before_the_first_pulse_counts(grid):
     assert errors == 1
 
 
-def test_baseline_shift_is_a_magnitude_of_the_peak():
+def shifted_train(shift):
     t = np.arange(0.0, 2e-6, 0.1e-9)
     onsets = 0.5e-6 + 100e-9 * np.arange(10)
     cf = np.zeros_like(t)
     for k, onset in enumerate(onsets):
-        shift = -0.004 if k >= 2 else 0.0
-        cf[t >= onset - 20e-9] = shift
-        cf[(t >= onset + 5e-9) & (t < onset + 10e-9)] = 0.1 + shift
-    assert cfdmeas.baseline_shift_pct(t, cf, onsets, 100e-9, 5) == pytest.approx(4.0, rel=1e-3)
-    assert cfdmeas.baseline_shift_pct(t, -cf * 0 + np.where(cf == -0.004, 0.004, cf), onsets, 100e-9, 5) == \
-        pytest.approx(4.0, rel=1e-3)
+        base = shift if k >= 2 else 0.0
+        cf[t >= onset - 20e-9] = base
+        cf[(t >= onset + 5e-9) & (t < onset + 10e-9)] = 0.1 + base
+    return t, cf, onsets
+
+
+def test_baseline_shift_is_a_magnitude_of_the_peak():
+    # a 4 mV shift of a 100 mV peak reads 4 % whichever way it goes
+    for shift in (-0.004, 0.004):
+        t, cf, onsets = shifted_train(shift)
+        assert cfdmeas.baseline_shift_pct(t, cf, onsets, 100e-9, 5) == pytest.approx(4.0, rel=1e-3)
+
+
+def test_walk_command_prints_nothing_when_a_later_step_fails(tmp_path, capsys):
+    stim = tmp_path / "s.pwl"
+    stim.write_text("* onsets_ns 500 800\n* amplitudes_mv 100 370\n* stop_ns 1100\n")
+    t = np.arange(0.0, 1.1e-6, 50e-12)
+    out = square_pulses(t, [515e-9, 815e-9], [20e-9, 20e-9])
+    # no arming edge at all, so the arming lead cannot be formed
+    zero = np.zeros_like(t)
+    write_table(tmp_path / "walk.dat", ["time", "out", "zc", "ar", "cf"], [t, out, out, zero, zero + 0.01 * (t > 505e-9)])
+    assert cfdmeas.main(["--dir", str(tmp_path), "walk", str(stim)]) == 1
+    assert capsys.readouterr().out == ""
 
 
 def test_mean_current_is_a_magnitude_in_ma():

@@ -28,9 +28,10 @@ pulse tails, and an arming latch with slow-rise-time reject gives the output.
 
 ## Results
 
-The figures below come from the run of `make check` in a fresh clone of commit c7ab8b3 (24 minutes on
+The figures below come from the run of `make check` in a fresh clone of commit 5d3d413 (21 minutes on
 8 cores), on the schematic netlists of the six leaf cells (no layout is extracted yet), with the kit's
-corner models. An earlier run of commit 5edbd1b, whose circuits are the same, gave the same figures. Corners are
+corner models. Earlier runs of commits 5edbd1b and c7ab8b3, whose circuits are the same, gave the same
+figures. Corners are
 tt (3.3 V, 27 C), ss_hot (3.0 V, 85 C), ss_cold (3.0 V, 0 C) and ff_cold (3.6 V, 0 C).
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | State |

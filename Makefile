@@ -10,7 +10,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 STIMULI := $(wildcard benches/stim/*.pwl)
 SIMDIR = build/signoff/cfd.sim.$(1)/spec/$(1)/tt
 
-.PHONY: all setup netlist stimuli sim channel plots test signoff check block clean
+.PHONY: all setup netlist stimuli sim channel plots test signoff check block clean crossings walk-mismatch
 
 all: check
 
@@ -65,3 +65,12 @@ block: build/netlist/$(CELL).spice
 	mkdir -p build/block/$(CELL)
 	cp build/netlist/$(CELL).spice $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/block/$(CELL)/
 	cd build/block/$(CELL) && PDK=ihp-sg13g2 ngspice -b $(CURDIR)/benches/block/tb_$(CELL).sp
+
+# short benches at the supply, temperature and passive corners that the signed corners leave out (not in CI)
+CROSSINGS := ss_cold_high,ff_hot_low,tt_bcs_hot,tt_bcs_cold,tt_wcs_hot,tt_wcs_cold
+crossings: netlist
+	signoff sim benches/sweeps/crossings.toml restorer_loop overload threshold_fast --corner $(CROSSINGS) --out build/crossings
+
+# walk at each of the 30 mismatch samples of the offset row, at tt (not in CI: about ten CPU-hours)
+walk-mismatch: netlist
+	signoff sim benches/sweeps/walk_mismatch.toml walk_fast walk_slow --corner tt --samples 30 --out build/walk_mismatch

@@ -100,12 +100,18 @@ def windows(onsets, stop):
 
 # figures
 
-def count_errors(time, out, onsets, amplitudes, stop, level, threshold, min_width=MIN_WIDTH, count_early=True):
-    """pulses without exactly the due number of outputs, outputs under 5 ns, and the delays of good ones"""
+def count_errors(time, out, onsets, amplitudes, stop, level, threshold, min_width=MIN_WIDTH, count_early=True,
+                 cuts=()):
+    """pulses without exactly the due number of outputs, outputs under 5 ns, and the delays of good ones
+
+    A cut (a range switch, say) ends the window of the pulse before it, so that what the cut itself
+    gives up to the next onset is judged apart.
+    """
     pulses = output_pulses(time, out, level)
     errors = 0
     delays = {}
     for i, (start, end) in enumerate(windows(onsets, stop)):
+        end = min([end] + [c for c in cuts if c > start])
         inside = [(r, w) for r, w in pulses if start <= r < end]
         due = 1 if amplitudes[i] * 1e3 > threshold else 0
         if len(inside) != due:
@@ -379,13 +385,34 @@ def command_startup(args):
     return 0
 
 
+def arm_threshold_pct(sweep, ppd, ar, threshold, level):
+    """effective arming threshold at the first-stage output against its nominal thp - thn, in %
+
+    The input is swept with the loop held, so the step of the first-stage output from its restored
+    baseline (zero input) to the trip point of ar is the threshold that a pulse must cross.
+    """
+    if threshold <= 0:
+        raise MeasureError("nominal threshold is not positive")
+    trip = trip_point(sweep, ar, level)
+    step = float(np.interp(trip, sweep, ppd) - np.interp(0.0, sweep, ppd))
+    return 100.0 * (step / threshold - 1.0)
+
+
 def command_offset(args):
-    table = read_table(os.path.join(args.dir, "offset.dat"), ["sweep", "cf", "zc"])
-    base = read_scalar(os.path.join(args.dir, "offset_base.txt"), "cf_base")
-    sweep, cf, zc = table["sweep"], table["cf"], table["zc"]
-    trip = trip_point(sweep, zc, args.vdd / 2.0)
-    cf_trip = float(np.interp(trip, sweep, cf))
-    emit("offset_mv", (cf_trip - base) * 1e3)
+    figures = []
+    for name in ("fast", "slow"):
+        table = read_table(os.path.join(args.dir, "offset_%s.dat" % name), ["sweep", "cf", "zc", "ppd", "ar"])
+        base_file = os.path.join(args.dir, "offset_base_%s.txt" % name)
+        sweep = table["sweep"]
+        if name == "fast":
+            trip = trip_point(sweep, table["zc"], args.vdd / 2.0)
+            cf_trip = float(np.interp(trip, sweep, table["cf"]))
+            offset = (cf_trip - read_scalar(base_file, "cf_base")) * 1e3
+        threshold = read_scalar(base_file, "threshold")
+        figures.append(("arm_threshold_%s_pct" % name,
+                        arm_threshold_pct(sweep, table["ppd"], table["ar"], threshold, args.vdd / 2.0)))
+    for name, value in [("offset_mv", offset)] + figures:
+        emit(name, value)
     return 0
 
 
@@ -428,13 +455,92 @@ def command_jitter(args):
     return 0
 
 
+def merge_stimuli(paths):
+    """onsets, amplitudes, the index of the file of each pulse, and the latest stop, in onset order"""
+    parts = [read_stimulus(path) for path in paths]
+    onsets = np.concatenate([p[0] for p in parts])
+    amplitudes = np.concatenate([p[1] for p in parts])
+    source = np.concatenate([np.full(len(p[0]), k) for k, p in enumerate(parts)])
+    order = np.argsort(onsets, kind="stable")
+    return onsets[order], amplitudes[order], source[order], max(p[2] for p in parts)
+
+
+def delay_changes(delays, source, files):
+    """largest spread of the output delays within each file's pulses; None where a delay is missing"""
+    changes = []
+    for k in range(files):
+        members = [i for i in np.nonzero(source == k)[0]]
+        if len(members) < 2:
+            raise MeasureError("each range needs two pulses to compare")
+        if any(i not in delays for i in members):
+            changes.append(None)
+        else:
+            values = [delays[i] for i in members]
+            changes.append(max(values) - min(values))
+    return changes
+
+
+def command_mode(args):
+    table = read_table(os.path.join(args.dir, "mode.dat"), ["time", "out"])
+    onsets, amplitudes, source, stop = merge_stimuli(args.stimuli)
+    switches = [float(x) * 1e-9 for x in args.switches_ns.split(",")]
+    level = args.vdd / 2.0
+    errors, delays = count_errors(table["time"], table["out"], onsets, amplitudes, stop, level, args.threshold,
+                                  cuts=switches)
+    after = [min([t for t in onsets if t > switch] + [stop]) for switch in switches]
+    at_switch = sum(1 for rise, _ in output_pulses(table["time"], table["out"], level)
+                    if any(switch <= rise < end for switch, end in zip(switches, after)))
+    changes = delay_changes(delays, source, len(args.stimuli))
+    # a missing delay is already an error of its pulse
+    errors += sum(1 for c in changes if c is not None and c > args.delay_tolerance_ps * 1e-12)
+    emit("errors", errors, "%d")
+    emit("switch_outputs", at_switch, "%d")
+    for path, change in zip(args.stimuli, changes):
+        if change is not None:
+            name = os.path.splitext(os.path.basename(path))[0]
+            emit("delay_change_%s_ps" % name, change * 1e12)
+    return 0
+
+
+def command_overload(args):
+    table = read_table(os.path.join(args.dir, "overload.dat"), ["time", "out", "cf", "armd"])
+    onsets, amplitudes, stop = read_stimulus(args.stimulus)
+    time = table["time"]
+    errors, delays = count_errors(time, table["out"], onsets, amplitudes, stop, args.vdd / 2.0, args.threshold)
+    small = [i for i, a in enumerate(amplitudes) if a == amplitudes.min()]
+    if len(small) != 2 or small[0] != 0 or small[1] != len(onsets) - 1:
+        raise MeasureError("the overload stimulus needs the small pulse first and last")
+    first, last = small
+    emit("errors", errors, "%d")
+    for name in ("cf", "armd"):
+        before = [baseline(time, table[name], onsets[i] - 6e-9, onsets[i] - 1e-9) for i in (first, last)]
+        emit("%s_base_shift_mv" % name, (before[1] - before[0]) * 1e3)
+    if errors == 0 and first in delays and last in delays:
+        emit("recovery_ps", abs(delays[last] - delays[first]) * 1e12)
+    return 0
+
+
+def command_noise(args):
+    table = read_table(os.path.join(args.dir, "noise.dat"), ["time", "out", "ppd"])
+    onsets, amplitudes, stop = read_stimulus(args.stimulus)
+    time = table["time"]
+    errors, _ = count_errors(time, table["out"], onsets, amplitudes, stop, args.vdd / 2.0, args.threshold)
+    quiet = (time >= onsets[0] - 200e-9) & (time < onsets[0] - 1e-9)
+    if np.count_nonzero(quiet) < 100:
+        raise MeasureError("too few samples ahead of the first pulse for the noise level")
+    level = table["ppd"][quiet]
+    emit("errors", errors, "%d")
+    emit("noise_pp_mv", float(np.std(level)) * 1e3)
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "3.3")))
     parser.add_argument("--threshold", type=float, default=THRESHOLD_MV, help="pulses above this (mV) are due an output")
     sub = parser.add_subparsers(dest="command", required=True)
-    for name in ("walk", "threshold", "rate", "startup", "jitter"):
+    for name in ("walk", "threshold", "rate", "startup", "jitter", "overload", "noise"):
         p = sub.add_parser(name)
         p.add_argument("stimulus")
         if name == "startup":
@@ -442,11 +548,16 @@ def main(argv=None):
             p.add_argument("--delay-tolerance-ps", type=float, default=100.0)
         if name == "jitter":
             p.add_argument("--blocks", default="xgm,xdelay,xblrcf,xcmpcf,xbias,xblrarm,xcmparm,xarm")
+    p = sub.add_parser("mode")
+    p.add_argument("stimuli", nargs="+", help="one stimulus a range, each with its pulses of one amplitude")
+    p.add_argument("--switches-ns", required=True, help="comma list of the times dsel changes")
+    p.add_argument("--delay-tolerance-ps", type=float, default=100.0)
     sub.add_parser("loop")
     sub.add_parser("offset")
     args = parser.parse_args(argv)
     handler = {"walk": command_walk, "threshold": command_threshold, "rate": command_rate, "loop": command_loop, "startup": command_startup,
-               "offset": command_offset, "jitter": command_jitter}[args.command]
+               "offset": command_offset, "jitter": command_jitter, "mode": command_mode,
+               "overload": command_overload, "noise": command_noise}[args.command]
     try:
         return handler(args)
     except MeasureError as error:

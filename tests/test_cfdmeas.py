@@ -324,3 +324,144 @@ def test_startup_without_timing_prints_no_settle(tmp_path, capsys):
     startup_case(tmp_path, 230e-9, 15.3e-9)
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert "settle_us" not in printed
+
+
+def printed_figures(capsys):
+    return dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+
+
+def mode_case(tmp_path, fast_delays, slow_delays, extra=()):
+    fast = tmp_path / "mode_fast.pwl"
+    slow = tmp_path / "mode_slow.pwl"
+    fast.write_text("* onsets_ns 300 3200\n* amplitudes_mv 100 100\n* stop_ns 3700\n")
+    slow.write_text("* onsets_ns 1200 2200\n* amplitudes_mv 100 100\n* stop_ns 3700\n")
+    t = np.arange(0.0, 3.7e-6, 20e-12)
+    rises = [300e-9 + fast_delays[0], 1200e-9 + slow_delays[0], 2200e-9 + slow_delays[1],
+             3200e-9 + fast_delays[1]] + list(extra)
+    write_table(tmp_path / "mode.dat", ["time", "out"], [t, square_pulses(t, rises, [8e-9] * len(rises))])
+    return cfdmeas.main(["--dir", str(tmp_path), "mode", "--switches-ns", "700,2700", str(fast), str(slow)])
+
+
+def test_mode_delay_changes_per_range(tmp_path, capsys):
+    assert mode_case(tmp_path, (15.0e-9, 15.04e-9), (22.0e-9, 21.92e-9)) == 0
+    printed = printed_figures(capsys)
+    assert printed["errors"] == "0"
+    assert float(printed["delay_change_mode_fast_ps"]) == pytest.approx(40.0, abs=0.5)
+    assert float(printed["delay_change_mode_slow_ps"]) == pytest.approx(80.0, abs=0.5)
+
+
+def test_mode_late_pulse_after_a_switch_counts_in_either_range(tmp_path, capsys):
+    # 150 ps late after the switch, first in the fast range, then in the slow one
+    assert mode_case(tmp_path, (15.0e-9, 15.15e-9), (22.0e-9, 22.0e-9)) == 0
+    assert printed_figures(capsys)["errors"] == "1"
+    assert mode_case(tmp_path, (15.0e-9, 15.0e-9), (22.15e-9, 22.0e-9)) == 0
+    assert printed_figures(capsys)["errors"] == "1"
+
+
+def test_mode_output_at_a_switch_is_counted_apart(tmp_path, capsys):
+    assert mode_case(tmp_path, (15e-9, 15e-9), (22e-9, 22e-9), extra=[2720e-9]) == 0
+    printed = printed_figures(capsys)
+    assert printed["errors"] == "0"
+    assert printed["switch_outputs"] == "1"
+
+
+def test_mode_missing_and_extra_outputs(tmp_path, capsys):
+    # a second output after the slow reference pulse
+    assert mode_case(tmp_path, (15e-9, 15e-9), (22e-9, 22e-9), extra=[2260e-9]) == 0
+    assert printed_figures(capsys)["errors"] == "1"
+    (tmp_path / "mode.dat").unlink()
+    assert cfdmeas.main(["--dir", str(tmp_path), "mode", "--switches-ns", "700,2700", str(tmp_path / "mode_fast.pwl"),
+                         str(tmp_path / "mode_slow.pwl")]) == 1
+    assert capsys.readouterr().out == ""
+
+
+def overload_case(tmp_path, delays, cf_last=0.0):
+    stim = tmp_path / "overload.pwl"
+    stim.write_text("* onsets_ns 300 700 900\n* amplitudes_mv 100 740 100\n* stop_ns 1300\n")
+    t = np.arange(0.0, 1.3e-6, 20e-12)
+    onsets = [300e-9, 700e-9, 900e-9]
+    out = square_pulses(t, [o + d for o, d in zip(onsets, delays)], [8e-9] * 3)
+    cf = np.where((t > 880e-9) & (t < 900e-9), cf_last, 0.0)
+    write_table(tmp_path / "overload.dat", ["time", "out", "cf", "armd"], [t, out, cf, -cf])
+    return cfdmeas.main(["--dir", str(tmp_path), "overload", str(stim)])
+
+
+def test_overload_recovery_is_a_magnitude(tmp_path, capsys):
+    assert overload_case(tmp_path, [15.0e-9, 14.0e-9, 15.06e-9], cf_last=-0.004) == 0
+    printed = printed_figures(capsys)
+    assert float(printed["recovery_ps"]) == pytest.approx(60.0, abs=0.5)
+    assert float(printed["cf_base_shift_mv"]) == pytest.approx(-4.0, abs=0.01)
+    assert float(printed["armd_base_shift_mv"]) == pytest.approx(4.0, abs=0.01)
+    assert overload_case(tmp_path, [15.06e-9, 14.0e-9, 15.0e-9]) == 0
+    assert float(printed_figures(capsys)["recovery_ps"]) == pytest.approx(60.0, abs=0.5)
+
+
+def test_overload_without_the_late_output_prints_no_recovery(tmp_path, capsys):
+    stim = tmp_path / "overload.pwl"
+    stim.write_text("* onsets_ns 300 700 900\n* amplitudes_mv 100 740 100\n* stop_ns 1300\n")
+    t = np.arange(0.0, 1.3e-6, 20e-12)
+    out = square_pulses(t, [315e-9, 714e-9], [8e-9, 8e-9])
+    write_table(tmp_path / "overload.dat", ["time", "out", "cf", "armd"], [t, out, 0 * t, 0 * t])
+    assert cfdmeas.main(["--dir", str(tmp_path), "overload", str(stim)]) == 0
+    printed = printed_figures(capsys)
+    assert printed["errors"] == "1"
+    assert "recovery_ps" not in printed
+    # the small pulses must come first and last
+    stim.write_text("* onsets_ns 300 700 900\n* amplitudes_mv 740 100 100\n* stop_ns 1300\n")
+    assert cfdmeas.main(["--dir", str(tmp_path), "overload", str(stim)]) == 1
+
+
+def test_noise_counts_outputs_and_gives_the_level(tmp_path, capsys):
+    stim = tmp_path / "noise.pwl"
+    stim.write_text("* onsets_ns 300 800 1300\n* amplitudes_mv 15 100 370\n* stop_ns 1800\n")
+    t = np.arange(0.0, 1.8e-6, 0.5e-9)
+    rng = np.random.default_rng(5)
+    ppd = 0.7 + 2e-3 * rng.standard_normal(len(t))
+    # one output on the 15 mV pulse, a double output on the 100 mV one
+    out = square_pulses(t, [310e-9, 815e-9, 830e-9, 1315e-9], [8e-9, 8e-9, 8e-9, 8e-9])
+    write_table(tmp_path / "noise.dat", ["time", "out", "ppd"], [t, out, ppd])
+    assert cfdmeas.main(["--dir", str(tmp_path), "noise", str(stim)]) == 0
+    printed = printed_figures(capsys)
+    assert printed["errors"] == "2"
+    assert float(printed["noise_pp_mv"]) == pytest.approx(2.0, rel=0.15)
+    write_table(tmp_path / "noise.dat", ["time", "out"], [t, out])
+    assert cfdmeas.main(["--dir", str(tmp_path), "noise", str(stim)]) == 1
+
+
+def offset_case(tmp_path, cf_trip_mv, arm_trips, thresholds=(0.034, 0.020)):
+    sweep = np.arange(-0.1, 0.1 + 1e-9, 50e-6)
+    for name, arm_trip, threshold in zip(("fast", "slow"), arm_trips, thresholds):
+        cf = 1.65 * sweep + 0.002
+        # the cf comparator trips where cf is cf_trip_mv above its restored baseline of 2 mV
+        zc = np.where(cf > 0.002 + cf_trip_mv * 1e-3, VDD, 0.0)
+        ppd = 2.0 * sweep - threshold
+        ar = np.where(ppd > arm_trip, VDD, 0.0)
+        write_table(tmp_path / ("offset_%s.dat" % name), ["sweep", "cf", "zc", "ppd", "ar"],
+                    [sweep, cf, zc, ppd, ar])
+        (tmp_path / ("offset_base_%s.txt" % name)).write_text(
+            "cf_base = 2.0e-03\nthreshold = %.6e\n" % threshold)
+    return cfdmeas.main(["--dir", str(tmp_path), "offset"])
+
+
+def test_offset_and_arming_thresholds_from_known_trips(tmp_path, capsys):
+    # cf trips 3 mV above its baseline; the arming trips lie 10 % above and 20 % below nominal
+    assert offset_case(tmp_path, 3.0, (0.0034, -0.004)) == 0
+    printed = printed_figures(capsys)
+    assert float(printed["offset_mv"]) == pytest.approx(3.0, abs=0.1)
+    assert float(printed["arm_threshold_fast_pct"]) == pytest.approx(10.0, abs=0.4)
+    assert float(printed["arm_threshold_slow_pct"]) == pytest.approx(-20.0, abs=0.6)
+    assert offset_case(tmp_path, -3.0, (-0.004, 0.002)) == 0
+    printed = printed_figures(capsys)
+    assert float(printed["offset_mv"]) == pytest.approx(-3.0, abs=0.1)
+    assert float(printed["arm_threshold_fast_pct"]) == pytest.approx(-11.76, abs=0.4)
+    assert float(printed["arm_threshold_slow_pct"]) == pytest.approx(10.0, abs=0.6)
+
+
+def test_offset_without_the_slow_sweep_prints_nothing(tmp_path, capsys):
+    assert offset_case(tmp_path, 1.0, (0.0, 0.0)) == 0
+    capsys.readouterr()
+    (tmp_path / "offset_slow.dat").unlink()
+    assert cfdmeas.main(["--dir", str(tmp_path), "offset"]) == 1
+    assert capsys.readouterr().out == ""
+    with pytest.raises(MeasureError):
+        cfdmeas.arm_threshold_pct(np.array([0.0, 1.0]), np.array([0.0, 1.0]), np.array([0.0, VDD]), -0.01, VDD / 2)

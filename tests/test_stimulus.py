@@ -44,12 +44,35 @@ def test_train_adds_the_tail_of_the_previous_pulse():
 
 
 def test_onsets_are_seeded():
-    a = stimulus.onset_times(1e-6, 1e-7, 5, 3, 1e-9)
-    b = stimulus.onset_times(1e-6, 1e-7, 5, 3, 1e-9)
-    c = stimulus.onset_times(1e-6, 1e-7, 5, 4, 1e-9)
+    nominal = 1e-6 + 1e-7 * np.arange(5)
+    a = stimulus.dithered(nominal, 3, 1e-9)
+    b = stimulus.dithered(nominal, 3, 1e-9)
+    c = stimulus.dithered(nominal, 4, 1e-9)
     assert np.array_equal(a, b)
     assert not np.array_equal(a, c)
-    assert np.all((a - (1e-6 + 1e-7 * np.arange(5)) >= 0) & (a - (1e-6 + 1e-7 * np.arange(5)) < 1e-9))
+    assert np.all((a - nominal >= 0) & (a - nominal < 1e-9))
+
+
+def test_listed_onsets_and_their_checks(tmp_path):
+    out = tmp_path / "x.pwl"
+    stimulus.main(["--shape", "lso", "--amplitudes-mv", "100,740", "--onsets-ns", "300,900", "--stop-ns", "1200",
+                   "--seed", "1", "--dither-ns", "0", "--output", str(out)])
+    header = out.read_text().splitlines()
+    assert "* onsets_ns 300.0000 900.0000" in header
+    assert "* amplitudes_mv 100 740" in header
+    for bad in (["--onsets-ns", "900,300", "--stop-ns", "1200"], ["--onsets-ns", "300,900"],
+                ["--onsets-ns", "300,900", "--stop-ns", "1200", "--spacing-ns", "100"], []):
+        with pytest.raises(SystemExit):
+            stimulus.main(["--shape", "lso", "--amplitudes-mv", "100", "--seed", "1", "--output", str(out)] + bad)
+
+
+def test_nodes_with_a_space_survive_the_header(tmp_path):
+    out = tmp_path / "x.pwl"
+    stimulus.main(["--shape", "bgo", "--amplitudes-mv", "100", "--spacing-ns", "500", "--seed", "2",
+                   "--name", "vslow", "--nodes", "src mid", "--output", str(out)])
+    lines = out.read_text().splitlines()
+    assert "'src mid'" in lines[0]
+    assert any(line.startswith("vslow src mid pwl(") for line in lines)
 
 
 def test_bad_arguments_fail(tmp_path):

@@ -1,0 +1,35 @@
+mode: range switched while the channel runs, fast to slow and back
+.include spice/cfd_channel.spice
+.include benches/stim/mode_fast.pwl
+.include benches/stim/mode_slow.pwl
+
+xdut vdd 0 inp inn ibias ithr dsel out arm cfd_channel
+vdd vdd 0 {vdd}
+vbias bsup 0 {vdd}
+iibias bsup ibias 20u
+iithr bsup ithr 30u
+
+* slow range from 700 ns to 2700 ns, each switch 500 ns ahead of a pulse
+vdsel dsel 0 pwl(0 0 700n 0 701n {vdd} 2700n {vdd} 2701n 0)
+
+* lso and bgo sources in series, through 50 ohm
+vcm cm 0 1.65
+rsrc src inp 50
+rcm cm inn 50
+
+cout out 0 50f
+carm arm 0 50f
+.option method=gear reltol=1e-4
+
+.control
+set num_threads=1
+save v(out) v(dsel) v(xdut.xcore.cfp) v(xdut.xcore.cfn)
+tran 20p 3.7u 0 100p
+let out = v(out)
+let dsel = v(dsel)
+let cf = v(xdut.xcore.cfp) - v(xdut.xcore.cfn)
+set wr_singlescale
+set wr_vecnames
+wrdata mode.dat out dsel cf
+.endc
+.end

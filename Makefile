@@ -10,7 +10,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 STIMULI := $(wildcard benches/stim/*.pwl)
 SIMDIR = build/signoff/cfd.sim.$(1)/spec/$(1)/tt
 
-.PHONY: all setup netlist stimuli sim channel plots test signoff check block clean
+.PHONY: all setup netlist layout layout-picture stimuli sim channel plots test signoff check block clean
 
 all: check
 
@@ -23,6 +23,19 @@ netlist: $(NETLISTS)
 build/netlist/%.spice: xschem/%.sch xschem/%.sym scripts/netlist.sh
 	scripts/netlist.sh $< $@
 
+# cfd_delay drawn by the kit's magic generators, written to build/layout
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+layout: build/layout/cfd_delay.gds
+
+build/layout/cfd_delay.gds: layout/cfd_delay.tcl
+	rm -f $@
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/cfd_delay.tcl < /dev/null > build/layout/magic.log 2>&1
+	test -s $@ || { tail -20 build/layout/magic.log; exit 1; }
+
+layout-picture: build/layout/cfd_delay.gds
+	cp build/layout/cfd_delay.png doc/cfd_delay_layout.png
+
 # stimuli are committed; this rewrites each from the command in its first line
 stimuli:
 	for f in $(STIMULI); do \
@@ -30,15 +43,15 @@ stimuli:
 	done
 
 # one bench at one corner
-sim: netlist
+sim: netlist layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # main job: the channel on lso pulses at tt, with its plot
-channel: setup netlist
+channel: setup netlist layout
 	signoff sim $(CONFIG) walk_fast --corner tt
 	$(PYTHON) scripts/plot_channel.py $(call SIMDIR,walk_fast)/walk.dat benches/stim/walk_fast.pwl doc/channel_tt.png
 
-plots: netlist
+plots: netlist layout
 	signoff sim $(CONFIG) walk_fast --corner tt
 	signoff sim $(CONFIG) walk_slow --corner tt
 	$(PYTHON) scripts/plot_channel.py $(call SIMDIR,walk_fast)/walk.dat benches/stim/walk_fast.pwl doc/channel_tt.png
@@ -48,14 +61,14 @@ plots: netlist
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlist
+signoff: netlist layout
 	signoff run $(CONFIG)
 
 clean:
 	rm -rf build
 
 # the project's tests: measurement code, then sign-off of every configuration
-check: setup netlist
+check: setup netlist layout
 	$(PYTHON) -m pytest -q tests
 	scripts/signoff_all.sh
 

@@ -51,19 +51,23 @@ def classify(found):
     stack, levels, switches = [], [], []
     chain = {net: side for side, nets in STAGE_NETS.items() for net in nets}
     for name, d, g, s, b, model in found:
-        if model.endswith("nmos") and re.fullmatch(r"g[1-5]", g) and d in chain and s in chain:
-            stack.append((name, "n", f"stage {g[1]}{chain[s]}"))
-        elif model.endswith("nmos") and g == "ib" and d in ("dp", "dn"):
-            stack.append((name, "n", f"sink {chain[d]}"))
-        elif model.endswith("pmos") and g == "pbias" and d in ("cfp", "cfn"):
-            stack.append((name, "p", f"return {chain[d]}"))
-        elif model.endswith("pmos") and g == "pbr" and re.fullmatch(r"g[1-5]", d):
-            levels.append((name, "p", f"level {d[1]}"))
-        elif model.endswith("nmos") and g == "dselon" and d in chain:
-            switches.append((name, "n", f"switch at {d}"))
+        # an extracted netlist may give drain and source either way round
+        ends = {d, s}
+        if model.endswith("nmos") and re.fullmatch(r"g[1-5]", g) and ends <= set(chain):
+            low = min(ends, key=lambda net: STAGE_NETS[chain[net]].index(net))
+            stack.append((name, "n", f"stage {g[1]}{chain[low]}"))
+        elif model.endswith("nmos") and g == "ib" and ends & {"dp", "dn"}:
+            stack.append((name, "n", f"sink {chain[(ends & {'dp', 'dn'}).pop()]}"))
+        elif model.endswith("pmos") and g == "pbias" and ends & {"cfp", "cfn"}:
+            stack.append((name, "p", f"return {chain[(ends & {'cfp', 'cfn'}).pop()]}"))
+        elif model.endswith("pmos") and g == "pbr" and any(re.fullmatch(r"g[1-5]", net) for net in ends):
+            level = next(net for net in ends if re.fullmatch(r"g[1-5]", net))
+            levels.append((name, "p", f"level {level[1]}"))
+        elif model.endswith("nmos") and g == "dselon" and ends & set(chain):
+            switches.append((name, "n", f"switch at {(ends & set(chain)).pop()}"))
     kinds = {what.split()[0] for _, _, what in stack}
     stages = {what for _, _, what in stack if what.startswith("stage")}
-    if kinds != {"stage", "sink", "return"} or len(stages) != 10 or len(levels) < 5 or len({w for *_, w in switches}) != 10:
+    if kinds != {"stage", "sink", "return"} or len(stages) != 10 or len({w for *_, w in levels}) != 5 or len({w for *_, w in switches}) != 10:
         fail(f"the netlist does not show the filter's devices (stack {len(stack)}, levels {len(levels)}, switches {len(switches)})")
     return stack, levels, switches
 

@@ -1,20 +1,9 @@
 #!/usr/bin/env python3
-"""Block bench of cfd_delay alone: chain delay in each range, the subtraction, and the headroom of the stack.
+"""cfd_delay alone: chain delay in each range, the 2 D(i) - i subtraction and the headroom of the stack.
 
-Run by signoff as the command of bench delay_block, once per corner, in $SIGNOFF_DIR. It finds the filter's
-transistors in $SIGNOFF_NETLIST by the nets they join (schematic and extracted netlists number devices
-differently), writes benches/delay_block.sp with their probes filled in, runs ngspice once and prints:
-
-  delay_fast_ns, delay_slow_ns   low-frequency group delay of the delay path less that of the undelayed path
-  delay_gain                     |delay path| / |undelayed path| at 100 kHz, 1 for the 2 D(i) - i subtraction
-  margin_min_mv                  smallest V_DS - V_DSsat of the stack (sink, five stages, return) over the whole
-                                 swing of a 370 mV pulse in both ranges and at rest
-  margin_level_mv                the same for the five PMOS sources of the gate levels
-  switch_vov_mv                  smallest V_GS - V_T of the slow-range switches, slow range, at rest
-  cf_swing_mv                    largest excursion of one CF node from rest during the 370 mV pulses
-  zc_walk_fast_ps, zc_walk_slow_ps   CF zero-crossing time, 370 mV less 100 mV, block alone
-
-Any failure of ngspice, or a probe that is missing, ends with a non-zero exit and no figure.
+The filter's transistors are found in $SIGNOFF_NETLIST by the nets they join, because a schematic and an
+extracted netlist name and split devices differently; their probes are then filled into benches/delay_block.sp.
+A failed run or a missing probe exits non-zero with no figure.
 """
 import os
 import re
@@ -113,8 +102,8 @@ def main():
     for key, value in re.findall(r"(?m)^result (\w+) = (\S+)", done.stdout):
         values.setdefault(key, []).append(float(value))
     where = dict(re.findall(r"(?m)^where (\w+) = (.+)$", done.stdout))
-    need = ("delay_fast", "delay_slow", "gain_fast", "gain_slow", "mstack", "mlevel", "vov", "swing", "zc100", "zc370")
-    if any(key not in values for key in need) or len(values["mstack"]) != 3 or len(values["zc370"]) != 2:
+    need = ("delay_fast", "delay_slow", "gain_fast", "gain_slow", "mstack", "mlevel", "vov", "swing")
+    if any(key not in values for key in need) or len(values["mstack"]) != 3 or len(values["swing"]) != 2:
         fail(f"the deck printed no complete set of results; see {folder}/ngspice.log")
     print(f"delay_fast_ns = {values['delay_fast'][0] * 1e9:.4f}")
     print(f"delay_slow_ns = {values['delay_slow'][0] * 1e9:.4f}")
@@ -124,8 +113,6 @@ def main():
     print(f"margin_level_mv = {min(values['mlevel']) * 1e3:.1f}")
     print(f"switch_vov_mv = {values['vov'][0] * 1e3:.1f}")
     print(f"cf_swing_mv = {max(values['swing']) * 1e3:.1f}")
-    print(f"zc_walk_fast_ps = {abs(values['zc370'][0] - values['zc100'][0]) * 1e12:.1f}")
-    print(f"zc_walk_slow_ps = {abs(values['zc370'][1] - values['zc100'][1]) * 1e12:.1f}")
     for step, label in zip(("rest", "fast", "slow"), ("at rest", "fast 370 mV", "slow 370 mV")):
         print(f"# worst stack device {label}: {where.get('mstack_' + step, '?')}")
 

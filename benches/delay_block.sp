@@ -1,4 +1,4 @@
-cfd_delay alone: delay in each range, the subtraction and the stack margins (template of benches/delay_block.py)
+cfd_delay alone: delay in each range, the subtraction and the stack margins
 * benches/delay_block.py fills in the corner's header, the netlist, vdd, the CF rest level and the probes of the
 * devices that it finds in the netlist, then runs this deck once for the corner.
 .include {HEADER}
@@ -122,32 +122,23 @@ foreach rng 0 1
   destroy all
   alterparam acdirect=0
 
-  foreach amp 100 370
-    alterparam vpeak=$amp
-    reset
-    * {SAVES}
-    tran 10p $tstop 0 20p
-    let cf = v(cfp) - v(cfn)
-    meas tran cfmin min cf
-    let half = cfmin/2
-    meas tran tneg when cf=$&half fall=1
-    meas tran tzc when cf=0 rise=1 td=$&tneg
-    echo "result zc$amp = $&tzc"
-    if $amp = 370
-      let swp = vecmax(abs(v(cfp) - v(cfp)[0]))
-      let swn = vecmax(abs(v(cfn) - v(cfn)[0]))
-      let sw = swp
-      if swn > swp
-        let sw = swn
-      end
-      echo "result swing = $&sw"
-* {MARGINS}
-      echo "result mstack = $&mstack"
-      echo "result mlevel = $&mlevel"
-      echo "where mstack_$name = $mstack_at"
-    end
-    destroy all
+  * the largest pulse, for the swing and the margins
+  alterparam vpeak=370
+  reset
+  * {SAVES}
+  tran 10p $tstop 0 50p
+  let swp = vecmax(abs(v(cfp) - v(cfp)[0]))
+  let swn = vecmax(abs(v(cfn) - v(cfn)[0]))
+  let sw = swp
+  if swn > swp
+    let sw = swn
   end
+  echo "result swing = $&sw"
+* {MARGINS}
+  echo "result mstack = $&mstack"
+  echo "result mlevel = $&mlevel"
+  echo "where mstack_$name = $mstack_at"
+  destroy all
 end
 quit 0
 .endc

@@ -132,7 +132,7 @@ proc poly_res {name w l x y cls nets} {
 # nx units of cap_cmim in a row, plates joined; top plate to a TopMetal1 tab, bottom plate riser unless joined to a neighbour
 proc caps {name nx x y top bottom} {
     box [fmt $x]um [fmt $y]um [fmt $x]um [fmt $y]um
-    magic::gencell sg13g2::cap_cmim $name w 28.8 l 28.8 nx $nx ny 1
+    magic::gencell sg13g2::cap_cmim $name w 28.5 l 28.5 nx $nx ny 1
     lassign [bbox $name] x1 y1 x2 y2
     move [fmt [expr {$x - $x1}]]um [fmt [expr {$y - $y1}]]um
     lassign [bbox $name] x1 y1 x2 y2
@@ -149,7 +149,7 @@ proc caps {name nx x y top bottom} {
         via via4 $xb [expr {$y1 + 1.0}]
         riser $bottom $xb [expr {$y1 + 1.0}]
     }
-    return [list $x1 $x2]
+    return [list $x1 $x2 $y2]
 }
 
 # ---- transistor rows, bottom to top ----
@@ -244,7 +244,9 @@ foreach r $risers { if {[lsearch -exact $nets [lindex $r 0]] < 0} { lappend nets
 set ports {vdd vss dsel ib dp dn up un cfp cfn}
 set ytrack 126.0
 set track {}
-foreach net [concat $ports [lsort [lmap n $nets { expr {[lsearch -exact $ports $n] < 0 ? $n : [continue]} }]]] {
+set inner {}
+foreach net [lsort $nets] { if {$net ni $ports} { lappend inner $net } }
+foreach net [concat $ports $inner] {
     set half [expr {$net in {vdd vss} ? 0.75 : 0.3}]
     dict set track $net [list [expr {$ytrack + $half}] $half]
     set ytrack [expr {$ytrack + 2.0 * $half + 0.9}]
@@ -256,8 +258,8 @@ foreach k {1 2 3 4 5} {
     lassign [dict get $below $k] sp sn
     set x 0.0
     foreach {name nx top bottom} [list CS${k}p 5 $sp vss CS${k}n 5 $sn "" CG$k 1 g$k "" CD$k 2 y${k}p y${k}n] {
-        lassign [caps $name $nx $x $ycap $top $bottom] x1 x2
-        if {$bottom eq "" } { rect metal5 [expr {$x - 3.0}] $ycap $x1 [expr {$ycap + 30.0}] }
+        lassign [caps $name $nx $x $ycap $top $bottom] x1 x2 y2
+        if {$bottom eq ""} { rect metal5 [expr {$x - 3.0}] $ycap $x1 $y2 }
         set x [expr {$x2 + 3.0}]
     }
     set ycap [expr {$ycap + 37.0}]

@@ -132,7 +132,7 @@ proc poly_res {name w l x y cls nets} {
 # nx units of cap_cmim in a row, plates joined; top plate to a TopMetal1 tab, bottom plate riser unless joined to a neighbour
 proc caps {name nx x y top bottom} {
     box [fmt $x]um [fmt $y]um [fmt $x]um [fmt $y]um
-    magic::gencell sg13g2::cap_cmim $name w 28.5 l 28.5 nx $nx ny 1
+    magic::gencell sg13g2::cap_cmim $name w 28.2 l 28.2 nx $nx ny 1
     lassign [bbox $name] x1 y1 x2 y2
     move [fmt [expr {$x - $x1}]]um [fmt [expr {$y - $y1}]]um
     lassign [bbox $name] x1 y1 x2 y2
@@ -154,7 +154,7 @@ proc caps {name nx x y top bottom} {
 
 # ---- transistor rows, bottom to top ----
 set gap 3.0
-set rowy {A 0.0 B 22.0 C 46.0 D 84.0}
+set rowy {A 0.0 B 22.0 C 58.0 D 96.0}
 set rowend {}
 
 # row A: pmos, each in its own well ring
@@ -179,7 +179,8 @@ foreach {name w l nf nets} {
 }
 dict set rowend A $x
 
-# row B: the five stages, each side split in two halves placed p n n p
+# row B: the five stages, each side split in two halves placed p n n p. Fingers are long because
+# each one is a device of its own in the extracted netlist that the channel benches simulate.
 set x 0.0
 set y [dict get $rowy B]
 set below {1 {dp dn} 2 {s2p s2n} 3 {s3p s3n} 4 {s4p s4n} 5 {s5p s5n} 6 {cfp cfn}}
@@ -187,7 +188,7 @@ foreach k {1 2 3 4 5} {
     lassign [dict get $below $k] sp sn
     lassign [dict get $below [expr {$k + 1}]] dp dn
     foreach {name d s} [list MS${k}p_a $dp $sp MS${k}n_a $dn $sn MS${k}n_b $dn $sn MS${k}p_b $dp $sp] {
-        set x [expr {[mos $name sg13_hv_nmos 15 0.45 16 $x $y B [list $d g$k $s]] + $gap}]
+        set x [expr {[mos $name sg13_hv_nmos 30 0.45 8 $x $y B [list $d g$k $s]] + $gap}]
     }
 }
 dict set rowend B $x
@@ -201,7 +202,7 @@ foreach {name nets} {MKp_a {dp ib vss} MKn_a {dn ib vss} MKn_b {dn ib vss} MKp_b
 foreach k {1 2 3 4 5} {
     lassign [dict get $below $k] sp sn
     foreach {name node plate} [list MW${k}p $sp y${k}p MW${k}n $sn y${k}n] {
-        set x [expr {[mos $name sg13_hv_nmos 10 0.45 4 $x $y C [list $node dselon $plate]] + $gap}]
+        set x [expr {[mos $name sg13_hv_nmos 20 0.45 2 $x $y C [list $node dselon $plate]] + $gap}]
     }
 }
 dict set rowend C $x
@@ -242,7 +243,7 @@ dict set rowend D $x
 set nets {}
 foreach r $risers { if {[lsearch -exact $nets [lindex $r 0]] < 0} { lappend nets [lindex $r 0] } }
 set ports {vdd vss dsel ib dp dn up un cfp cfn}
-set ytrack 126.0
+set ytrack 138.0
 set track {}
 set inner {}
 foreach net [lsort $nets] { if {$net ni $ports} { lappend inner $net } }

@@ -68,10 +68,10 @@ C {lab_pin.sym} -3720 -400 0 0 {name=l34 lab=g1}
 C {lab_pin.sym} -3680 -370 0 1 {name=l35 lab=vss}
 C {lab_pin.sym} -3680 -400 0 1 {name=l36 lab=vss}
 T {1.0/1.5: triode, puts x1 and stage 1 source near 0.30 V} -3640 -440 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} -3700 -200 0 0 {name=CG1 model=cap_cmim w=28.5e-6 l=28.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -3700 -200 0 0 {name=CG1 model=cap_cmim w=28.2e-6 l=28.2e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -3700 -230 0 1 {name=l37 lab=g1}
 C {lab_pin.sym} -3700 -170 0 1 {name=l38 lab=vss}
-T {28.5x28.5: 1.2 pF gate decoupling, one cap unit, shared by both sides} -3660 -240 0 0 0.2 0.2 {}
+T {28.2x28.2: 1.2 pF gate decoupling, one cap unit, shared by both sides} -3660 -240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} -3100 -800 0 0 {name=MG2 l=1u w=6.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -3080 -830 0 1 {name=l39 lab=vdd}
 C {lab_pin.sym} -3120 -800 0 0 {name=l40 lab=pbr}
@@ -90,10 +90,10 @@ C {lab_pin.sym} -3120 -400 0 0 {name=l48 lab=g2}
 C {lab_pin.sym} -3080 -370 0 1 {name=l49 lab=vss}
 C {lab_pin.sym} -3080 -400 0 1 {name=l50 lab=vss}
 T {1.0/4.2: triode, puts x2 and stage 2 source near 0.56 V} -3040 -440 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} -3100 -200 0 0 {name=CG2 model=cap_cmim w=28.5e-6 l=28.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -3100 -200 0 0 {name=CG2 model=cap_cmim w=28.2e-6 l=28.2e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -3100 -230 0 1 {name=l51 lab=g2}
 C {lab_pin.sym} -3100 -170 0 1 {name=l52 lab=vss}
-T {28.5x28.5: 1.2 pF gate decoupling, one cap unit, shared by both sides} -3060 -240 0 0 0.2 0.2 {}
+T {28.2x28.2: 1.2 pF gate decoupling, one cap unit, shared by both sides} -3060 -240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} -2500 -800 0 0 {name=MG3 l=1u w=6.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -2480 -830 0 1 {name=l53 lab=vdd}
 C {lab_pin.sym} -2520 -800 0 0 {name=l54 lab=pbr}
@@ -112,10 +112,10 @@ C {lab_pin.sym} -2520 -400 0 0 {name=l62 lab=g3}
 C {lab_pin.sym} -2480 -370 0 1 {name=l63 lab=vss}
 C {lab_pin.sym} -2480 -400 0 1 {name=l64 lab=vss}
 T {1.0/8.4: triode, puts x3 and stage 3 source near 0.83 V} -2440 -440 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} -2500 -200 0 0 {name=CG3 model=cap_cmim w=28.5e-6 l=28.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -2500 -200 0 0 {name=CG3 model=cap_cmim w=28.2e-6 l=28.2e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -2500 -230 0 1 {name=l65 lab=g3}
 C {lab_pin.sym} -2500 -170 0 1 {name=l66 lab=vss}
-T {28.5x28.5: 1.2 pF gate decoupling, one cap unit, shared by both sides} -2460 -240 0 0 0.2 0.2 {}
+T {28.2x28.2: 1.2 pF gate decoupling, one cap unit, shared by both sides} -2460 -240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} -1900 -800 0 0 {name=MG4 l=1u w=6.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -1880 -830 0 1 {name=l67 lab=vdd}
 C {lab_pin.sym} -1920 -800 0 0 {name=l68 lab=pbr}
@@ -134,10 +134,10 @@ C {lab_pin.sym} -1920 -400 0 0 {name=l76 lab=g4}
 C {lab_pin.sym} -1880 -370 0 1 {name=l77 lab=vss}
 C {lab_pin.sym} -1880 -400 0 1 {name=l78 lab=vss}
 T {1.0/13.9: triode, puts x4 and stage 4 source near 1.08 V} -1840 -440 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} -1900 -200 0 0 {name=CG4 model=cap_cmim w=28.5e-6 l=28.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -1900 -200 0 0 {name=CG4 model=cap_cmim w=28.2e-6 l=28.2e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -1900 -230 0 1 {name=l79 lab=g4}
 C {lab_pin.sym} -1900 -170 0 1 {name=l80 lab=vss}
-T {28.5x28.5: 1.2 pF gate decoupling, one cap unit, shared by both sides} -1860 -240 0 0 0.2 0.2 {}
+T {28.2x28.2: 1.2 pF gate decoupling, one cap unit, shared by both sides} -1860 -240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} -1300 -800 0 0 {name=MG5 l=1u w=6.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -1280 -830 0 1 {name=l81 lab=vdd}
 C {lab_pin.sym} -1320 -800 0 0 {name=l82 lab=pbr}
@@ -156,10 +156,10 @@ C {lab_pin.sym} -1320 -400 0 0 {name=l90 lab=g5}
 C {lab_pin.sym} -1280 -370 0 1 {name=l91 lab=vss}
 C {lab_pin.sym} -1280 -400 0 1 {name=l92 lab=vss}
 T {1.0/20.6: triode, puts x5 and stage 5 source near 1.36 V, 1.50 V at ss_hot} -1240 -440 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} -1300 -200 0 0 {name=CG5 model=cap_cmim w=28.5e-6 l=28.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -1300 -200 0 0 {name=CG5 model=cap_cmim w=28.2e-6 l=28.2e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -1300 -230 0 1 {name=l93 lab=g5}
 C {lab_pin.sym} -1300 -170 0 1 {name=l94 lab=vss}
-T {28.5x28.5: 1.2 pF gate decoupling, one cap unit, shared by both sides} -1260 -240 0 0 0.2 0.2 {}
+T {28.2x28.2: 1.2 pF gate decoupling, one cap unit, shared by both sides} -1260 -240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} -4600 800 0 0 {name=MI1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -4580 770 0 1 {name=l95 lab=dselb}
 C {lab_pin.sym} -4620 800 0 0 {name=l96 lab=dsel}
@@ -190,17 +190,17 @@ C {lab_pin.sym} -20 -1100 0 0 {name=l112 lab=pbias}
 C {lab_pin.sym} 20 -1070 0 1 {name=l113 lab=cfp}
 C {lab_pin.sym} 20 -1100 0 1 {name=l114 lab=vdd}
 T {40 x 13/1: returns the 390 uA chain bias, low V_DSsat for the upward CF swing at ss_hot_bcs} 60 -1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 -900 0 0 {name=MS5p l=0.45u w=480u ng=32 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 -900 0 0 {name=MS5p l=0.45u w=480u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -930 0 1 {name=l117 lab=cfp}
 C {lab_pin.sym} -20 -900 0 0 {name=l118 lab=g5}
 C {lab_pin.sym} 20 -870 0 1 {name=l119 lab=s5p}
 C {lab_pin.sym} 20 -900 0 1 {name=l120 lab=vss}
 T {480/0.45: V_DSsat 0.17 V at 575 uA and ss_hot, so five stages fit below the CF swing} 60 -940 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 300 -800 0 0 {name=CS5p model=cap_cmim w=28.5e-6 l=28.5e-6 m=5 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 300 -800 0 0 {name=CS5p model=cap_cmim w=28.2e-6 l=28.2e-6 m=5 spiceprefix=X}
 C {lab_pin.sym} 300 -830 0 1 {name=l121 lab=s5p}
 C {lab_pin.sym} 300 -770 0 1 {name=l122 lab=vss}
-T {5 x 28.5x28.5: 6.2 pF, tau 0.9 ns with gm + gmb and the wiring} 340 -840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1100 -800 0 0 {name=MW5p l=0.45u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {5 x 28.2x28.2: 6.0 pF, tau 0.9 ns with gm + gmb and the wiring} 340 -840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1100 -800 0 0 {name=MW5p l=0.45u w=40u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1120 -830 0 1 {name=l125 lab=s5p}
 C {lab_pin.sym} 1080 -800 0 0 {name=l126 lab=dselon}
 C {lab_pin.sym} 1120 -770 0 1 {name=l127 lab=y5p}
@@ -212,17 +212,17 @@ C {lab_pin.sym} 1680 -800 0 0 {name=l130 lab=dselb}
 C {lab_pin.sym} 1720 -770 0 1 {name=l131 lab=vss}
 C {lab_pin.sym} 1720 -800 0 1 {name=l132 lab=vss}
 T {1/0.45: holds the idle plate at vss} 1760 -840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 -700 0 0 {name=MS4p l=0.45u w=480u ng=32 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 -700 0 0 {name=MS4p l=0.45u w=480u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -730 0 1 {name=l133 lab=s5p}
 C {lab_pin.sym} -20 -700 0 0 {name=l134 lab=g4}
 C {lab_pin.sym} 20 -670 0 1 {name=l135 lab=s4p}
 C {lab_pin.sym} 20 -700 0 1 {name=l136 lab=vss}
 T {480/0.45: V_DSsat 0.17 V at 575 uA and ss_hot, so five stages fit below the CF swing} 60 -740 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 300 -600 0 0 {name=CS4p model=cap_cmim w=28.5e-6 l=28.5e-6 m=5 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 300 -600 0 0 {name=CS4p model=cap_cmim w=28.2e-6 l=28.2e-6 m=5 spiceprefix=X}
 C {lab_pin.sym} 300 -630 0 1 {name=l137 lab=s4p}
 C {lab_pin.sym} 300 -570 0 1 {name=l138 lab=vss}
-T {5 x 28.5x28.5: 6.2 pF, tau 0.9 ns with gm + gmb and the wiring} 340 -640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1100 -600 0 0 {name=MW4p l=0.45u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {5 x 28.2x28.2: 6.0 pF, tau 0.9 ns with gm + gmb and the wiring} 340 -640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1100 -600 0 0 {name=MW4p l=0.45u w=40u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1120 -630 0 1 {name=l141 lab=s4p}
 C {lab_pin.sym} 1080 -600 0 0 {name=l142 lab=dselon}
 C {lab_pin.sym} 1120 -570 0 1 {name=l143 lab=y4p}
@@ -234,17 +234,17 @@ C {lab_pin.sym} 1680 -600 0 0 {name=l146 lab=dselb}
 C {lab_pin.sym} 1720 -570 0 1 {name=l147 lab=vss}
 C {lab_pin.sym} 1720 -600 0 1 {name=l148 lab=vss}
 T {1/0.45: holds the idle plate at vss} 1760 -640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 -500 0 0 {name=MS3p l=0.45u w=480u ng=32 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 -500 0 0 {name=MS3p l=0.45u w=480u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -530 0 1 {name=l149 lab=s4p}
 C {lab_pin.sym} -20 -500 0 0 {name=l150 lab=g3}
 C {lab_pin.sym} 20 -470 0 1 {name=l151 lab=s3p}
 C {lab_pin.sym} 20 -500 0 1 {name=l152 lab=vss}
 T {480/0.45: V_DSsat 0.17 V at 575 uA and ss_hot, so five stages fit below the CF swing} 60 -540 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 300 -400 0 0 {name=CS3p model=cap_cmim w=28.5e-6 l=28.5e-6 m=5 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 300 -400 0 0 {name=CS3p model=cap_cmim w=28.2e-6 l=28.2e-6 m=5 spiceprefix=X}
 C {lab_pin.sym} 300 -430 0 1 {name=l153 lab=s3p}
 C {lab_pin.sym} 300 -370 0 1 {name=l154 lab=vss}
-T {5 x 28.5x28.5: 6.2 pF, tau 0.9 ns with gm + gmb and the wiring} 340 -440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1100 -400 0 0 {name=MW3p l=0.45u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {5 x 28.2x28.2: 6.0 pF, tau 0.9 ns with gm + gmb and the wiring} 340 -440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1100 -400 0 0 {name=MW3p l=0.45u w=40u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1120 -430 0 1 {name=l157 lab=s3p}
 C {lab_pin.sym} 1080 -400 0 0 {name=l158 lab=dselon}
 C {lab_pin.sym} 1120 -370 0 1 {name=l159 lab=y3p}
@@ -256,17 +256,17 @@ C {lab_pin.sym} 1680 -400 0 0 {name=l162 lab=dselb}
 C {lab_pin.sym} 1720 -370 0 1 {name=l163 lab=vss}
 C {lab_pin.sym} 1720 -400 0 1 {name=l164 lab=vss}
 T {1/0.45: holds the idle plate at vss} 1760 -440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 -300 0 0 {name=MS2p l=0.45u w=480u ng=32 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 -300 0 0 {name=MS2p l=0.45u w=480u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -330 0 1 {name=l165 lab=s3p}
 C {lab_pin.sym} -20 -300 0 0 {name=l166 lab=g2}
 C {lab_pin.sym} 20 -270 0 1 {name=l167 lab=s2p}
 C {lab_pin.sym} 20 -300 0 1 {name=l168 lab=vss}
 T {480/0.45: V_DSsat 0.17 V at 575 uA and ss_hot, so five stages fit below the CF swing} 60 -340 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 300 -200 0 0 {name=CS2p model=cap_cmim w=28.5e-6 l=28.5e-6 m=5 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 300 -200 0 0 {name=CS2p model=cap_cmim w=28.2e-6 l=28.2e-6 m=5 spiceprefix=X}
 C {lab_pin.sym} 300 -230 0 1 {name=l169 lab=s2p}
 C {lab_pin.sym} 300 -170 0 1 {name=l170 lab=vss}
-T {5 x 28.5x28.5: 6.2 pF, tau 0.9 ns with gm + gmb and the wiring} 340 -240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1100 -200 0 0 {name=MW2p l=0.45u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {5 x 28.2x28.2: 6.0 pF, tau 0.9 ns with gm + gmb and the wiring} 340 -240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1100 -200 0 0 {name=MW2p l=0.45u w=40u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1120 -230 0 1 {name=l173 lab=s2p}
 C {lab_pin.sym} 1080 -200 0 0 {name=l174 lab=dselon}
 C {lab_pin.sym} 1120 -170 0 1 {name=l175 lab=y2p}
@@ -278,17 +278,17 @@ C {lab_pin.sym} 1680 -200 0 0 {name=l178 lab=dselb}
 C {lab_pin.sym} 1720 -170 0 1 {name=l179 lab=vss}
 C {lab_pin.sym} 1720 -200 0 1 {name=l180 lab=vss}
 T {1/0.45: holds the idle plate at vss} 1760 -240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 -100 0 0 {name=MS1p l=0.45u w=480u ng=32 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 -100 0 0 {name=MS1p l=0.45u w=480u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -130 0 1 {name=l181 lab=s2p}
 C {lab_pin.sym} -20 -100 0 0 {name=l182 lab=g1}
 C {lab_pin.sym} 20 -70 0 1 {name=l183 lab=dp}
 C {lab_pin.sym} 20 -100 0 1 {name=l184 lab=vss}
 T {480/0.45: V_DSsat 0.17 V at 575 uA and ss_hot, so five stages fit below the CF swing} 60 -140 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 300 0 0 0 {name=CS1p model=cap_cmim w=28.5e-6 l=28.5e-6 m=5 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 300 0 0 0 {name=CS1p model=cap_cmim w=28.2e-6 l=28.2e-6 m=5 spiceprefix=X}
 C {lab_pin.sym} 300 -30 0 1 {name=l185 lab=dp}
 C {lab_pin.sym} 300 30 0 1 {name=l186 lab=vss}
-T {5 x 28.5x28.5: 6.2 pF, tau 0.9 ns with gm + gmb and the wiring} 340 -40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1100 0 0 0 {name=MW1p l=0.45u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {5 x 28.2x28.2: 6.0 pF, tau 0.9 ns with gm + gmb and the wiring} 340 -40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1100 0 0 0 {name=MW1p l=0.45u w=40u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1120 -30 0 1 {name=l189 lab=dp}
 C {lab_pin.sym} 1080 0 0 0 {name=l190 lab=dselon}
 C {lab_pin.sym} 1120 30 0 1 {name=l191 lab=y1p}
@@ -312,17 +312,17 @@ C {lab_pin.sym} 2780 -1100 0 0 {name=l202 lab=pbias}
 C {lab_pin.sym} 2820 -1070 0 1 {name=l203 lab=cfn}
 C {lab_pin.sym} 2820 -1100 0 1 {name=l204 lab=vdd}
 T {40 x 13/1: returns the 390 uA chain bias, low V_DSsat for the upward CF swing at ss_hot_bcs} 2860 -1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2800 -900 0 0 {name=MS5n l=0.45u w=480u ng=32 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2800 -900 0 0 {name=MS5n l=0.45u w=480u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2820 -930 0 1 {name=l207 lab=cfn}
 C {lab_pin.sym} 2780 -900 0 0 {name=l208 lab=g5}
 C {lab_pin.sym} 2820 -870 0 1 {name=l209 lab=s5n}
 C {lab_pin.sym} 2820 -900 0 1 {name=l210 lab=vss}
 T {480/0.45: V_DSsat 0.17 V at 575 uA and ss_hot, so five stages fit below the CF swing} 2860 -940 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 3100 -800 0 0 {name=CS5n model=cap_cmim w=28.5e-6 l=28.5e-6 m=5 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3100 -800 0 0 {name=CS5n model=cap_cmim w=28.2e-6 l=28.2e-6 m=5 spiceprefix=X}
 C {lab_pin.sym} 3100 -830 0 1 {name=l211 lab=s5n}
 C {lab_pin.sym} 3100 -770 0 1 {name=l212 lab=vss}
-T {5 x 28.5x28.5: 6.2 pF, tau 0.9 ns with gm + gmb and the wiring} 3140 -840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3900 -800 0 0 {name=MW5n l=0.45u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {5 x 28.2x28.2: 6.0 pF, tau 0.9 ns with gm + gmb and the wiring} 3140 -840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3900 -800 0 0 {name=MW5n l=0.45u w=40u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 3920 -830 0 1 {name=l215 lab=s5n}
 C {lab_pin.sym} 3880 -800 0 0 {name=l216 lab=dselon}
 C {lab_pin.sym} 3920 -770 0 1 {name=l217 lab=y5n}
@@ -334,17 +334,17 @@ C {lab_pin.sym} 4480 -800 0 0 {name=l220 lab=dselb}
 C {lab_pin.sym} 4520 -770 0 1 {name=l221 lab=vss}
 C {lab_pin.sym} 4520 -800 0 1 {name=l222 lab=vss}
 T {1/0.45: holds the idle plate at vss} 4560 -840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2800 -700 0 0 {name=MS4n l=0.45u w=480u ng=32 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2800 -700 0 0 {name=MS4n l=0.45u w=480u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2820 -730 0 1 {name=l223 lab=s5n}
 C {lab_pin.sym} 2780 -700 0 0 {name=l224 lab=g4}
 C {lab_pin.sym} 2820 -670 0 1 {name=l225 lab=s4n}
 C {lab_pin.sym} 2820 -700 0 1 {name=l226 lab=vss}
 T {480/0.45: V_DSsat 0.17 V at 575 uA and ss_hot, so five stages fit below the CF swing} 2860 -740 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 3100 -600 0 0 {name=CS4n model=cap_cmim w=28.5e-6 l=28.5e-6 m=5 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3100 -600 0 0 {name=CS4n model=cap_cmim w=28.2e-6 l=28.2e-6 m=5 spiceprefix=X}
 C {lab_pin.sym} 3100 -630 0 1 {name=l227 lab=s4n}
 C {lab_pin.sym} 3100 -570 0 1 {name=l228 lab=vss}
-T {5 x 28.5x28.5: 6.2 pF, tau 0.9 ns with gm + gmb and the wiring} 3140 -640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3900 -600 0 0 {name=MW4n l=0.45u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {5 x 28.2x28.2: 6.0 pF, tau 0.9 ns with gm + gmb and the wiring} 3140 -640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3900 -600 0 0 {name=MW4n l=0.45u w=40u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 3920 -630 0 1 {name=l231 lab=s4n}
 C {lab_pin.sym} 3880 -600 0 0 {name=l232 lab=dselon}
 C {lab_pin.sym} 3920 -570 0 1 {name=l233 lab=y4n}
@@ -356,17 +356,17 @@ C {lab_pin.sym} 4480 -600 0 0 {name=l236 lab=dselb}
 C {lab_pin.sym} 4520 -570 0 1 {name=l237 lab=vss}
 C {lab_pin.sym} 4520 -600 0 1 {name=l238 lab=vss}
 T {1/0.45: holds the idle plate at vss} 4560 -640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2800 -500 0 0 {name=MS3n l=0.45u w=480u ng=32 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2800 -500 0 0 {name=MS3n l=0.45u w=480u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2820 -530 0 1 {name=l239 lab=s4n}
 C {lab_pin.sym} 2780 -500 0 0 {name=l240 lab=g3}
 C {lab_pin.sym} 2820 -470 0 1 {name=l241 lab=s3n}
 C {lab_pin.sym} 2820 -500 0 1 {name=l242 lab=vss}
 T {480/0.45: V_DSsat 0.17 V at 575 uA and ss_hot, so five stages fit below the CF swing} 2860 -540 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 3100 -400 0 0 {name=CS3n model=cap_cmim w=28.5e-6 l=28.5e-6 m=5 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3100 -400 0 0 {name=CS3n model=cap_cmim w=28.2e-6 l=28.2e-6 m=5 spiceprefix=X}
 C {lab_pin.sym} 3100 -430 0 1 {name=l243 lab=s3n}
 C {lab_pin.sym} 3100 -370 0 1 {name=l244 lab=vss}
-T {5 x 28.5x28.5: 6.2 pF, tau 0.9 ns with gm + gmb and the wiring} 3140 -440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3900 -400 0 0 {name=MW3n l=0.45u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {5 x 28.2x28.2: 6.0 pF, tau 0.9 ns with gm + gmb and the wiring} 3140 -440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3900 -400 0 0 {name=MW3n l=0.45u w=40u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 3920 -430 0 1 {name=l247 lab=s3n}
 C {lab_pin.sym} 3880 -400 0 0 {name=l248 lab=dselon}
 C {lab_pin.sym} 3920 -370 0 1 {name=l249 lab=y3n}
@@ -378,17 +378,17 @@ C {lab_pin.sym} 4480 -400 0 0 {name=l252 lab=dselb}
 C {lab_pin.sym} 4520 -370 0 1 {name=l253 lab=vss}
 C {lab_pin.sym} 4520 -400 0 1 {name=l254 lab=vss}
 T {1/0.45: holds the idle plate at vss} 4560 -440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2800 -300 0 0 {name=MS2n l=0.45u w=480u ng=32 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2800 -300 0 0 {name=MS2n l=0.45u w=480u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2820 -330 0 1 {name=l255 lab=s3n}
 C {lab_pin.sym} 2780 -300 0 0 {name=l256 lab=g2}
 C {lab_pin.sym} 2820 -270 0 1 {name=l257 lab=s2n}
 C {lab_pin.sym} 2820 -300 0 1 {name=l258 lab=vss}
 T {480/0.45: V_DSsat 0.17 V at 575 uA and ss_hot, so five stages fit below the CF swing} 2860 -340 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 3100 -200 0 0 {name=CS2n model=cap_cmim w=28.5e-6 l=28.5e-6 m=5 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3100 -200 0 0 {name=CS2n model=cap_cmim w=28.2e-6 l=28.2e-6 m=5 spiceprefix=X}
 C {lab_pin.sym} 3100 -230 0 1 {name=l259 lab=s2n}
 C {lab_pin.sym} 3100 -170 0 1 {name=l260 lab=vss}
-T {5 x 28.5x28.5: 6.2 pF, tau 0.9 ns with gm + gmb and the wiring} 3140 -240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3900 -200 0 0 {name=MW2n l=0.45u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {5 x 28.2x28.2: 6.0 pF, tau 0.9 ns with gm + gmb and the wiring} 3140 -240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3900 -200 0 0 {name=MW2n l=0.45u w=40u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 3920 -230 0 1 {name=l263 lab=s2n}
 C {lab_pin.sym} 3880 -200 0 0 {name=l264 lab=dselon}
 C {lab_pin.sym} 3920 -170 0 1 {name=l265 lab=y2n}
@@ -400,17 +400,17 @@ C {lab_pin.sym} 4480 -200 0 0 {name=l268 lab=dselb}
 C {lab_pin.sym} 4520 -170 0 1 {name=l269 lab=vss}
 C {lab_pin.sym} 4520 -200 0 1 {name=l270 lab=vss}
 T {1/0.45: holds the idle plate at vss} 4560 -240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2800 -100 0 0 {name=MS1n l=0.45u w=480u ng=32 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2800 -100 0 0 {name=MS1n l=0.45u w=480u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2820 -130 0 1 {name=l271 lab=s2n}
 C {lab_pin.sym} 2780 -100 0 0 {name=l272 lab=g1}
 C {lab_pin.sym} 2820 -70 0 1 {name=l273 lab=dn}
 C {lab_pin.sym} 2820 -100 0 1 {name=l274 lab=vss}
 T {480/0.45: V_DSsat 0.17 V at 575 uA and ss_hot, so five stages fit below the CF swing} 2860 -140 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 3100 0 0 0 {name=CS1n model=cap_cmim w=28.5e-6 l=28.5e-6 m=5 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3100 0 0 0 {name=CS1n model=cap_cmim w=28.2e-6 l=28.2e-6 m=5 spiceprefix=X}
 C {lab_pin.sym} 3100 -30 0 1 {name=l275 lab=dn}
 C {lab_pin.sym} 3100 30 0 1 {name=l276 lab=vss}
-T {5 x 28.5x28.5: 6.2 pF, tau 0.9 ns with gm + gmb and the wiring} 3140 -40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3900 0 0 0 {name=MW1n l=0.45u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {5 x 28.2x28.2: 6.0 pF, tau 0.9 ns with gm + gmb and the wiring} 3140 -40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3900 0 0 0 {name=MW1n l=0.45u w=40u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 3920 -30 0 1 {name=l279 lab=dn}
 C {lab_pin.sym} 3880 0 0 0 {name=l280 lab=dselon}
 C {lab_pin.sym} 3920 30 0 1 {name=l281 lab=y1n}
@@ -428,26 +428,26 @@ C {lab_pin.sym} 2780 200 0 0 {name=l288 lab=ib}
 C {lab_pin.sym} 2820 230 0 1 {name=l289 lab=vss}
 C {lab_pin.sym} 2820 200 0 1 {name=l290 lab=vss}
 T {40 x 32/1: chain sink, 390 uA, weak inversion, V_DS 0.30 V} 2860 160 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2300 60 0 0 {name=CD1 model=cap_cmim w=28.5e-6 l=28.5e-6 m=2 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2300 60 0 0 {name=CD1 model=cap_cmim w=28.2e-6 l=28.2e-6 m=2 spiceprefix=X}
 C {lab_pin.sym} 2300 30 0 1 {name=l291 lab=y1p}
 C {lab_pin.sym} 2300 90 0 1 {name=l292 lab=y1n}
-T {2 x 28.5x28.5: 2.5 pF across the sides, tau 1.5 ns} 2340 20 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2300 -140 0 0 {name=CD2 model=cap_cmim w=28.5e-6 l=28.5e-6 m=2 spiceprefix=X}
+T {2 x 28.2x28.2: 2.4 pF across the sides, tau 1.5 ns} 2340 20 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2300 -140 0 0 {name=CD2 model=cap_cmim w=28.2e-6 l=28.2e-6 m=2 spiceprefix=X}
 C {lab_pin.sym} 2300 -170 0 1 {name=l293 lab=y2p}
 C {lab_pin.sym} 2300 -110 0 1 {name=l294 lab=y2n}
-T {2 x 28.5x28.5: 2.5 pF across the sides, tau 1.5 ns} 2340 -180 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2300 -340 0 0 {name=CD3 model=cap_cmim w=28.5e-6 l=28.5e-6 m=2 spiceprefix=X}
+T {2 x 28.2x28.2: 2.4 pF across the sides, tau 1.5 ns} 2340 -180 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2300 -340 0 0 {name=CD3 model=cap_cmim w=28.2e-6 l=28.2e-6 m=2 spiceprefix=X}
 C {lab_pin.sym} 2300 -370 0 1 {name=l295 lab=y3p}
 C {lab_pin.sym} 2300 -310 0 1 {name=l296 lab=y3n}
-T {2 x 28.5x28.5: 2.5 pF across the sides, tau 1.5 ns} 2340 -380 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2300 -540 0 0 {name=CD4 model=cap_cmim w=28.5e-6 l=28.5e-6 m=2 spiceprefix=X}
+T {2 x 28.2x28.2: 2.4 pF across the sides, tau 1.5 ns} 2340 -380 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2300 -540 0 0 {name=CD4 model=cap_cmim w=28.2e-6 l=28.2e-6 m=2 spiceprefix=X}
 C {lab_pin.sym} 2300 -570 0 1 {name=l297 lab=y4p}
 C {lab_pin.sym} 2300 -510 0 1 {name=l298 lab=y4n}
-T {2 x 28.5x28.5: 2.5 pF across the sides, tau 1.5 ns} 2340 -580 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2300 -740 0 0 {name=CD5 model=cap_cmim w=28.5e-6 l=28.5e-6 m=2 spiceprefix=X}
+T {2 x 28.2x28.2: 2.4 pF across the sides, tau 1.5 ns} 2340 -580 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2300 -740 0 0 {name=CD5 model=cap_cmim w=28.2e-6 l=28.2e-6 m=2 spiceprefix=X}
 C {lab_pin.sym} 2300 -770 0 1 {name=l299 lab=y5p}
 C {lab_pin.sym} 2300 -710 0 1 {name=l300 lab=y5n}
-T {2 x 28.5x28.5: 2.5 pF across the sides, tau 1.5 ns} 2340 -780 0 0 0.2 0.2 {}
+T {2 x 28.2x28.2: 2.4 pF across the sides, tau 1.5 ns} 2340 -780 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 600 -1250 0 0 {name=RL1 w=10.0e-6 l=0.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 -1280 0 1 {name=l301 lab=un}
 C {lab_pin.sym} 600 -1220 0 1 {name=l302 lab=cfp}

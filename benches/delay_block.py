@@ -94,7 +94,7 @@ def main():
             .replace("* {VOV}", "\n".join(vov)))
     path = Path(folder) / "delay_block.sp"
     path.write_text(deck)
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, timeout=1200)
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
     (Path(folder) / "ngspice.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0 or re.search(r"(?im)^error|failed|no such vector|timestep too small", done.stdout + done.stderr):
         fail(f"ngspice failed; see {folder}/ngspice.log")

@@ -10,7 +10,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 STIMULI := $(wildcard benches/stim/*.pwl)
 SIMDIR = build/signoff/cfd.sim.$(1)/spec/$(1)/tt
 
-.PHONY: all setup netlist layout layout-picture stimuli sim channel plots test signoff check block clean crossings walk-mismatch
+.PHONY: all setup netlist layout extract layout-picture stimuli sim channel plots test signoff check block clean crossings walk-mismatch
 
 all: check
 
@@ -33,6 +33,14 @@ build/layout/cfd_delay.gds: layout/cfd_delay.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/cfd_delay.tcl < /dev/null > build/layout/magic.log 2>&1
 	test -s $@ || { tail -20 build/layout/magic.log; exit 1; }
 
+# the drawn filter's extraction with its parallel fingers merged, which the channel benches simulate
+extract: build/merged/cfd_delay.spice
+
+build/merged/cfd_delay.spice: build/layout/cfd_delay.gds build/netlist/cfd_delay.spice scripts/merge_parallel.py
+	signoff extract signoff/cfd_delay.toml cfd_delay
+	mkdir -p build/merged
+	$(PYTHON) scripts/merge_parallel.py build/extracted/cfd_delay.spice $@
+
 layout-picture: build/layout/cfd_delay.gds
 	cp build/layout/cfd_delay.png doc/cfd_delay_layout.png
 
@@ -43,15 +51,15 @@ stimuli:
 	done
 
 # one bench at one corner
-sim: netlist layout
+sim: netlist layout extract
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # main job: the channel on lso pulses at tt, with its plot
-channel: setup netlist layout
+channel: setup netlist layout extract
 	signoff sim $(CONFIG) walk_fast --corner tt
 	$(PYTHON) scripts/plot_channel.py $(call SIMDIR,walk_fast)/walk.dat benches/stim/walk_fast.pwl doc/channel_tt.png
 
-plots: netlist layout
+plots: netlist layout extract
 	signoff sim $(CONFIG) walk_fast --corner tt
 	signoff sim $(CONFIG) walk_slow --corner tt
 	$(PYTHON) scripts/plot_channel.py $(call SIMDIR,walk_fast)/walk.dat benches/stim/walk_fast.pwl doc/channel_tt.png
@@ -61,14 +69,14 @@ plots: netlist layout
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlist layout
+signoff: netlist layout extract
 	signoff run $(CONFIG)
 
 clean:
 	rm -rf build
 
 # the project's tests: measurement code, then sign-off of every configuration
-check: setup netlist layout
+check: setup netlist layout extract
 	$(PYTHON) -m pytest -q tests
 	scripts/signoff_all.sh
 

@@ -92,10 +92,48 @@ Return mismatch
    returns came out 7 % strong (52 uA a side into the CF loads). The mirrors use L = 2 um and the copy
    is cascoded by a stage-1 replica. The residual is 0.4 uA a side.
 
-Stage four at ss_hot (open)
-   At 3.0 V and 85 C the fifth gate level leaves its PMOS source 0.14 V, which clips g5 and leaves
-   stage four at the edge of saturation. The cell still works. Lowering the stack by about 50 mV and
-   making the level steps follow V_DSsat are the planned fixes.
+Stage headroom at ss_hot
+   At ss_hot the channel holds the CF nodes at 2.13 V, and a 370 mV pulse moves one of them 0.36 V
+   down while its chain carries 575 uA. The 120/0.45 stages needed 0.22 V of V_DSsat there and the
+   8/2 sink units 0.24 V, and g5 left its PMOS source 0.14 V, so stage five went 139 mV into triode.
+   The stages are now 480/0.45, the sinks 32/1 units in weak inversion and the returns 13/1, and the
+   gate levels step by about 0.30 V from 0.31 V. Every stacked device keeps at least 103 mV over the
+   pulse at every corner on the extracted filter (stack_margin row of the delay filter's own
+   sign-off).
+
+Level tracking over corners
+   The triode level resistors grow with temperature faster than V_DSsat does. With stage five set
+   by ss_hot, the inner stages keep only about 105 mV at ff_cold and ss_cold while stage five has
+   0.4 V to spare. A level generator whose step follows V_DSsat would give the cold corners more
+   room.
+
+Links from the undelayed copy
+   A subcircuit can't carry un and cfp as one net while both are its ports, so the 13-ohm rppd links
+   XRL1 and XRL2 are still drawn. They go once cfd_delay loses up and un and the channel joins the
+   transconductor's outputs to cfp and cfn.
+
+Finger width of mirror units
+   Sinks drawn as 64 um fingers from a 32 um master came out 7 % weak in the extraction. The returns
+   then put 26 uA into the loads and the delay grew 7 %. Mirror units keep their master's finger
+   width, and only the stages and switches use long fingers.
+
+Size of the extracted netlist
+   Magic extracts each finger as a device, and 622 of them made walk_fast at tt cost 11.9 CPU
+   minutes against 3.4 for the schematic. Longer stage fingers brought the filter to 442 devices and
+   8.6 minutes. The channel benches now simulate the extraction with the equal fingers of each
+   device merged into one device of as many fingers (scripts/merge_parallel.py), which keeps every
+   wiring capacitance. walk_fast at tt then reads 117.2 ps against 117.0 ps unmerged and takes 4.7
+   CPU minutes. A first merge into single fingers of the summed width gave 239 ps and a 2 ns longer
+   delay, because a 1.28 mm finger lies far outside the model's width range.
+
+Gate contacts of the Magic generator
+   The hv MOS generator leaves each gate contact's metal2 below the 0.144 um2 minimum (M2.d), so the
+   script enlarges both contacts of every finger. Setting botc 0 instead raised pSD spacing
+   violations.
+
+PMOS well ties
+   A stub drawn with its ends reversed stopped 0.07 um short of the n-tap ring, and every PMOS well
+   floated in LVS. The stub now overlaps the ring contact.
 
 Bias and threshold
 ------------------

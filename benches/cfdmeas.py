@@ -455,21 +455,15 @@ def command_jitter(args):
     return 0
 
 
-def merge_stimuli(paths):
-    """onsets, amplitudes, the index of the file of each pulse, and the latest stop, in onset order"""
-    parts = [read_stimulus(path) for path in paths]
-    onsets = np.concatenate([p[0] for p in parts])
-    amplitudes = np.concatenate([p[1] for p in parts])
-    source = np.concatenate([np.full(len(p[0]), k) for k, p in enumerate(parts)])
-    order = np.argsort(onsets, kind="stable")
-    return onsets[order], amplitudes[order], source[order], max(p[2] for p in parts)
+def range_changes(delays, onsets, switches):
+    """largest delay spread among the pulses of each range, the range flipping at every switch
 
-
-def delay_changes(delays, source, files):
-    """largest spread of the output delays within each file's pulses; None where a delay is missing"""
+    None for a range with a pulse that gave no delay, which count_errors has already counted.
+    """
+    segment = np.searchsorted(np.asarray(switches), onsets, side="right")
     changes = []
-    for k in range(files):
-        members = [i for i in np.nonzero(source == k)[0]]
+    for parity in (0, 1):
+        members = [i for i in range(len(onsets)) if segment[i] % 2 == parity]
         if len(members) < 2:
             raise MeasureError("each range needs two pulses to compare")
         if any(i not in delays for i in members):
@@ -482,23 +476,21 @@ def delay_changes(delays, source, files):
 
 def command_mode(args):
     table = read_table(os.path.join(args.dir, "mode.dat"), ["time", "out"])
-    onsets, amplitudes, source, stop = merge_stimuli(args.stimuli)
-    switches = [float(x) * 1e-9 for x in args.switches_ns.split(",")]
+    onsets, amplitudes, stop = read_stimulus(args.stimulus)
+    switches = sorted(float(x) * 1e-9 for x in args.switches_ns.split(","))
     level = args.vdd / 2.0
     errors, delays = count_errors(table["time"], table["out"], onsets, amplitudes, stop, level, args.threshold,
                                   cuts=switches)
     after = [min([t for t in onsets if t > switch] + [stop]) for switch in switches]
     at_switch = sum(1 for rise, _ in output_pulses(table["time"], table["out"], level)
                     if any(switch <= rise < end for switch, end in zip(switches, after)))
-    changes = delay_changes(delays, source, len(args.stimuli))
-    # a missing delay is already an error of its pulse
+    changes = range_changes(delays, onsets, switches)
     errors += sum(1 for c in changes if c is not None and c > args.delay_tolerance_ps * 1e-12)
     emit("errors", errors, "%d")
     emit("switch_outputs", at_switch, "%d")
-    for path, change in zip(args.stimuli, changes):
+    for name, change in zip(("first", "second"), changes):
         if change is not None:
-            name = os.path.splitext(os.path.basename(path))[0]
-            emit("delay_change_%s_ps" % name, change * 1e12)
+            emit("delay_change_%s_range_ps" % name, change * 1e12)
     return 0
 
 
@@ -540,18 +532,17 @@ def main(argv=None):
     parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "3.3")))
     parser.add_argument("--threshold", type=float, default=THRESHOLD_MV, help="pulses above this (mV) are due an output")
     sub = parser.add_subparsers(dest="command", required=True)
-    for name in ("walk", "threshold", "rate", "startup", "jitter", "overload", "noise"):
+    for name in ("walk", "threshold", "rate", "startup", "jitter", "overload", "noise", "mode"):
         p = sub.add_parser(name)
         p.add_argument("stimulus")
         if name == "startup":
             p.add_argument("--tolerance-mv", type=float, default=2.0)
             p.add_argument("--delay-tolerance-ps", type=float, default=100.0)
+        if name == "mode":
+            p.add_argument("--switches-ns", required=True, help="comma list of the times dsel changes")
+            p.add_argument("--delay-tolerance-ps", type=float, default=100.0)
         if name == "jitter":
             p.add_argument("--blocks", default="xgm,xdelay,xblrcf,xcmpcf,xbias,xblrarm,xcmparm,xarm")
-    p = sub.add_parser("mode")
-    p.add_argument("stimuli", nargs="+", help="one stimulus a range, each with its pulses of one amplitude")
-    p.add_argument("--switches-ns", required=True, help="comma list of the times dsel changes")
-    p.add_argument("--delay-tolerance-ps", type=float, default=100.0)
     sub.add_parser("loop")
     sub.add_parser("offset")
     args = parser.parse_args(argv)

@@ -1,7 +1,6 @@
-mode: range switched while the channel runs, fast to slow and back
+mode: range switched while the channel runs, fast to slow and back, lso pulses of 100 mv
 .include spice/cfd_channel.spice
-.include benches/stim/mode_fast.pwl
-.include benches/stim/mode_slow.pwl
+.include benches/stim/mode.pwl
 
 xdut vdd 0 inp inn ibias ithr dsel out arm cfd_channel
 vdd vdd 0 {vdd}
@@ -9,10 +8,10 @@ vbias bsup 0 {vdd}
 iibias bsup ibias 20u
 iithr bsup ithr 30u
 
-* slow range from 700 ns to 2700 ns, each switch 500 ns ahead of a pulse
-vdsel dsel 0 pwl(0 0 700n 0 701n {vdd} 2700n {vdd} 2701n 0)
+* slow range from 500 ns to 1600 ns, each switch 500 ns ahead of a pulse
+vdsel dsel 0 pwl(0 0 500n 0 501n {vdd} 1600n {vdd} 1601n 0)
 
-* lso and bgo sources in series, through 50 ohm
+* source and common mode through 50 ohm
 vcm cm 0 1.65
 rsrc src inp 50
 rcm cm inn 50
@@ -24,7 +23,7 @@ carm arm 0 50f
 .control
 set num_threads=1
 save v(out) v(dsel) v(xdut.xcore.cfp) v(xdut.xcore.cfn)
-tran 20p 3.7u 0 100p
+tran 20p 2.5u 0 100p
 let out = v(out)
 let dsel = v(dsel)
 let cf = v(xdut.xcore.cfp) - v(xdut.xcore.cfn)

@@ -330,28 +330,26 @@ def printed_figures(capsys):
     return dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
 
 
-def mode_case(tmp_path, fast_delays, slow_delays, extra=()):
-    fast = tmp_path / "mode_fast.pwl"
-    slow = tmp_path / "mode_slow.pwl"
-    fast.write_text("* onsets_ns 300 3200\n* amplitudes_mv 100 100\n* stop_ns 3700\n")
-    slow.write_text("* onsets_ns 1200 2200\n* amplitudes_mv 100 100\n* stop_ns 3700\n")
-    t = np.arange(0.0, 3.7e-6, 20e-12)
-    rises = [300e-9 + fast_delays[0], 1200e-9 + slow_delays[0], 2200e-9 + slow_delays[1],
-             3200e-9 + fast_delays[1]] + list(extra)
+def mode_case(tmp_path, first_range, second_range, extra=()):
+    stim = tmp_path / "mode.pwl"
+    stim.write_text("* onsets_ns 300 1000 1400 2100\n* amplitudes_mv 100 100 100 100\n* stop_ns 2500\n")
+    t = np.arange(0.0, 2.5e-6, 20e-12)
+    rises = [300e-9 + first_range[0], 1000e-9 + second_range[0], 1400e-9 + second_range[1],
+             2100e-9 + first_range[1]] + list(extra)
     write_table(tmp_path / "mode.dat", ["time", "out"], [t, square_pulses(t, rises, [8e-9] * len(rises))])
-    return cfdmeas.main(["--dir", str(tmp_path), "mode", "--switches-ns", "700,2700", str(fast), str(slow)])
+    return cfdmeas.main(["--dir", str(tmp_path), "mode", "--switches-ns", "500,1600", str(stim)])
 
 
 def test_mode_delay_changes_per_range(tmp_path, capsys):
     assert mode_case(tmp_path, (15.0e-9, 15.04e-9), (22.0e-9, 21.92e-9)) == 0
     printed = printed_figures(capsys)
     assert printed["errors"] == "0"
-    assert float(printed["delay_change_mode_fast_ps"]) == pytest.approx(40.0, abs=0.5)
-    assert float(printed["delay_change_mode_slow_ps"]) == pytest.approx(80.0, abs=0.5)
+    assert float(printed["delay_change_first_range_ps"]) == pytest.approx(40.0, abs=0.5)
+    assert float(printed["delay_change_second_range_ps"]) == pytest.approx(80.0, abs=0.5)
 
 
 def test_mode_late_pulse_after_a_switch_counts_in_either_range(tmp_path, capsys):
-    # 150 ps late after the switch, first in the fast range, then in the slow one
+    # 150 ps late after the switch, first back in the first range, then in the second one
     assert mode_case(tmp_path, (15.0e-9, 15.15e-9), (22.0e-9, 22.0e-9)) == 0
     assert printed_figures(capsys)["errors"] == "1"
     assert mode_case(tmp_path, (15.0e-9, 15.0e-9), (22.15e-9, 22.0e-9)) == 0
@@ -359,29 +357,29 @@ def test_mode_late_pulse_after_a_switch_counts_in_either_range(tmp_path, capsys)
 
 
 def test_mode_output_at_a_switch_is_counted_apart(tmp_path, capsys):
-    assert mode_case(tmp_path, (15e-9, 15e-9), (22e-9, 22e-9), extra=[2720e-9]) == 0
+    assert mode_case(tmp_path, (15e-9, 15e-9), (22e-9, 22e-9), extra=[1620e-9]) == 0
     printed = printed_figures(capsys)
     assert printed["errors"] == "0"
     assert printed["switch_outputs"] == "1"
 
 
 def test_mode_missing_and_extra_outputs(tmp_path, capsys):
-    # a second output after the slow reference pulse
-    assert mode_case(tmp_path, (15e-9, 15e-9), (22e-9, 22e-9), extra=[2260e-9]) == 0
+    # a second output after the second range's reference pulse, before the switch
+    assert mode_case(tmp_path, (15e-9, 15e-9), (22e-9, 22e-9), extra=[1460e-9]) == 0
     assert printed_figures(capsys)["errors"] == "1"
     (tmp_path / "mode.dat").unlink()
-    assert cfdmeas.main(["--dir", str(tmp_path), "mode", "--switches-ns", "700,2700", str(tmp_path / "mode_fast.pwl"),
-                         str(tmp_path / "mode_slow.pwl")]) == 1
+    assert cfdmeas.main(["--dir", str(tmp_path), "mode", "--switches-ns", "500,1600",
+                         str(tmp_path / "mode.pwl")]) == 1
     assert capsys.readouterr().out == ""
 
 
 def overload_case(tmp_path, delays, cf_last=0.0):
     stim = tmp_path / "overload.pwl"
-    stim.write_text("* onsets_ns 300 700 900\n* amplitudes_mv 100 740 100\n* stop_ns 1300\n")
-    t = np.arange(0.0, 1.3e-6, 20e-12)
-    onsets = [300e-9, 700e-9, 900e-9]
+    stim.write_text("* onsets_ns 200 500 700\n* amplitudes_mv 100 740 100\n* stop_ns 1000\n")
+    t = np.arange(0.0, 1.0e-6, 20e-12)
+    onsets = [200e-9, 500e-9, 700e-9]
     out = square_pulses(t, [o + d for o, d in zip(onsets, delays)], [8e-9] * 3)
-    cf = np.where((t > 880e-9) & (t < 900e-9), cf_last, 0.0)
+    cf = np.where((t > 680e-9) & (t < 700e-9), cf_last, 0.0)
     write_table(tmp_path / "overload.dat", ["time", "out", "cf", "armd"], [t, out, cf, -cf])
     return cfdmeas.main(["--dir", str(tmp_path), "overload", str(stim)])
 

@@ -50,5 +50,11 @@ T {thp} 75 -46 0 1 0.2 0.2 {}
 B 5 97.5 -22.5 102.5 -17.5 {name=thn dir=out}
 L 4 80 -20 100 -20 {}
 T {thn} 75 -26 0 1 0.2 0.2 {}
+B 5 97.5 -2.5 102.5 2.5 {name=ig_czc dir=out}
+L 4 80 0 100 0 {}
+T {ig_czc} 75 -6 0 1 0.2 0.2 {}
+B 5 97.5 17.5 102.5 22.5 {name=ig_carm dir=out}
+L 4 80 20 100 20 {}
+T {ig_carm} 75 14 0 1 0.2 0.2 {}
 T {@symname} -40 -10 0 0 0.25 0.25 {}
 T {@name} -80 -220 0 0 0.2 0.2 {}

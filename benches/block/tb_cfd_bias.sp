@@ -5,7 +5,7 @@ cfd_bias block testbench at tt
 .temp 27
 .include cfd_bias.spice
 
-x1 vdd 0 ibias ithr dsel b1 b2 b3 b4 b5 b6 vref thp thn cfd_bias
+x1 vdd 0 ibias ithr dsel b1 b2 b3 b4 b5 b6 vref thp thn g1 g2 cfd_bias
 vdd vdd 0 3.3
 iib vdd ibias 20u
 ith vdd ithr 30u
@@ -18,6 +18,8 @@ vb3 b3 0 0.9
 vb4 b4 0 0.9
 vb5 b5 0 0.9
 vb6 b6 0 0.9
+vg1 g1 0 0.9
+vg2 g2 0 0.9
 iload vref 0 0
 
 .control
@@ -28,7 +30,9 @@ let ib_gm_ua = i(vb1) * 1e6
 let ib_carm_ua = i(vb6) * 1e6
 let vref_below_vdd = 3.3 - v(vref)
 let th_fast_mv = (v(thp) - v(thn)) * 1e3
-print idd_ua ib_gm_ua ib_carm_ua vref_below_vdd th_fast_mv v(ibias) v(ithr)
+let ig_czc_ua = i(vg1) * 1e6
+let ig_carm_ua = i(vg2) * 1e6
+print idd_ua ib_gm_ua ib_carm_ua ig_czc_ua ig_carm_ua vref_below_vdd th_fast_mv v(ibias) v(ithr)
 
 * vref against 20 uA of load either way
 alter iload dc=20u

@@ -15,6 +15,8 @@ cfd_cmp block testbench, tt
 vdd vdd 0 {vsup}
 vss vss 0 0
 iib 0 ib 10u
+iig 0 ig 23u
+vhys hysb 0 {vsup}
 
 * summing nodes at vdd - 0.8 V, 4 kohm per side
 vcm cm 0 {vsup-0.8}
@@ -33,7 +35,7 @@ rsn sn an 4k noisy=0
 vmp ap inp 0
 vmn an inn 0
 
-x1 vdd vss ib inp inn pp pn q qb cfd_cmp
+x1 vdd vss ib ig hysb inp inn pp pn q qb cfd_cmp
 
 * restorer sampling network and arming latch inputs
 rfp pp fp 2k noisy=0
@@ -86,6 +88,25 @@ let trip_rise_uv = $rise_uv
 let trip_fall_uv = trip_fall * 1e6
 let hyst_uv = trip_rise_uv - trip_fall_uv
 print trip_rise_uv trip_fall_uv hyst_uv
+
+* arming connection: a third of the gain-stage current and the hysteresis pair on
+alter iig dc=7.7u
+alter vhys dc=0
+dc vdiff -20m 20m 10u
+let vin = v(inp) - v(inn)
+meas dc q_start find v(q) at=-0.02
+meas dc arm_rise find vin when v(q)=1.65 rise=1
+let arm_rise_uv = arm_rise * 1e6
+set arise_uv = "$&arm_rise_uv"
+dc vdiff 20m -20m -10u
+let vin = v(inp) - v(inn)
+meas dc arm_fall find vin when v(q)=1.65 fall=1
+let arm_rise_uv = $arise_uv
+let arm_fall_uv = arm_fall * 1e6
+let arm_hyst_uv = arm_rise_uv - arm_fall_uv
+print arm_rise_uv arm_fall_uv arm_hyst_uv
+alter iig dc=23u
+alter vhys dc=3.3
 
 * bandwidth and input capacitance
 ac dec 40 1e5 1e10

@@ -220,51 +220,45 @@ C {opin.sym} -300 0 0 0 {name=p11 lab=ib_carm}
 C {opin.sym} -300 20 0 0 {name=p12 lab=vref}
 C {opin.sym} -300 40 0 0 {name=p13 lab=thp}
 C {opin.sym} -300 60 0 0 {name=p14 lab=thn}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3640 0 0 0 {name=MS0 l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 3660 -30 0 1 {name=l133 lab=vdd}
-C {lab_pin.sym} 3620 0 0 0 {name=l134 lab=pbias}
-C {lab_pin.sym} 3660 30 0 1 {name=l135 lab=bn}
-C {lab_pin.sym} 3660 0 0 1 {name=l136 lab=vdd}
-T {4/2: about 7 uA into bn, so the loop cannot rest at zero current; 3 uA and less left the channel operating point unsolved at tt} 3700 -40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3640 160 0 0 {name=MB1 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 3660 130 0 1 {name=l137 lab=bn}
 C {lab_pin.sym} 3620 160 0 0 {name=l138 lab=bn}
 C {lab_pin.sym} 3660 190 0 1 {name=l139 lab=vss}
 C {lab_pin.sym} 3660 160 0 1 {name=l140 lab=vss}
-T {2/0.45 at the current density of the comparator gain pairs} 3700 120 0 0 0.2 0.2 {}
+T {2/0.45 diode on 10 uA, at the current density of the comparator gain pairs} 3700 120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3640 320 0 0 {name=MB2 l=0.45u w=2u ng=1 m=4 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 3660 290 0 1 {name=l141 lab=bp}
 C {lab_pin.sym} 3620 320 0 0 {name=l142 lab=bn}
 C {lab_pin.sym} 3660 350 0 1 {name=l143 lab=bs}
 C {lab_pin.sym} 3660 320 0 1 {name=l144 lab=vss}
-T {four units: gm of MB1 is 1/RB, so comparator gains track the rppd loads} 3700 280 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 3640 480 0 0 {name=RB w=1u l=52u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {four units with RB in the source: the output rises as gm or RB falls, so comparator gains follow the rppd loads} 3700 280 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 3640 480 0 0 {name=RB w=1u l=36u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3640 450 0 1 {name=l145 lab=bs}
 C {lab_pin.sym} 3640 510 0 1 {name=l146 lab=vss}
-T {about 13.5 kohm: 10 uA at tt with the trickle} 3680 440 0 0 0.2 0.2 {}
+T {about 9.4 kohm: 11 uA at tt} 3680 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3640 640 0 0 {name=MPB1 l=2u w=2u ng=1 m=3 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 3660 610 0 1 {name=l147 lab=vdd}
 C {lab_pin.sym} 3620 640 0 0 {name=l148 lab=bp}
 C {lab_pin.sym} 3660 670 0 1 {name=l149 lab=bp}
 C {lab_pin.sym} 3660 640 0 1 {name=l150 lab=vdd}
-T {three 2/2 units} 3700 600 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3640 800 0 0 {name=MPB2 l=2u w=2u ng=1 m=3 model=sg13_hv_pmos spiceprefix=X}
+T {three 2/2 units, the output diode} 3700 600 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3640 800 0 0 {name=MPB2 l=2u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 3660 770 0 1 {name=l151 lab=vdd}
-C {lab_pin.sym} 3620 800 0 0 {name=l152 lab=bp}
+C {lab_pin.sym} 3620 800 0 0 {name=l152 lab=pbias}
 C {lab_pin.sym} 3660 830 0 1 {name=l153 lab=bn}
 C {lab_pin.sym} 3660 800 0 1 {name=l154 lab=vdd}
-T {as MPB1} 3700 760 0 0 0.2 0.2 {}
+T {6/2 unit of the ibias master, 10 uA into MB1; closing the loop through MPB1 tracked better but left the channel operating point unsolved at ss_cold} 3700 760 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3640 960 0 0 {name=MPB3 l=2u w=2u ng=1 m=6 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 3660 930 0 1 {name=l155 lab=vdd}
 C {lab_pin.sym} 3620 960 0 0 {name=l156 lab=bp}
 C {lab_pin.sym} 3660 990 0 1 {name=l157 lab=ig_czc}
 C {lab_pin.sym} 3660 960 0 1 {name=l158 lab=vdd}
 T {six units: 20 uA for the timing comparator} 3700 920 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3640 1120 0 0 {name=MPB4 l=2u w=2u ng=1 m=2 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3640 1120 0 0 {name=MPB4 l=2u w=2u ng=1 m=3 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 3660 1090 0 1 {name=l159 lab=vdd}
 C {lab_pin.sym} 3620 1120 0 0 {name=l160 lab=bp}
 C {lab_pin.sym} 3660 1150 0 1 {name=l161 lab=ig_carm}
 C {lab_pin.sym} 3660 1120 0 1 {name=l162 lab=vdd}
-T {two units: the arming comparator runs its gain stages at a third} 3700 1080 0 0 0.2 0.2 {}
+T {three units: the arming comparator runs its gain stages at half current} 3700 1080 0 0 0.2 0.2 {}
 C {opin.sym} -300 80 0 0 {name=p15 lab=ig_czc}
 C {opin.sym} -300 100 0 0 {name=p16 lab=ig_carm}

@@ -57,7 +57,7 @@ C {lab_pin.sym} 660 -30 0 1 {name=l29 lab=ig}
 C {lab_pin.sym} 620 0 0 0 {name=l30 lab=ig}
 C {lab_pin.sym} 660 30 0 1 {name=l31 lab=vss}
 C {lab_pin.sym} 660 0 0 1 {name=l32 lab=vss}
-T {two 2/1 units: 10 uA each from 20 uA at ig} 700 -40 0 0 0.2 0.2 {}
+T {two 2/1 units: 11 uA each from 23 uA at ig} 700 -40 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 640 160 0 0 {name=R5 w=1u l=30.7u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 640 130 0 1 {name=l33 lab=vdd}
 C {lab_pin.sym} 640 190 0 1 {name=l34 lab=xb}
@@ -66,13 +66,13 @@ C {sg13g2_pr/rppd.sym} 640 320 0 0 {name=R6 w=1u l=30.7u model=rppd body=vss spi
 C {lab_pin.sym} 640 290 0 1 {name=l35 lab=vdd}
 C {lab_pin.sym} 640 350 0 1 {name=l36 lab=xa}
 T {as R5} 680 280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 640 480 0 0 {name=M4 l=0.6u w=12u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 640 480 0 0 {name=M4 l=0.45u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 660 450 0 1 {name=l37 lab=xb}
 C {lab_pin.sym} 620 480 0 0 {name=l38 lab=pp}
 C {lab_pin.sym} 660 510 0 1 {name=l39 lab=t2}
 C {lab_pin.sym} 660 480 0 1 {name=l40 lab=vss}
-T {12/0.6: area for offset behind pp/pn} 700 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 640 640 0 0 {name=M5 l=0.6u w=12u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {8/0.45: a larger pair loads pp/pn and cost the CF restorer 13 deg of margin} 700 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 640 640 0 0 {name=M5 l=0.45u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 660 610 0 1 {name=l41 lab=xa}
 C {lab_pin.sym} 620 640 0 0 {name=l42 lab=pn}
 C {lab_pin.sym} 660 670 0 1 {name=l43 lab=t2}
@@ -83,7 +83,7 @@ C {lab_pin.sym} 660 770 0 1 {name=l45 lab=t2}
 C {lab_pin.sym} 620 800 0 0 {name=l46 lab=ig}
 C {lab_pin.sym} 660 830 0 1 {name=l47 lab=vss}
 C {lab_pin.sym} 660 800 0 1 {name=l48 lab=vss}
-T {70 uA tail} 700 760 0 0 0.2 0.2 {}
+T {80 uA tail} 700 760 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 640 960 0 0 {name=C3 model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 640 930 0 1 {name=l49 lab=xa}
 C {lab_pin.sym} 640 990 0 1 {name=l50 lab=vss}
@@ -117,7 +117,7 @@ C {lab_pin.sym} 660 1890 0 1 {name=l65 lab=t3}
 C {lab_pin.sym} 620 1920 0 0 {name=l66 lab=ig}
 C {lab_pin.sym} 660 1950 0 1 {name=l67 lab=vss}
 C {lab_pin.sym} 660 1920 0 1 {name=l68 lab=vss}
-T {100 uA tail} 700 1880 0 0 0.2 0.2 {}
+T {115 uA tail} 700 1880 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 640 2080 0 0 {name=C5 model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 640 2050 0 1 {name=l69 lab=ca}
 C {lab_pin.sym} 640 2110 0 1 {name=l70 lab=vss}
@@ -151,7 +151,7 @@ C {lab_pin.sym} 660 3010 0 1 {name=l85 lab=t5}
 C {lab_pin.sym} 620 3040 0 0 {name=l86 lab=ig}
 C {lab_pin.sym} 660 3070 0 1 {name=l87 lab=vss}
 C {lab_pin.sym} 660 3040 0 1 {name=l88 lab=vss}
-T {100 uA tail} 700 3000 0 0 0.2 0.2 {}
+T {115 uA tail} 700 3000 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 640 3200 0 0 {name=C8 model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 640 3170 0 1 {name=l89 lab=ea}
 C {lab_pin.sym} 640 3230 0 1 {name=l90 lab=vss}
@@ -185,7 +185,7 @@ C {lab_pin.sym} 660 4130 0 1 {name=l105 lab=t6}
 C {lab_pin.sym} 620 4160 0 0 {name=l106 lab=ig}
 C {lab_pin.sym} 660 4190 0 1 {name=l107 lab=vss}
 C {lab_pin.sym} 660 4160 0 1 {name=l108 lab=vss}
-T {100 uA tail} 700 4120 0 0 0.2 0.2 {}
+T {115 uA tail} 700 4120 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 640 4320 0 0 {name=C10 model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 640 4290 0 1 {name=l109 lab=fa}
 C {lab_pin.sym} 640 4350 0 1 {name=l110 lab=vss}
@@ -253,7 +253,7 @@ C {lab_pin.sym} 1300 1410 0 1 {name=l149 lab=t4}
 C {lab_pin.sym} 1260 1440 0 0 {name=l150 lab=ig}
 C {lab_pin.sym} 1300 1470 0 1 {name=l151 lab=vss}
 C {lab_pin.sym} 1300 1440 0 1 {name=l152 lab=vss}
-T {60 uA tail} 1340 1400 0 0 0.2 0.2 {}
+T {70 uA tail} 1340 1400 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1280 1600 0 0 {name=M22 l=0.45u w=4u ng=1 m=2 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1300 1570 0 1 {name=l153 lab=vdd}
 C {lab_pin.sym} 1260 1600 0 0 {name=l154 lab=da}

@@ -90,7 +90,7 @@ let hyst_uv = trip_rise_uv - trip_fall_uv
 print trip_rise_uv trip_fall_uv hyst_uv
 
 * arming connection: a third of the gain-stage current and the hysteresis pair on
-alter iig dc=7.7u
+alter iig dc=11.4u
 alter vhys dc=0
 dc vdiff -20m 20m 10u
 let vin = v(inp) - v(inn)

@@ -224,13 +224,13 @@ C {lab_pin.sym} 1260 640 0 0 {name=l130 lab=hysb}
 C {lab_pin.sym} 1300 670 0 1 {name=l131 lab=hs}
 C {lab_pin.sym} 1300 640 0 1 {name=l132 lab=vdd}
 T {hysb low adds MHa and MHb: arming hysteresis} 1340 600 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1280 800 0 0 {name=MHa l=0.45u w=4u ng=1 m=2 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1280 800 0 0 {name=MHa l=0.45u w=3u ng=1 m=2 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1300 770 0 1 {name=l133 lab=hs}
 C {lab_pin.sym} 1260 800 0 0 {name=l134 lab=db}
 C {lab_pin.sym} 1300 830 0 1 {name=l135 lab=da}
 C {lab_pin.sym} 1300 800 0 1 {name=l136 lab=vdd}
-T {cross-coupled sum 1.5 times the diode: the stage latches} 1340 760 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1280 960 0 0 {name=MHb l=0.45u w=4u ng=1 m=2 model=sg13_hv_pmos spiceprefix=X}
+T {cross-coupled sum 1.25 times the diode: the stage latches; at 1.5 times the channel operating point failed at tt} 1340 760 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1280 960 0 0 {name=MHb l=0.45u w=3u ng=1 m=2 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1300 930 0 1 {name=l137 lab=hs}
 C {lab_pin.sym} 1260 960 0 0 {name=l138 lab=da}
 C {lab_pin.sym} 1300 990 0 1 {name=l139 lab=db}

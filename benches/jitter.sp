@@ -23,7 +23,7 @@ carm arm 0 50f
 set num_threads=1
 
 * noise with the restorer loop closed at its operating point
-noise v(xdut.cfpp, xdut.cfpn) vcm dec 20 1k 10g 1
+noise v(xdut.cfpp, xdut.cfpn) vcm dec 50 1k 10g 1
 setplot noise2
 print onoise_total > noise.txt
 

@@ -34,6 +34,45 @@ Slow-range walk at ss_hot (open)
    The gain stages must stay fast enough not to saturate, and the final stage must see a steeper
    input. The next step is a limiting stage with clamped swing ahead of the rail-to-rail node.
 
+Dispersion in the output node
+   A replay of the channel's ss_hot_bcs CF waveforms into the comparator alone, with every stage
+   probed, placed 212 of 272 ps of fast-range walk between the zero crossing of the last pair and
+   the threshold of y, while the earlier stages crossed within 15 ps of each other. y rests at vss and
+   is charged by a current that grows with the input, so its delay follows the time that the last
+   pair needs to steer its tail. A fourth gain stage, a 12/0.45 last pair and an output inverter
+   with its threshold near 1 V cut this to about 70 ps in the replay.
+
+Latched decision stage behind little gain
+   Cross-coupled loads at 1.0 and 1.2 times the diode, behind two gain stages, walked 575 and 644 ps
+   in the replay. The latch trips tens of millivolts from zero at its own input, and at 1.0 the node
+   integrates at a rate set by the slope. The cross-coupled pair is kept at half the diode, which
+   gives gain without hysteresis, and the arming instance latches only through hysb.
+
+Slow gain stages
+   Four stages with 80 uA tails and 9 kohm loads walked 163 ps in the replay against 148 ps, 68 ps of
+   it in the third stage, because they saturated on the negative lobe and recovered slowly. The later
+   stages run 115 uA into 6.5 kohm.
+
+Operating point with a self-biased gm reference
+   A beta multiplier feeding the gain stages left the channel operating point unsolved (transient
+   op, timestep too small) at tt with a start-up trickle of 0.3 uA, and at ss_cold with 7 uA,
+   although every block solved alone. The reference is now open-loop: a diode fed 10 uA from the
+   ibias master against four units with 9.4 kohm of rppd in their source. It tracks the rppd loads
+   less closely (walk_slow 158.1 ps at ss_hot_bcs against 132.9 ps with the closed loop) but always
+   solves.
+
+Arming hysteresis (open)
+   With the cross-coupled pairs at 1.5 times the diode the channel operating point failed at tt. At
+   a third of the gain-stage current, 1.9 mV of hysteresis moved the trip point by +1 mV and a
+   34.5 mV pulse no longer armed. The arming instance runs at half current with its pairs at 1.25
+   times the diode, which gives 0.25 mV of hysteresis against the few millivolts wanted.
+
+Offset behind the first stage (open)
+   Thirty mismatch samples of cfd_cmp alone gave 5.3 mV sigma at pp/pn with a 12/0.6 second
+   pair, and the 8/0.45 pair kept in the cell is estimated worse. The kit's 7 mV um for hv NMOS needs
+   about 100 um2 per device for 3 mV at 3 sigma, which would move the first-stage pole, so the
+   offset has to be nulled by a loop that senses after the second stage.
+
 Resting state of the output
    With a plain two-mirror output, q rested at mid-rail at zero input because the single-ended node
    could not swing below the tail of its pair. Three mirrors give a rail-to-rail node, and a 1 uA

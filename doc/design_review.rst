@@ -3,8 +3,9 @@ Design review
 
 The plan of the channel was reviewed before any circuit was drawn, by reviewers who saw only the
 specification and the plan. Each finding below was shown with a failing case, and the plan was changed
-before the schematics were started. A second reading of the plan added the cases R12 to R14. The
-column "covered by" names the bench or test that now holds the finding, and says so where nothing
+before the schematics were started. A second reading of the plan added the cases R12 to R14. A review
+of the first transistor cut, with runs at a fifth corner and over mismatch samples, added R15 to R21.
+The column "covered by" names the bench or test that now holds the finding, and says so where nothing
 does yet.
 
 .. list-table::
@@ -107,3 +108,59 @@ does yet.
        reference pulse later. settle_us is printed only when both give exactly one output and their
        delays agree within 100 ps.
      - startup.
+   * - R15
+     - The arming loop holds its comparator's first stage at thp - thn through an OTA whose offset is
+       about 29 mV rms at the comparator input. threshold_fast failed 7 and threshold_slow 8 of 8
+       seeded samples at tt.
+     - high
+     - Not fixed. The cause is the restorer OTA (R16). The offset bench now also sweeps the arming
+       path with both loops held and prints the effective threshold against thp - thn in each range.
+     - threshold_fast_mismatch and threshold_slow_mismatch (30 samples, every sample within 15 %),
+       open. threshold_fast and threshold_slow at every corner without mismatch.
+   * - R16
+     - Fold sources, split tails and the output mirror of the restorer OTA give about 31 mV rms, and
+       an over-range pulse leaves the CF baseline wound up for over 100 ns.
+     - high
+     - Not fixed in the product. A one-pair folded OTA with degenerated sources, a clamp on the
+       integrator and a slow nulling loop gated by pulse detection was built as a first cut, but
+       the channel's operating point does not solve with it beside the new comparator, so it is
+       not in the channel (see the design notes).
+     - offset (30 samples), open. overload_function and overload_recovery (a 100 mV LSO pulse 200 ns
+       after one of 740 mV) at every corner.
+   * - R17
+     - 57 % of the noise at pp/pn is the CF restorer OTA, and the arming comparator is a full timing
+       comparator.
+     - high
+     - The arming instance runs its gain stages at half the current of the timing instance
+       (ig_carm). The restorer is unchanged, so the noise is not lowered.
+     - jitter_fast, open. arm_lead_ns of the walk benches at every corner.
+   * - R18
+     - Stage four of the delay chain was in triode at ss_hot, and the walk came from the comparator's
+       slope-dependent delay, not from the CF crossing.
+     - high
+     - Delay stages of 480/0.45 with gate levels moved down and sinks in weak inversion, at least
+       103 mV of margin at every corner on the extraction. The comparator has a fourth gain stage, a
+       wider last pair and an output inverter with its threshold near 1 V.
+     - stack_margin, level_margin and switch_drive of the delay filter's own sign-off at five
+       corners. walk_fast and walk_slow at every corner.
+   * - R19
+     - The comparator has no regenerative stage, and the arming instance has no hysteresis, so noise
+       on a slow arming tail could give a second output.
+     - medium
+     - A cross-coupled pair at half the diode width in the last gain stage, and a hysteresis pair
+       switched in by hysb on the arming instance only (0.25 mV at tt, against the few millivolts
+       wanted). The timing instance trips at +39 uV with no hysteresis.
+     - noise_fast and noise_slow: LSO and BGO pulses with seeded gaussian input noise sized from
+       the jitter bench, outputs counted, at tt.
+   * - R20
+     - No bench switched dsel while the channel runs.
+     - medium
+     - The mode bench switches to the slow range and back, each 500 ns ahead of a pulse.
+     - mode_change at every corner.
+   * - R21
+     - ss devices with best-case passives at 85 C and 3.0 V walked 263.5 ps fast and 516.7 ps slow,
+       because the resistor-loaded comparator gains follow the resistor corner.
+     - high
+     - ss_hot_bcs is a locked corner. The comparator gain stages take their current from a
+       delta-V_GS over rppd reference (ig_czc, ig_carm), so their gain partly follows the loads.
+     - Every corner-wide row at ss_hot_bcs.

@@ -163,11 +163,11 @@ set y [dict get $rowy A]
 foreach {name w l nf nets} {
     MB2 13 1 1 {pbias pbias vdd}
     MB5 13 1 1 {pbr pbr vdd}
-    MG1 6.5 1 1 {g1 pbr vdd}
-    MG2 6.5 1 1 {g2 pbr vdd}
-    MG3 6.5 1 1 {g3 pbr vdd}
-    MG4 6.5 1 1 {g4 pbr vdd}
-    MG5 6.5 1 1 {g5 pbr vdd}
+    MG1 6.5 1 3 {g1 pbr vdd}
+    MG2 6.5 1 3 {g2 pbr vdd}
+    MG3 6.5 1 3 {g3 pbr vdd}
+    MG4 6.5 1 3 {g4 pbr vdd}
+    MG5 6.5 1 3 {g5 pbr vdd}
     MI2 2 0.45 1 {dselb dsel vdd}
     MI4 4 0.45 1 {dselon dselb vdd}
     MPp_a 13 1 20 {cfp pbias vdd}
@@ -210,25 +210,25 @@ dict set rowend C $x
 # row D: bias, gate levels, range logic, plate clamps and the undelayed-copy links
 set x 0.0
 set y [dict get $rowy D]
-foreach {name w l nets} {
-    MB0 32 1 {ib ib vss}
-    MB1 32 1 {pc ib vss}
-    MB4 32 1 {pbr ib vss}
-    MB3 4.5 0.45 {pbias g1 pc}
-    MR1 6.15 0.45 {g1 g1 x1}
-    MR2 6.15 0.45 {g2 g2 x2}
-    MR3 6.15 0.45 {g3 g3 x3}
-    MR4 6.15 0.45 {g4 g4 x4}
-    MR5 6.15 0.45 {g5 g5 x5}
-    MT1 1 1.5 {x1 g1 vss}
-    MT2 1 4.2 {x2 g2 vss}
-    MT3 1 8.4 {x3 g3 vss}
-    MT4 1 13.9 {x4 g4 vss}
-    MT5 1 20.6 {x5 g5 vss}
-    MI1 1 0.45 {dselb dsel vss}
-    MI3 2 0.45 {dselon dselb vss}
+foreach {name w l nf nets} {
+    MB0 32 1 1 {ib ib vss}
+    MB1 32 1 1 {pc ib vss}
+    MB4 32 1 1 {pbr ib vss}
+    MB3 4.5 0.45 1 {pbias g1 pc}
+    MR1 6.15 0.45 3 {g1 g1 x1}
+    MR2 6.15 0.45 3 {g2 g2 x2}
+    MR3 6.15 0.45 3 {g3 g3 x3}
+    MR4 6.15 0.45 3 {g4 g4 x4}
+    MR5 6.15 0.45 3 {g5 g5 x5}
+    MT1 1 1.5 3 {x1 g1 vss}
+    MT2 1 4.2 3 {x2 g2 vss}
+    MT3 1 8.4 3 {x3 g3 vss}
+    MT4 1 13.9 3 {x4 g4 vss}
+    MT5 1 20.6 3 {x5 g5 vss}
+    MI1 1 0.45 1 {dselb dsel vss}
+    MI3 2 0.45 1 {dselon dselb vss}
 } {
-    set x [expr {[mos $name sg13_hv_nmos $w $l 1 $x $y D $nets] + $gap}]
+    set x [expr {[mos $name sg13_hv_nmos $w $l $nf $x $y D $nets] + $gap}]
 }
 foreach k {1 2 3 4 5} {
     foreach side {p n} {

@@ -58,11 +58,11 @@ C {lab_pin.sym} 620 0 0 0 {name=l30 lab=ig}
 C {lab_pin.sym} 660 30 0 1 {name=l31 lab=vss}
 C {lab_pin.sym} 660 0 0 1 {name=l32 lab=vss}
 T {two 2/1 units: 11 uA each from 23 uA at ig} 700 -40 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 640 160 0 0 {name=R5 w=1u l=30.7u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 640 160 0 0 {name=R5 w=1u l=23u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 640 130 0 1 {name=l33 lab=vdd}
 C {lab_pin.sym} 640 190 0 1 {name=l34 lab=xb}
-T {8 kohm} 680 120 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 640 320 0 0 {name=R6 w=1u l=30.7u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {6 kohm} 680 120 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 640 320 0 0 {name=R6 w=1u l=23u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 640 290 0 1 {name=l35 lab=vdd}
 C {lab_pin.sym} 640 350 0 1 {name=l36 lab=xa}
 T {as R5} 680 280 0 0 0.2 0.2 {}
@@ -78,12 +78,12 @@ C {lab_pin.sym} 620 640 0 0 {name=l42 lab=pn}
 C {lab_pin.sym} 660 670 0 1 {name=l43 lab=t2}
 C {lab_pin.sym} 660 640 0 1 {name=l44 lab=vss}
 T {as M4, separate instance} 700 600 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 640 800 0 0 {name=M6 l=1u w=2u ng=1 m=7 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 640 800 0 0 {name=M6 l=1u w=2u ng=1 m=12 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 660 770 0 1 {name=l45 lab=t2}
-C {lab_pin.sym} 620 800 0 0 {name=l46 lab=ig}
+C {lab_pin.sym} 620 800 0 0 {name=l46 lab=ib}
 C {lab_pin.sym} 660 830 0 1 {name=l47 lab=vss}
 C {lab_pin.sym} 660 800 0 1 {name=l48 lab=vss}
-T {80 uA tail} 700 760 0 0 0.2 0.2 {}
+T {120 uA tail from ib: on ig at 80 uA the CF restorer lost 4 deg of margin} 700 760 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 640 960 0 0 {name=C3 model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 640 930 0 1 {name=l49 lab=xa}
 C {lab_pin.sym} 640 990 0 1 {name=l50 lab=vss}

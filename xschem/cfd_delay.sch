@@ -50,112 +50,112 @@ C {lab_pin.sym} -4620 -1100 0 0 {name=l22 lab=pbias}
 C {lab_pin.sym} -4580 -1070 0 1 {name=l23 lab=pbias}
 C {lab_pin.sym} -4580 -1100 0 1 {name=l24 lab=vdd}
 T {13/1: PMOS master, one unit of the chain returns} -4540 -1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} -3700 -800 0 0 {name=MG1 l=1u w=6.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} -3700 -800 0 0 {name=MG1 l=1u w=6.5u ng=1 m=3 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -3680 -830 0 1 {name=l25 lab=vdd}
 C {lab_pin.sym} -3720 -800 0 0 {name=l26 lab=pbr}
 C {lab_pin.sym} -3680 -770 0 1 {name=l27 lab=g1}
 C {lab_pin.sym} -3680 -800 0 1 {name=l28 lab=vdd}
-T {6.5/1: 5 uA into level 1} -3640 -840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} -3700 -600 0 0 {name=MR1 l=0.45u w=6.15u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {3 x 6.5/1: 15 uA into level 1, so the level and its stage gates charge within 0.5 us of power-up} -3640 -840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -3700 -600 0 0 {name=MR1 l=0.45u w=6.15u ng=1 m=3 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -3680 -630 0 1 {name=l29 lab=g1}
 C {lab_pin.sym} -3720 -600 0 0 {name=l30 lab=g1}
 C {lab_pin.sym} -3680 -570 0 1 {name=l31 lab=x1}
 C {lab_pin.sym} -3680 -600 0 1 {name=l32 lab=vss}
-T {6.15/0.45: stage replica at 5 uA, same current density as the stages} -3640 -640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} -3700 -400 0 0 {name=MT1 l=1.5u w=1.0u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {3 x 6.15/0.45: stage replica at 15 uA, same current density as the stages} -3640 -640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -3700 -400 0 0 {name=MT1 l=1.5u w=1.0u ng=1 m=3 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -3680 -430 0 1 {name=l33 lab=x1}
 C {lab_pin.sym} -3720 -400 0 0 {name=l34 lab=g1}
 C {lab_pin.sym} -3680 -370 0 1 {name=l35 lab=vss}
 C {lab_pin.sym} -3680 -400 0 1 {name=l36 lab=vss}
-T {1.0/1.5: triode, puts x1 and stage 1 source near 0.30 V} -3640 -440 0 0 0.2 0.2 {}
+T {3 x 1.0/1.5: triode, puts x1 and stage 1 source near 0.30 V} -3640 -440 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} -3700 -200 0 0 {name=CG1 model=cap_cmim w=28.2e-6 l=28.2e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -3700 -230 0 1 {name=l37 lab=g1}
 C {lab_pin.sym} -3700 -170 0 1 {name=l38 lab=vss}
 T {28.2x28.2: 1.2 pF gate decoupling, one cap unit, shared by both sides} -3660 -240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} -3100 -800 0 0 {name=MG2 l=1u w=6.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} -3100 -800 0 0 {name=MG2 l=1u w=6.5u ng=1 m=3 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -3080 -830 0 1 {name=l39 lab=vdd}
 C {lab_pin.sym} -3120 -800 0 0 {name=l40 lab=pbr}
 C {lab_pin.sym} -3080 -770 0 1 {name=l41 lab=g2}
 C {lab_pin.sym} -3080 -800 0 1 {name=l42 lab=vdd}
-T {6.5/1: 5 uA into level 2} -3040 -840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} -3100 -600 0 0 {name=MR2 l=0.45u w=6.15u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {3 x 6.5/1: 15 uA into level 2, so the level and its stage gates charge within 0.5 us of power-up} -3040 -840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -3100 -600 0 0 {name=MR2 l=0.45u w=6.15u ng=1 m=3 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -3080 -630 0 1 {name=l43 lab=g2}
 C {lab_pin.sym} -3120 -600 0 0 {name=l44 lab=g2}
 C {lab_pin.sym} -3080 -570 0 1 {name=l45 lab=x2}
 C {lab_pin.sym} -3080 -600 0 1 {name=l46 lab=vss}
-T {6.15/0.45: stage replica at 5 uA, same current density as the stages} -3040 -640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} -3100 -400 0 0 {name=MT2 l=4.2u w=1.0u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {3 x 6.15/0.45: stage replica at 15 uA, same current density as the stages} -3040 -640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -3100 -400 0 0 {name=MT2 l=4.2u w=1.0u ng=1 m=3 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -3080 -430 0 1 {name=l47 lab=x2}
 C {lab_pin.sym} -3120 -400 0 0 {name=l48 lab=g2}
 C {lab_pin.sym} -3080 -370 0 1 {name=l49 lab=vss}
 C {lab_pin.sym} -3080 -400 0 1 {name=l50 lab=vss}
-T {1.0/4.2: triode, puts x2 and stage 2 source near 0.56 V} -3040 -440 0 0 0.2 0.2 {}
+T {3 x 1.0/4.2: triode, puts x2 and stage 2 source near 0.56 V} -3040 -440 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} -3100 -200 0 0 {name=CG2 model=cap_cmim w=28.2e-6 l=28.2e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -3100 -230 0 1 {name=l51 lab=g2}
 C {lab_pin.sym} -3100 -170 0 1 {name=l52 lab=vss}
 T {28.2x28.2: 1.2 pF gate decoupling, one cap unit, shared by both sides} -3060 -240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} -2500 -800 0 0 {name=MG3 l=1u w=6.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} -2500 -800 0 0 {name=MG3 l=1u w=6.5u ng=1 m=3 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -2480 -830 0 1 {name=l53 lab=vdd}
 C {lab_pin.sym} -2520 -800 0 0 {name=l54 lab=pbr}
 C {lab_pin.sym} -2480 -770 0 1 {name=l55 lab=g3}
 C {lab_pin.sym} -2480 -800 0 1 {name=l56 lab=vdd}
-T {6.5/1: 5 uA into level 3} -2440 -840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} -2500 -600 0 0 {name=MR3 l=0.45u w=6.15u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {3 x 6.5/1: 15 uA into level 3, so the level and its stage gates charge within 0.5 us of power-up} -2440 -840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -2500 -600 0 0 {name=MR3 l=0.45u w=6.15u ng=1 m=3 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -2480 -630 0 1 {name=l57 lab=g3}
 C {lab_pin.sym} -2520 -600 0 0 {name=l58 lab=g3}
 C {lab_pin.sym} -2480 -570 0 1 {name=l59 lab=x3}
 C {lab_pin.sym} -2480 -600 0 1 {name=l60 lab=vss}
-T {6.15/0.45: stage replica at 5 uA, same current density as the stages} -2440 -640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} -2500 -400 0 0 {name=MT3 l=8.4u w=1.0u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {3 x 6.15/0.45: stage replica at 15 uA, same current density as the stages} -2440 -640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -2500 -400 0 0 {name=MT3 l=8.4u w=1.0u ng=1 m=3 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -2480 -430 0 1 {name=l61 lab=x3}
 C {lab_pin.sym} -2520 -400 0 0 {name=l62 lab=g3}
 C {lab_pin.sym} -2480 -370 0 1 {name=l63 lab=vss}
 C {lab_pin.sym} -2480 -400 0 1 {name=l64 lab=vss}
-T {1.0/8.4: triode, puts x3 and stage 3 source near 0.83 V} -2440 -440 0 0 0.2 0.2 {}
+T {3 x 1.0/8.4: triode, puts x3 and stage 3 source near 0.83 V} -2440 -440 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} -2500 -200 0 0 {name=CG3 model=cap_cmim w=28.2e-6 l=28.2e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -2500 -230 0 1 {name=l65 lab=g3}
 C {lab_pin.sym} -2500 -170 0 1 {name=l66 lab=vss}
 T {28.2x28.2: 1.2 pF gate decoupling, one cap unit, shared by both sides} -2460 -240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} -1900 -800 0 0 {name=MG4 l=1u w=6.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} -1900 -800 0 0 {name=MG4 l=1u w=6.5u ng=1 m=3 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -1880 -830 0 1 {name=l67 lab=vdd}
 C {lab_pin.sym} -1920 -800 0 0 {name=l68 lab=pbr}
 C {lab_pin.sym} -1880 -770 0 1 {name=l69 lab=g4}
 C {lab_pin.sym} -1880 -800 0 1 {name=l70 lab=vdd}
-T {6.5/1: 5 uA into level 4} -1840 -840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} -1900 -600 0 0 {name=MR4 l=0.45u w=6.15u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {3 x 6.5/1: 15 uA into level 4, so the level and its stage gates charge within 0.5 us of power-up} -1840 -840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -1900 -600 0 0 {name=MR4 l=0.45u w=6.15u ng=1 m=3 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -1880 -630 0 1 {name=l71 lab=g4}
 C {lab_pin.sym} -1920 -600 0 0 {name=l72 lab=g4}
 C {lab_pin.sym} -1880 -570 0 1 {name=l73 lab=x4}
 C {lab_pin.sym} -1880 -600 0 1 {name=l74 lab=vss}
-T {6.15/0.45: stage replica at 5 uA, same current density as the stages} -1840 -640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} -1900 -400 0 0 {name=MT4 l=13.9u w=1.0u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {3 x 6.15/0.45: stage replica at 15 uA, same current density as the stages} -1840 -640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -1900 -400 0 0 {name=MT4 l=13.9u w=1.0u ng=1 m=3 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -1880 -430 0 1 {name=l75 lab=x4}
 C {lab_pin.sym} -1920 -400 0 0 {name=l76 lab=g4}
 C {lab_pin.sym} -1880 -370 0 1 {name=l77 lab=vss}
 C {lab_pin.sym} -1880 -400 0 1 {name=l78 lab=vss}
-T {1.0/13.9: triode, puts x4 and stage 4 source near 1.08 V} -1840 -440 0 0 0.2 0.2 {}
+T {3 x 1.0/13.9: triode, puts x4 and stage 4 source near 1.08 V} -1840 -440 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} -1900 -200 0 0 {name=CG4 model=cap_cmim w=28.2e-6 l=28.2e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -1900 -230 0 1 {name=l79 lab=g4}
 C {lab_pin.sym} -1900 -170 0 1 {name=l80 lab=vss}
 T {28.2x28.2: 1.2 pF gate decoupling, one cap unit, shared by both sides} -1860 -240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} -1300 -800 0 0 {name=MG5 l=1u w=6.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} -1300 -800 0 0 {name=MG5 l=1u w=6.5u ng=1 m=3 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -1280 -830 0 1 {name=l81 lab=vdd}
 C {lab_pin.sym} -1320 -800 0 0 {name=l82 lab=pbr}
 C {lab_pin.sym} -1280 -770 0 1 {name=l83 lab=g5}
 C {lab_pin.sym} -1280 -800 0 1 {name=l84 lab=vdd}
-T {6.5/1: 5 uA into level 5} -1240 -840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} -1300 -600 0 0 {name=MR5 l=0.45u w=6.15u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {3 x 6.5/1: 15 uA into level 5, so the level and its stage gates charge within 0.5 us of power-up} -1240 -840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -1300 -600 0 0 {name=MR5 l=0.45u w=6.15u ng=1 m=3 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -1280 -630 0 1 {name=l85 lab=g5}
 C {lab_pin.sym} -1320 -600 0 0 {name=l86 lab=g5}
 C {lab_pin.sym} -1280 -570 0 1 {name=l87 lab=x5}
 C {lab_pin.sym} -1280 -600 0 1 {name=l88 lab=vss}
-T {6.15/0.45: stage replica at 5 uA, same current density as the stages} -1240 -640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} -1300 -400 0 0 {name=MT5 l=20.6u w=1.0u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {3 x 6.15/0.45: stage replica at 15 uA, same current density as the stages} -1240 -640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -1300 -400 0 0 {name=MT5 l=20.6u w=1.0u ng=1 m=3 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -1280 -430 0 1 {name=l89 lab=x5}
 C {lab_pin.sym} -1320 -400 0 0 {name=l90 lab=g5}
 C {lab_pin.sym} -1280 -370 0 1 {name=l91 lab=vss}
 C {lab_pin.sym} -1280 -400 0 1 {name=l92 lab=vss}
-T {1.0/20.6: triode, puts x5 and stage 5 source near 1.36 V, 1.50 V at ss_hot} -1240 -440 0 0 0.2 0.2 {}
+T {3 x 1.0/20.6: triode, puts x5 and stage 5 source near 1.36 V, 1.50 V at ss_hot} -1240 -440 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} -1300 -200 0 0 {name=CG5 model=cap_cmim w=28.2e-6 l=28.2e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -1300 -230 0 1 {name=l93 lab=g5}
 C {lab_pin.sym} -1300 -170 0 1 {name=l94 lab=vss}

@@ -9,7 +9,9 @@ iibias bsup ibias 20u
 iithr bsup ithr 30u
 
 * slow range from 500 ns to 1600 ns, each switch 500 ns ahead of a pulse
-vdsel dsel 0 pwl(0 0 500n 0 501n {vdd} 1600n {vdd} 1601n 0)
+* dsel driven through the output resistance of a cmos driver
+vdsel dseldrv 0 pwl(0 0 500n 0 501n {vdd} 1600n {vdd} 1601n 0)
+rdsel dseldrv dsel 1k
 
 * source and common mode through 50 ohm
 vcm cm 0 1.65

@@ -7,11 +7,13 @@ vdd vdd 0 {vdd}
 vbias bsup 0 {vdd}
 iibias bsup ibias 20u
 iithr bsup ithr 30u
-vdsel dsel 0 0
+* dsel driven through the output resistance of a cmos driver
+vdsel dseldrv 0 0
+rdsel dseldrv dsel 1k
 
-* gaussian samples every 0.5 ns, repeatable under the run's seed; the rms is chosen so that
+* gaussian samples every 0.5 ns from 10 ns on, repeatable under the run's seed; the rms is chosen so that
 * the noise at the comparator first stage matches the jitter bench's .noise total
-vnoise noisy src dc 0 trrandom(2 0.5n 0 {noise_rms} 0)
+vnoise noisy src dc 0 trrandom(2 0.5n 10n {noise_rms} 0)
 .param noise_rms=1.7m
 
 * source and common mode through 50 ohm

@@ -7,7 +7,9 @@ vdd vdd 0 {vdd}
 vbias bsup 0 {vdd}
 iibias bsup ibias 20u
 iithr bsup ithr 30u
-vdsel dsel 0 {vdd}
+* dsel driven through the output resistance of a cmos driver
+vdsel dseldrv 0 {vdd}
+rdsel dseldrv dsel 1k
 
 * source and common mode through 50 ohm
 vcm cm 0 1.65

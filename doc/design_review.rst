@@ -131,8 +131,9 @@ does yet.
      - 57 % of the noise at pp/pn is the CF restorer OTA, and the arming comparator is a full timing
        comparator.
      - high
-     - The arming instance runs its gain stages at half the current of the timing instance
-       (ig_carm). The restorer is unchanged, so the noise is not lowered.
+     - The arming instance runs its gain stages at five sixths of the timing instance's current
+       (ig_carm); at half current its threshold rose above 34.5 mV at ss_hot. The restorer is
+       unchanged, so the noise is not lowered.
      - jitter_fast, open. arm_lead_ns of the walk benches at every corner.
    * - R18
      - Stage four of the delay chain was in triode at ss_hot, and the walk came from the comparator's
@@ -148,8 +149,9 @@ does yet.
        on a slow arming tail could give a second output.
      - medium
      - A cross-coupled pair at half the diode width in the last gain stage, and a hysteresis pair
-       switched in by hysb on the arming instance only (0.25 mV at tt, against the few millivolts
-       wanted). The timing instance trips at +39 uV with no hysteresis.
+       switched in by hysb on the arming instance only (0.25 mV at tt at half current, against the
+       few millivolts wanted; not measured at the present five sixths). The timing instance trips
+       at +39 uV with no hysteresis.
      - noise_fast and noise_slow: LSO and BGO pulses with seeded gaussian input noise sized from
        the jitter bench, outputs counted, at tt.
    * - R20

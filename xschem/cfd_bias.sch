@@ -254,11 +254,11 @@ C {lab_pin.sym} 3620 960 0 0 {name=l156 lab=bp}
 C {lab_pin.sym} 3660 990 0 1 {name=l157 lab=ig_czc}
 C {lab_pin.sym} 3660 960 0 1 {name=l158 lab=vdd}
 T {six units: 20 uA for the timing comparator} 3700 920 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3640 1120 0 0 {name=MPB4 l=2u w=2u ng=1 m=6 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3640 1120 0 0 {name=MPB4 l=2u w=2u ng=1 m=5 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 3660 1090 0 1 {name=l159 lab=vdd}
 C {lab_pin.sym} 3620 1120 0 0 {name=l160 lab=bp}
 C {lab_pin.sym} 3660 1150 0 1 {name=l161 lab=ig_carm}
 C {lab_pin.sym} 3660 1120 0 1 {name=l162 lab=vdd}
-T {six units as for the timing comparator: at half current the arming threshold rose above 34.5 mV at ss_hot} 3700 1080 0 0 0.2 0.2 {}
+T {five units: at three the arming threshold rose above 34.5 mV at ss_hot, at six the supply current passed 5 mA} 3700 1080 0 0 0.2 0.2 {}
 C {opin.sym} -300 80 0 0 {name=p15 lab=ig_czc}
 C {opin.sym} -300 100 0 0 {name=p16 lab=ig_carm}

@@ -23,72 +23,46 @@ pulse tails, and an arming latch with slow-rise-time reject gives the output.
                             | cfd_blr (arm) |<-------| cfd_cmp   |-------------------->^
                             +---------------+        | (arming)  |
                                                      +-----------+
- ibias, ithr, dsel --> cfd_bias: a 10 uA bias for each block, vref, threshold thp/thn
+ ibias, ithr, dsel --> cfd_bias: a 10 uA bias for each block, the comparator gain-stage bias
+                        ig (delta-V_GS over rppd), vref, threshold thp/thn
 ```
 
-## Results
+cfd_delay is drawn (layout/cfd_delay.tcl, Magic) and every channel bench simulates its extraction.
+The other five cells are simulated as schematics.
 
-The figures below come from the run of `make check` in a fresh clone of commit 5d3d413 (21 minutes on
-8 cores), on the schematic netlists of the six leaf cells (no layout is extracted yet), with the kit's
-corner models. Earlier runs of commits 5edbd1b and c7ab8b3, whose circuits are the same, gave the same
-figures. Corners are
-tt (3.3 V, 27 C), ss_hot (3.0 V, 85 C), ss_cold (3.0 V, 0 C) and ff_cold (3.6 V, 0 C).
-
-| Row | Limit | tt | ss_hot | ss_cold | ff_cold | State |
-|---|---|---|---|---|---|---|
-| walk_fast, LSO, peak to peak (ps) | 150 max | 126.5 | 139.2 | 113.6 | 124.7 | met |
-| walk_slow, BGO, peak to peak (ps) | 250 max | 211.4 | 254.3 | 148.7 | 233.2 | open at ss_hot |
-| cf_baseline_shift, 10 Mc/s LSO 100 mV (%) | 8 max | 5.63 | | | | met |
-| pm_cf_restorer (deg) | 50 min | 66.2 | 66.7 | 66.9 | 64.5 | met |
-| pm_arm_restorer (deg) | 50 min | 69.5 | 72.0 | 70.2 | 67.1 | met |
-| offset at 3 sigma, 30 mismatch samples (mV) | +/-6 | -84.7 to +87.3 | | | | open |
-| jitter_fast, estimate from .noise (ps rms) | 30 max | 57.0 | | | | open |
-| supply_current, mean over 10 Mc/s (mA) | 5 max | 4.78 | | | | met |
-| function_typical, errors at 10 Mc/s | 0 | 0 | | | | met |
-| function_corners, errors on isolated pulses | 0 | 0 | 0 | 0 | 0 | met |
-| startup, supply ramp to a channel that times its first pulse (us) | 2 max | 0.80 | 1.11 | 1.03 | 0.74 | met |
-| threshold_fast, arm output at 25.5 and 34.5 mV (errors) | 0 | 0 | 0 | 0 | 0 | met (project row) |
-| threshold_slow, the same for BGO (errors) | 0 | 0 | 0 | 0 | 0 | met (project row) |
-| model_fast, model_slow (ps) | 100 max | | | | | open, model not built |
-| walk_fast_low_rate, stretch (ps) | 80 max | 126.5 | 139.2 | 113.6 | 124.7 | stretch, missed |
-| baseline_sigma_poisson, stretch (%) | 30 max | | | | | stretch, model not built |
-
-Other figures of the same run at tt: the output follows the onset of a 100 mV LSO pulse by 15.16 ns
-(21.97 ns for BGO), the arming comparator leads the zero crossing by 6.4 ns (10.3 ns for BGO), and the
-restored CF peak is 138 mV (88 mV for BGO). The jitter bench gives 2.39 mV rms at the comparator
-first-stage output against a slope of 42.0 uV/ps there, with 57 % of the noise from the CF restorer,
-19 % from the transconductor and 19 % from the delay filter. The plots below come from `make plots`
-(walk_fast and walk_slow at tt, schematic) on the same circuits.
-
-![CF, arming node and output for a 100 mV and a 370 mV LSO pulse](doc/channel_tt.png)
-
-![Change of output delay with amplitude in both ranges](doc/delay_tt.png)
-
-Rows marked open stand in signoff/pending with their reason. The Verilog-A model, the drawing of
-cfd_delay and the datasheet are not built yet.
+RESULTS_PLACEHOLDER
 
 ## Commands
 
 ```
-make channel    # netlist the schematics, run the channel on LSO pulses at tt, write doc/channel_tt.png
+make channel    # netlist, draw and extract cfd_delay, run the channel on LSO pulses at tt, write doc/channel_tt.png
 make check      # tests of the measurement code, then sign-off of every configuration in signoff/
 ```
 
 Both install the Python packages that the project imports (numpy, scipy, pytest, matplotlib) with pip
 first. `make sim BENCH=rate CORNER=ss_hot` runs one bench at one corner, `make plots` renews both plots in doc/,
 `make block CELL=cfd_cmp` runs one leaf cell on its own testbench at tt, and `make stimuli` rewrites the
-committed pulse stimuli from the command in their first line.
+committed pulse stimuli from the command in their first line. `make layout` draws cfd_delay into
+build/layout, `make extract` extracts it and merges the parallel fingers of each device
+(scripts/merge_parallel.py) into the netlist that the channel benches simulate, and `make
+layout-picture` renews doc/cfd_delay_layout.png. Two longer runs are make targets outside CI:
+`make crossings` runs the restorer loop, overload and threshold benches at six supply, temperature
+and passive combinations that the signed corners leave out, and `make walk-mismatch` runs both walk
+benches at the 30 mismatch samples of the offset row (about ten CPU-hours). Neither has been run on
+the present circuit.
 
 ## Sign-off
 
-The project needs `signoff`, the installed sign-off command, besides ngspice, xschem and the IHP SG13G2
-PDK under `$PDK_ROOT`. `make check` runs `signoff run` on each configuration in signoff/ and prints the
+The project needs `signoff`, the installed sign-off command, besides ngspice, xschem, Magic, Netgen,
+KLayout and the IHP SG13G2 PDK under `$PDK_ROOT`. `make check` runs `signoff run` on each configuration in signoff/ and prints the
 open items. The last line of a `signoff run` is its verdict, and only `SIGNOFF PASS` means signed off.
 `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending. CI fails on
 `SIGNOFF FAIL` or `SIGNOFF ERROR`.
 
 signoff/cfd.limits.toml is an equal copy of the locked limits, and signoff/cfd.toml adds the cells,
-benches, the project's own threshold rows and the planted faults.
+benches, the project's own rows (threshold, mode change, overload, input noise) and two planted circuit
+faults. signoff/cfd_delay.toml signs off the drawn delay filter alone (DRC, LVS, extraction, its
+stack margin, switch drive, subtraction and delay at five corners) with one planted layout fault.
 
 ## Layout of the project
 
@@ -96,8 +70,9 @@ benches, the project's own threshold rows and the planted faults.
 |---|---|
 | xschem | leaf schematics and symbols: cfd_bias, cfd_gm, cfd_delay, cfd_blr, cfd_cmp, cfd_arm |
 | spice | cfd_channel.spice, the channel above the leaves |
-| benches | sign-off decks, their measurement script cfdmeas.py, the stimulus generator and its committed output in stim/, and block testbenches in block/ |
-| scripts | netlisting, plotting and the sign-off loop of `make check` |
+| benches | sign-off decks, their measurement script cfdmeas.py, the stimulus generator and its committed output in stim/, block testbenches in block/, and the configurations of the make targets outside CI in sweeps/ |
+| layout | the Magic script that draws cfd_delay |
+| scripts | netlisting, merging of extracted fingers, plotting and the sign-off loop of `make check` |
 | signoff | configuration, locked limits and the pending list |
 | tests | tests of the measurement code and the stimulus generator, and planted faults in faults/ |
 | doc | design notes, the review table and the plots |
@@ -108,8 +83,8 @@ benches, the project's own threshold rows and the planted faults.
 |---|---|---|
 | vdd, vss | supply | 3.0 to 3.6 V, 0 to 85 C |
 | inp, inn | input | common mode 1.65 V, positive pulse on inp, driven through 50 ohm |
-| ibias | input | 20 uA into the pin |
-| ithr | input | arming threshold current, 1 mV per uA at the input, 30 uA in the benches |
+| ibias | input | 20 uA into the pin, from outside the channel |
+| ithr | input | arming threshold current from outside the channel, 1 mV per uA at the input, 30 uA in the benches |
 | dsel | input | low for the fast range (LSO), high for the slow range (BGO) |
 | out | output | rising edge at the CF zero crossing, high for the later of disarm and 5 ns |
 | arm | output | arming comparator state |

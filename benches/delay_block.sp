@@ -13,9 +13,7 @@ cfd_delay alone: delay in each range, the subtraction and the stack margins
 .param ipeak={0.5u*vpeak/peakgain}
 
 vdd vdd 0 {supply}
-* dsel driven through the output resistance of a cmos driver
-vdsel dseldrv 0 {range*supply}
-rdsel dseldrv dsel 1k
+vdsel dsel 0 {range*supply}
 iib vdd ib 10u
 x1 vdd 0 dsel ib dp dn up un cfp cfn cfd_delay
 

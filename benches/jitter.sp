@@ -7,9 +7,7 @@ vdd vdd 0 {vdd}
 vbias bsup 0 {vdd}
 iibias bsup ibias 20u
 iithr bsup ithr 30u
-* dsel driven through the output resistance of a cmos driver
-vdsel dseldrv 0 0
-rdsel dseldrv dsel 1k
+vdsel dsel 0 0
 
 * source and common mode through 50 ohm; vcm is the noise input reference
 vcm cm 0 dc 1.65 ac 1

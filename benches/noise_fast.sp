@@ -7,9 +7,7 @@ vdd vdd 0 {vdd}
 vbias bsup 0 {vdd}
 iibias bsup ibias 20u
 iithr bsup ithr 30u
-* dsel driven through the output resistance of a cmos driver
-vdsel dseldrv 0 0
-rdsel dseldrv dsel 1k
+vdsel dsel 0 0
 
 * gaussian samples every 0.5 ns from 10 ns on, repeatable under the run's seed; the rms is chosen so that
 * the noise at the comparator first stage matches the jitter bench's .noise total

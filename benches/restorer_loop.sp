@@ -6,9 +6,7 @@ vdd vdd 0 {vdd}
 vbias bsup 0 {vdd}
 iibias bsup ibias 20u
 iithr bsup ithr 30u
-* dsel driven through the output resistance of a cmos driver
-vdsel dseldrv 0 0
-rdsel dseldrv dsel 1k
+vdsel dsel 0 0
 
 vcm cm 0 1.65
 rsrc cm inp 50

@@ -8,9 +8,7 @@ xdut vdd 0 inp inn ibias ithr dsel out arm cfd_channel
 vdd vdd 0 pwl(0 0 200n {vdd})
 iibias vdd ibias pwl(0 0 200n 20u)
 iithr vdd ithr pwl(0 0 200n 30u)
-* dsel driven through the output resistance of a cmos driver
-vdsel dseldrv 0 0
-rdsel dseldrv dsel 1k
+vdsel dsel 0 0
 
 * input common mode follows the supply
 vcm cm 0 pwl(0 0 200n 1.65)

@@ -7,9 +7,12 @@ vdd vdd 0 {vdd}
 vbias bsup 0 {vdd}
 iibias bsup ibias 20u
 iithr bsup ithr 30u
-* dsel driven through the output resistance of a cmos driver
+* dsel driven through the output resistance of a cmos driver. Without it the slow-range
+* transient stopped on a time step too small at a stimulus corner; with it the operating
+* point needs dsel's own value as a start
 vdsel dseldrv 0 {vdd}
 rdsel dseldrv dsel 1k
+.nodeset v(dsel)={vdd}
 
 * source and common mode through 50 ohm
 vcm cm 0 1.65

@@ -237,6 +237,15 @@ Output at a range switch
    to arm while the CF node rang through zero. The bench counts such outputs apart (switch_outputs),
    because dsel is a static pin, and the present channel gives none at any corner.
 
+Operating point and time step in the slow range
+   With dsel on an ideal source, walk_slow stopped at ss_hot and ss_hot_bcs on a time step too small
+   at a corner of the stimulus, with the dsel source's current as the troubled node. Driving dsel
+   through 1 kohm, as a CMOS driver would, cured that, but the operating point then failed at tt
+   until dsel got its value as a nodeset. The slow-range benches use both, and the others keep the
+   ideal source, on which they solve. The operating point of noise_slow still fails at tt with
+   either drive, and two or three of the 30 mismatch samples of the offset bench fail theirs, so the
+   channel's operating point is fragile and is listed open.
+
 Comparison of the noise total
    With the present comparator the integrated noise1 spectrum of the jitter bench came out 9 % above
    ngspice's own total at 20 points a decade, and the script refused the figure. The sweep now has

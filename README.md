@@ -30,7 +30,65 @@ pulse tails, and an arming latch with slow-rise-time reject gives the output.
 cfd_delay is drawn (layout/cfd_delay.tcl, Magic) and every channel bench simulates its extraction.
 The other five cells are simulated as schematics.
 
-RESULTS_PLACEHOLDER
+## Results
+
+The figures below come from the run of `.ci/run` in a fresh clone of commit 6a5fbd2 beside ../shared,
+with an empty HOME (33 minutes on 8 cores, SIGNOFF OPEN for the channel and SIGNOFF PASS for the
+delay filter). The channel benches simulate the five cells cfd_bias, cfd_gm, cfd_blr, cfd_cmp and
+cfd_arm from their schematics and cfd_delay from its extracted layout, with the fingers of each device
+merged; the rows of the delay filter alone run on its extraction. Corners are tt (3.3 V, 27 C), ss_hot
+(3.0 V, 85 C, worst-case passives), ss_cold (3.0 V, 0 C, worst-case passives), ff_cold (3.6 V, 0 C,
+best-case passives) and ss_hot_bcs (3.0 V, 85 C, ss devices with best-case passives).
+
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold | ss_hot_bcs | State |
+|---|---|---|---|---|---|---|---|
+| Fast-range walk, 100 to 370 mV LSO (ps) | at most 150 | 75.05 | 72.01 | 73.91 | 63.09 | 90.88 | met |
+| Slow-range walk, 100 to 370 mV BGO (ps) | at most 250 | 87.38 | 78.71 | 82.52 | 99.47 | 154.9 | met |
+| CF baseline shift at 10 Mc/s (%) | at most 8 | 5.491 | - | - | - | - | met |
+| Phase margin, CF restorer (deg) | at least 50 | 54.14 | 58.48 | 55.64 | 51.86 | 61.84 | met |
+| Phase margin, arming restorer (deg) | at least 50 | 69.51 | 71.98 | 70.26 | 67.13 | 71.2 | met |
+| Offset at 3 sigma (mV) | within 6 | 71 (28 of 30 samples) | - | - | - | - | open |
+| Fast-range jitter at 100 mV, estimated (ps) | at most 30 | 67.08 | - | - | - | - | open |
+| Supply current at 10 Mc/s (mA) | at most 5 | 4.93 | - | - | - | - | met |
+| Function at 10 Mc/s, missed or extra outputs | 0 | 0 | - | - | - | - | met |
+| Function, isolated pulses, missed or extra | 0 | 0 | 0 | 0 | 0 | 0 | met |
+| Start-up to a timed pulse (us) | at most 2 | 1.154 | 1.494 | 1.305 | 0.9831 | 1.242 | met |
+| Arming threshold, fast range, errors | 0 | 0 | 0 | 0 | 0 | 0 | met |
+| Arming threshold, slow range, errors | 0 | 0 | 0 | 0 | 0 | 0 | met |
+| Arming threshold under mismatch, fast (%) | within 15 | up to 319; 5 of 28 samples within | - | - | - | - | open |
+| Arming threshold under mismatch, slow (%) | within 15 | up to 529; 3 of 28 samples within | - | - | - | - | open |
+| Range switch, pulses wrong | 0 | 0 | 0 | 0 | 0 | 0 | met |
+| Overload, missed or extra outputs | 0 | 0 | 0 | 0 | 0 | 0 | met |
+| Delay after a 740 mV pulse against isolated (ps) | at most 100 | 167.1 | 213.8 | 184 | 147.2 | 175.6 | open |
+| Noisy LSO pulses, outputs wrong | 0 | 0 | - | - | - | - | met |
+| Noisy BGO pulses, outputs wrong | 0 | no figure (op fails) | - | - | - | - | open |
+| Model against transistors, fast (ps) | at most 100 | not built | - | - | - | - | open |
+| Model against transistors, slow (ps) | at most 100 | not built | - | - | - | - | open |
+| Stretch: fast-range walk at low rate (ps) | at most 80 | 75.05 | 72.01 | 73.91 | 63.09 | 90.88 | missed at ss_hot_bcs |
+| Stretch: CF baseline sigma, Poisson, model (%) | at most 30 | not built | - | - | - | - | not built |
+
+A dash marks a corner at which the row is not run; the offset and mismatch rows run at tt over their 30 samples.
+
+The transient benches are noiseless, so jitter is an estimate from .noise at the comparator's first
+stage: 2352 uV rms there against a slope of 35.07 uV/ps, with 47 % of the noise from the CF restorer,
+30 % from the delay filter and 17 % from the transconductor. The offset row has 28 of its 30 samples
+(the operating points of the other two do not solve) with a sigma of 23.7 mV. Over the same samples the arming
+threshold moves by up to several times its value, which the two mismatch threshold rows show. The
+supply current excludes the ibias and ithr currents, which come from outside the channel (the rate
+bench feeds them from a separate supply). The start-up bench accepts an output while the supply
+rises, as ff_cold gives one, and times the test pulse 1.5 us after the supply reaches 90 %.
+
+The plots below come from the walk benches of the same run at tt, and the layout picture from
+`make layout-picture`.
+
+![CF, arming node and output for a 100 mV and a 370 mV LSO pulse](doc/channel_tt.png)
+
+![Change of output delay with amplitude in both ranges](doc/delay_tt.png)
+
+![cfd_delay as drawn by layout/cfd_delay.tcl, 1.88e5 um2 of cell area in the same run](doc/cfd_delay_layout.png)
+
+Rows marked open stand in signoff/pending with their reason. The Verilog-A model and the datasheet
+are not built yet.
 
 ## Commands
 

@@ -89,9 +89,9 @@ block: build/netlist/$(CELL).spice
 
 # short benches at the supply, temperature and passive corners that the signed corners leave out (not in CI)
 CROSSINGS := ss_cold_high,ff_hot_low,tt_bcs_hot,tt_bcs_cold,tt_wcs_hot,tt_wcs_cold
-crossings: netlist
+crossings: netlist layout extract
 	signoff sim benches/sweeps/crossings.toml restorer_loop overload threshold_fast --corner $(CROSSINGS) --out build/crossings
 
 # walk at each of the 30 mismatch samples of the offset row, at tt (not in CI: about ten CPU-hours)
-walk-mismatch: netlist
+walk-mismatch: netlist layout extract
 	signoff sim benches/sweeps/walk_mismatch.toml walk_fast walk_slow --corner tt --samples 30 --out build/walk_mismatch

@@ -1,5 +1,7 @@
 jitter: cf first-stage noise over the slope at the crossing of a 100 mv lso pulse, fast range
 .include spice/cfd_channel.spice
+* 1 Tohm from every node to ground (3 pA at the supply) so that the operating point of the nested loops solves
+.option rshunt=1e12
 .include benches/stim/jitter.pwl
 
 xdut vdd 0 inp inn ibias ithr dsel out arm cfd_channel

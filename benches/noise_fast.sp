@@ -1,5 +1,7 @@
 noise_fast: lso pulses of 15, 100 and 370 mv with seeded input noise, outputs counted
 .include spice/cfd_channel.spice
+* 1 Tohm from every node to ground (3 pA at the supply) so that the operating point of the nested loops solves
+.option rshunt=1e12
 .include benches/stim/noise_fast.pwl
 
 xdut vdd 0 inp inn ibias ithr dsel out arm cfd_channel

@@ -1,5 +1,9 @@
 noise_slow: bgo pulses of 15, 100 and 370 mv with seeded input noise, outputs counted
 .include spice/cfd_channel.spice
+* 1 Tohm from every node to ground (3 pA at the supply) so that the operating point of the nested loops solves
+.option rshunt=1e12
+* looser absolute tolerances (10 pA, 10 uV) let the slow-range transient step past the pulse corners at ss_hot_bcs
+.option abstol=1e-11 vntol=1e-5 chgtol=1e-15
 .include benches/stim/noise_slow.pwl
 
 xdut vdd 0 inp inn ibias ithr dsel out arm cfd_channel

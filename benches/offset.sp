@@ -1,5 +1,7 @@
 offset: cf trip point against the restored baseline, and the arming threshold in both ranges, one mismatch sample
 .include spice/cfd_channel.spice
+* 1 Tohm from every node to ground (3 pA at the supply) so that the operating point of the nested loops solves
+.option rshunt=1e12
 
 xdut vdd 0 inp inn ibias ithr dsel out arm cfd_channel
 vdd vdd 0 {vdd}

@@ -1,5 +1,7 @@
 overload: a 100 mv lso pulse 200 ns after one of 740 mv, against an isolated one
 .include spice/cfd_channel.spice
+* 1 Tohm from every node to ground (3 pA at the supply) so that the operating point of the nested loops solves
+.option rshunt=1e12
 .include benches/stim/overload.pwl
 
 xdut vdd 0 inp inn ibias ithr dsel out arm cfd_channel

@@ -1,5 +1,7 @@
 restorer_loop: loop gain of both restorers by tian's double injection at the first-stage outputs
 .include spice/cfd_channel.spice
+* 1 Tohm from every node to ground (3 pA at the supply) so that the operating point of the nested loops solves
+.option rshunt=1e12
 
 xdut vdd 0 inp inn ibias ithr dsel out arm cfpp cfpn cfxp cfxn arpp arpn arxp arxn cfd_core
 vdd vdd 0 {vdd}

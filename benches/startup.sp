@@ -1,5 +1,7 @@
 startup: supply ramp, then a 100 mv lso pulse and a later reference pulse, fast range
 .include spice/cfd_channel.spice
+* 1 Tohm from every node to ground (3 pA at the supply) so that the operating point of the nested loops solves
+.option rshunt=1e12
 .include benches/stim/startup.pwl
 
 xdut vdd 0 inp inn ibias ithr dsel out arm cfd_channel

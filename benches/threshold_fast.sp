@@ -1,5 +1,7 @@
 threshold_fast: lso pulses 15 % below and above the 30 mv threshold
 .include spice/cfd_channel.spice
+* 1 Tohm from every node to ground (3 pA at the supply) so that the operating point of the nested loops solves
+.option rshunt=1e12
 .include benches/stim/threshold_fast.pwl
 
 xdut vdd 0 inp inn ibias ithr dsel out arm cfd_channel

@@ -1,5 +1,7 @@
 walk_fast: isolated lso pulses of 15 to 370 mv, fast range
 .include spice/cfd_channel.spice
+* 1 Tohm from every node to ground (3 pA at the supply) so that the operating point of the nested loops solves
+.option rshunt=1e12
 .include benches/stim/walk_fast.pwl
 
 xdut vdd 0 inp inn ibias ithr dsel out arm cfd_channel

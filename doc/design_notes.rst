@@ -90,11 +90,12 @@ Restorer
 
 OTA offset and noise (open)
    The OTA is degenerated for a linear range of about 1.2 V at its input, which leaves its Gm near
-   21 uS. The current mismatch of its fold sources, divided by that Gm, puts the restored CF baseline
-   tens of millivolts from the comparator's trip point in some mismatch samples (offset row), and the
-   OTA's input noise, which the loop copies to pp/pn below its crossover, is most of the 2.4 mV rms at
-   the comparator first stage (jitter row, about 58 ps). Both need a higher Gm with quieter, better
-   matched fold sources for the same linear range. Not fixed yet.
+   11.8 uS a side, so a current error of 0.1 uA in any source that feeds its output moves the held
+   baseline by 8.5 mV at pp/pn. Mismatch samples of the first OTA alone in a fixture that closes its
+   loop (20 seeded samples at tt) gave 44.3 mV rms at pp/pn. A sensitivity run, each device's
+   threshold moved by its own one-sigma mismatch in turn, put 20 mV on each of the four tail sinks,
+   15 mV on each fold source, 8.7 mV on each side of the output mirror and 2.2 mV on each input
+   device: the current sources, not the pairs, set the offset.
 
    One step was tried: each input pair on a single 40 uA tail with 42.5 kohm in each source, so that
    tail mismatch is common mode, and a larger output mirror. The offset fell from 29 to 22.6 mV rms
@@ -114,6 +115,25 @@ OTA offset and noise (open)
    small at tt, and with the present comparator the channel's operating point did not solve.
    What remains of the offset is the comparator's second stage, which a loop in the restorer can
    only null through two more ports carrying the comparator's last linear outputs.
+
+   Third attempt, built and in the channel: the same topology and Gm with each current source made
+   to follow an rppd resistor. The fold sources run on their own bias with 0.35 V across 6.5 kohm
+   (2 by 50 um) and 48/0.9 devices; the tails on their own bias with 0.25 V across 12.5 kohm and 8/4
+   devices; the output mirror with 0.3 V across 17.6 kohm and 8/1 devices. A 16/2 mirror with the
+   same degeneration gave 7.3 mV rms in the fixture but put its gate pole near 48 MHz, which took the
+   CF loop's phase margin to 46 deg at ff_cold; the 8/1 mirror keeps that pole near 190 MHz for
+   12 mV rms in the fixture. In the channel at tt over the 30 offset samples the offset fell from
+   71 to 18.6 mV at 3 sigma (sigma 6.2 mV, every sample solved), the jitter estimate from 67.1 to
+   56.6 ps (1989 uV rms at pp/pn, 41 % of it from the CF restorer), at 16.5 uA more per instance
+   (4.97 mA at 10 Mc/s). Phase margins of the CF loop: 54.9 deg at tt, 53.8 at ff_cold, 52.7 at
+   ss_cold, 57.5 at ss_hot and 60.5 at ss_hot_bcs. walk_fast at tt rose from 75 to 89.6 ps, which
+   a larger integrator that brought the crossover back to 12.5 MHz did not change (87.5 ps); the
+   cause is not found yet. The rest of the offset is the comparator's second stage: its
+   post-first-stage offset alone, in 30 samples of cfd_cmp by itself, is 8.1 mV rms at pp/pn
+   (3.9 mV at the comparator input). Three attempts are now recorded on the offset row; what is
+   left needs a nulling loop that senses after the comparator's second stage. The figures in this paragraph
+   come from single-bench runs (signoff sim) of the schematic with the extracted filter before the
+   change was committed; the README gives those of the CI run.
 
 Common-mode current into vref
    The first restorer drove 12 uA a side of common-mode current into the loads, because unequal finger
@@ -241,10 +261,13 @@ Operating point and time step in the slow range
    With dsel on an ideal source, walk_slow stopped at ss_hot and ss_hot_bcs on a time step too small
    at a corner of the stimulus, with the dsel source's current as the troubled node. Driving dsel
    through 1 kohm, as a CMOS driver would, cured that, but the operating point then failed at tt
-   until dsel got its value as a nodeset. The slow-range benches use both, and the others keep the
-   ideal source, on which they solve. The operating point of noise_slow still fails at tt with
-   either drive, and two or three of the 30 mismatch samples of the offset bench fail theirs, so the
-   channel's operating point is fragile and is listed open.
+   until dsel got its value as a nodeset. The operating point of noise_slow still failed at tt with
+   either drive, two or three of the 30 offset samples failed theirs, and with the third restorer
+   the restorer_loop bench failed its operating point at tt. A 1 Tohm shunt from every node to ground
+   (rshunt, 3 pA at the supply) in every channel bench solves all of these, the 30 offset samples
+   included. With the third restorer walk_slow again stopped on a time step too small at
+   ss_hot_bcs, at a pulse corner, with or without the shunt; absolute tolerances of 10 pA and
+   10 uV (abstol, vntol) in the slow-range benches let it finish, at 163 ps.
 
 Comparison of the noise total
    With the present comparator the integrated noise1 spectrum of the jitter bench came out 9 % above

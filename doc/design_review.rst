@@ -121,10 +121,12 @@ does yet.
      - Fold sources, split tails and the output mirror of the restorer OTA give about 31 mV rms, and
        an over-range pulse leaves the CF baseline wound up for over 100 ns.
      - high
-     - Not fixed in the product. A one-pair folded OTA with degenerated sources, a clamp on the
-       integrator and a slow nulling loop gated by pulse detection was built as a first cut, but
-       the channel's operating point does not solve with it beside the new comparator, so it is
-       not in the channel (see the design notes).
+     - Partly fixed. The OTA keeps its topology and Gm, and each of its current sources (fold
+       sources, tails, output mirror) now follows an rppd resistor carrying 0.25 to 0.35 V, which
+       took the offset from 71 to about 19 mV at 3 sigma over the 30 samples. A one-pair OTA with
+       a gated nulling loop was built as a first cut and left out, because the channel's operating
+       point did not solve with it. The rest is the comparator's second stage, which needs a
+       nulling loop sensing after that stage. The wind-up after an over-range pulse is not fixed.
      - offset (30 samples), open. overload_function and overload_recovery (a 100 mV LSO pulse 200 ns
        after one of 740 mV) at every corner.
    * - R17
@@ -132,8 +134,9 @@ does yet.
        comparator.
      - high
      - The arming instance runs its gain stages at five sixths of the timing instance's current
-       (ig_carm); at half current its threshold rose above 34.5 mV at ss_hot. The restorer is
-       unchanged, so the noise is not lowered.
+       (ig_carm); at half current its threshold rose above 34.5 mV at ss_hot. The degenerated
+       current sources of the restorer OTA (R16) lowered the noise at pp/pn from 2.35 to 1.99 mV
+       rms; the row is still missed.
      - jitter_fast, open. arm_lead_ns of the walk benches at every corner.
    * - R18
      - Stage four of the delay chain was in triode at ss_hot, and the walk came from the comparator's

@@ -15,12 +15,36 @@ C {sg13g2_pr/rppd.sym} 390 -420 0 0 {name=RP1 w=0.5e-6 l=19.2e-6 model=rppd body
 C {lab_pin.sym} 390 -450 0 1 {name=l5 lab=vdd}
 C {lab_pin.sym} 390 -390 0 1 {name=l6 lab=dp1}
 T {10k: 0.1 V, as at every PMOS source} 480 -430 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1170 780 0 0 {name=RB8 w=0.5e-6 l=96e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1170 750 0 1 {name=l207 lab=st8}
+C {lab_pin.sym} 1170 810 0 1 {name=l208 lab=vss}
+T {50k: 0.25 V at 5 uA, four times RT1} 1260 770 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 780 480 0 0 {name=RP6 w=0.5e-6 l=38.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 780 450 0 1 {name=l197 lab=vdd}
+C {lab_pin.sym} 780 510 0 1 {name=l198 lab=dp6}
+T {20k: 0.1 V at 5 uA, as at the other PMOS sources} 870 470 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 390 480 0 0 {name=RP5 w=0.5e-6 l=115.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 390 450 0 1 {name=l191 lab=vdd}
+C {lab_pin.sym} 390 510 0 1 {name=l192 lab=dp5}
+T {60k: 0.3 V at 5 uA, twelve times RF1} 480 470 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 390 -300 0 0 {name=MP1 l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 410 -330 0 1 {name=l7 lab=dp1}
 C {lab_pin.sym} 370 -300 0 0 {name=l8 lab=vbp}
 C {lab_pin.sym} 410 -270 0 1 {name=l9 lab=vbp}
 C {lab_pin.sym} 410 -300 0 1 {name=l10 lab=vdd}
 T {4/0.45: replica of the PMOS sources at 10 uA} 480 -310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 780 600 0 0 {name=MP6 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 800 570 0 1 {name=l199 lab=dp6}
+C {lab_pin.sym} 760 600 0 0 {name=l200 lab=vbp}
+C {lab_pin.sym} 800 630 0 1 {name=l201 lab=vbt}
+C {lab_pin.sym} 800 600 0 1 {name=l202 lab=vdd}
+T {2/0.45: 5 uA from vbp into the tail bias} 870 590 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 390 600 0 0 {name=MP5 l=0.9u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 410 570 0 1 {name=l193 lab=dp5}
+C {lab_pin.sym} 370 600 0 0 {name=l194 lab=vbq}
+C {lab_pin.sym} 410 630 0 1 {name=l195 lab=vbq}
+C {lab_pin.sym} 410 600 0 1 {name=l196 lab=vdd}
+T {4/0.9: replica of MF1 at a twelfth of its current} 480 590 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 390 120 0 0 {name=MB5 l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 410 90 0 1 {name=l11 lab=vbp}
 C {lab_pin.sym} 370 120 0 0 {name=l12 lab=vcn}
@@ -33,6 +57,18 @@ C {lab_pin.sym} 370 300 0 0 {name=l16 lab=ib}
 C {lab_pin.sym} 410 330 0 1 {name=l17 lab=vss}
 C {lab_pin.sym} 410 300 0 1 {name=l18 lab=vss}
 T {4/1: unit sink} 480 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1170 650 0 0 {name=MB8 l=4u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1190 620 0 1 {name=l203 lab=vbt}
+C {lab_pin.sym} 1150 650 0 0 {name=l204 lab=vbt}
+C {lab_pin.sym} 1190 680 0 1 {name=l205 lab=st8}
+C {lab_pin.sym} 1190 650 0 1 {name=l206 lab=vss}
+T {2/4: replica of MT1 at a quarter of its current} 1260 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 650 0 0 {name=MB6 l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 620 0 1 {name=l187 lab=vbq}
+C {lab_pin.sym} -20 650 0 0 {name=l188 lab=ib}
+C {lab_pin.sym} 20 680 0 1 {name=l189 lab=vss}
+C {lab_pin.sym} 20 650 0 1 {name=l190 lab=vss}
+T {2/1: 5 uA for the fold source bias} 90 640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 780 -300 0 0 {name=MP2 l=2u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 800 -330 0 1 {name=l19 lab=vdd}
 C {lab_pin.sym} 760 -300 0 0 {name=l20 lab=vcp}
@@ -51,12 +87,12 @@ C {lab_pin.sym} 1150 -300 0 0 {name=l28 lab=vcp}
 C {lab_pin.sym} 1190 -270 0 1 {name=l29 lab=vcn}
 C {lab_pin.sym} 1190 -300 0 1 {name=l30 lab=vdd}
 T {1/2: mirrors MP2, so vcn needs no vbp} 1260 -310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1170 300 0 0 {name=MB3 l=4u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1170 300 0 0 {name=MB3 l=8u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1190 270 0 1 {name=l31 lab=vcn}
 C {lab_pin.sym} 1150 300 0 0 {name=l32 lab=vcn}
 C {lab_pin.sym} 1190 330 0 1 {name=l33 lab=vss}
 C {lab_pin.sym} 1190 300 0 1 {name=l34 lab=vss}
-T {2/4: weak diode, vcn near 1.3 V} 1260 290 0 0 0.2 0.2 {}
+T {2/8: weak diode, vcn near 1.6 V above the degenerated mirror} 1260 290 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1560 -420 0 0 {name=RP4 w=0.5e-6 l=19.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1560 -450 0 1 {name=l35 lab=vdd}
 C {lab_pin.sym} 1560 -390 0 1 {name=l36 lab=dp4}
@@ -107,26 +143,50 @@ C {lab_pin.sym} 2730 170 0 1 {name=l59 lab=xnf}
 C {lab_pin.sym} 2730 230 0 1 {name=l60 lab=vss}
 T {6.8x6.8: as CSP} 2820 190 0 0 0.2 0.2 {}
 T {difference OTA} 3200 -560 0 0 0.4 0.4 {}
-C {sg13g2_pr/rppd.sym} 3510 -420 0 0 {name=RF1 w=1e-6 l=6.18e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 3510 -420 0 0 {name=RF1 w=2e-6 l=49.7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3510 -450 0 1 {name=l61 lab=vdd}
 C {lab_pin.sym} 3510 -390 0 1 {name=l62 lab=dfa}
-T {1.67k: 0.1 V, cuts fold noise and mismatch} 3600 -430 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3510 -300 0 0 {name=MF1 l=0.45u w=24u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {6.5k: 0.35 V, so the fold current follows this resistor, 100 um2 for matching} 3600 -430 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 5200 450 0 0 {name=RM2 w=2e-6 l=135e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 5200 420 0 1 {name=l185 lab=sm2}
+C {lab_pin.sym} 5200 480 0 1 {name=l186 lab=vss}
+T {17.6k: 0.3 V, so the mirror ratio follows the resistors, 270 um2 for matching} 5290 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 4810 450 0 0 {name=RM1 w=2e-6 l=135e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 4810 420 0 1 {name=l183 lab=sm1}
+C {lab_pin.sym} 4810 480 0 1 {name=l184 lab=vss}
+T {17.6k: 0.3 V, so the mirror ratio follows the resistors, 270 um2 for matching} 4900 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 4420 470 0 0 {name=RT4 w=2e-6 l=96e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 4420 440 0 1 {name=l181 lab=st4}
+C {lab_pin.sym} 4420 500 0 1 {name=l182 lab=vss}
+T {12.5k: 0.25 V, so the tail current follows this resistor} 4510 460 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 4030 470 0 0 {name=RT3 w=2e-6 l=96e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 4030 440 0 1 {name=l179 lab=st3}
+C {lab_pin.sym} 4030 500 0 1 {name=l180 lab=vss}
+T {12.5k: 0.25 V, so the tail current follows this resistor} 4120 460 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 3640 470 0 0 {name=RT2 w=2e-6 l=96e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3640 440 0 1 {name=l177 lab=st2}
+C {lab_pin.sym} 3640 500 0 1 {name=l178 lab=vss}
+T {12.5k: 0.25 V, so the tail current follows this resistor} 3730 460 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 3250 470 0 0 {name=RT1 w=2e-6 l=96e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3250 440 0 1 {name=l175 lab=st1}
+C {lab_pin.sym} 3250 500 0 1 {name=l176 lab=vss}
+T {12.5k: 0.25 V, so the tail current follows this resistor} 3340 460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3510 -300 0 0 {name=MF1 l=0.9u w=48u ng=12 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 3530 -330 0 1 {name=l63 lab=dfa}
-C {lab_pin.sym} 3490 -300 0 0 {name=l64 lab=vbp}
+C {lab_pin.sym} 3490 -300 0 0 {name=l64 lab=vbq}
 C {lab_pin.sym} 3530 -270 0 1 {name=l65 lab=fa}
 C {lab_pin.sym} 3530 -300 0 1 {name=l66 lab=vdd}
-T {24/0.45, 6 fingers: 60 uA, room for full steering} 3600 -310 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 4290 -420 0 0 {name=RF2 w=1e-6 l=6.18e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {48/0.9, 12 fingers: 55 uA; 4x the area of a 0.45 um source for matching} 3600 -310 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 4290 -420 0 0 {name=RF2 w=2e-6 l=49.7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 4290 -450 0 1 {name=l67 lab=vdd}
 C {lab_pin.sym} 4290 -390 0 1 {name=l68 lab=dfb}
-T {1.67k: as RF1} 4380 -430 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 4290 -300 0 0 {name=MF2 l=0.45u w=24u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {6.5k: 0.35 V, so the fold current follows this resistor, 100 um2 for matching} 4380 -430 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4290 -300 0 0 {name=MF2 l=0.9u w=48u ng=12 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 4310 -330 0 1 {name=l69 lab=dfb}
-C {lab_pin.sym} 4270 -300 0 0 {name=l70 lab=vbp}
+C {lab_pin.sym} 4270 -300 0 0 {name=l70 lab=vbq}
 C {lab_pin.sym} 4310 -270 0 1 {name=l71 lab=fb}
 C {lab_pin.sym} 4310 -300 0 1 {name=l72 lab=vdd}
-T {24/0.45, 6 fingers: as MF1} 4380 -310 0 0 0.2 0.2 {}
+T {48/0.9, 12 fingers: 55 uA; 4x the area of a 0.45 um source for matching} 4380 -310 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3250 0 0 0 {name=MA1 l=1u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 3270 -30 0 1 {name=l73 lab=fa}
 C {lab_pin.sym} 3230 0 0 0 {name=l74 lab=xpf}
@@ -159,40 +219,40 @@ C {sg13g2_pr/rppd.sym} 4220 150 0 0 {name=RB w=0.5e-6 l=165e-6 model=rppd body=v
 C {lab_pin.sym} 4220 120 0 1 {name=l91 lab=tb1}
 C {lab_pin.sym} 4220 180 0 1 {name=l92 lab=tb2}
 T {85k: same gm as the sensing pair} 4310 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3250 320 0 0 {name=MT1 l=1u w=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3250 320 0 0 {name=MT1 l=4u w=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 3270 290 0 1 {name=l93 lab=ta1}
-C {lab_pin.sym} 3230 320 0 0 {name=l94 lab=ib}
-C {lab_pin.sym} 3270 350 0 1 {name=l95 lab=vss}
+C {lab_pin.sym} 3230 320 0 0 {name=l94 lab=vbt}
+C {lab_pin.sym} 3270 350 0 1 {name=l95 lab=st1}
 C {lab_pin.sym} 3270 320 0 1 {name=l96 lab=vss}
-T {8/1, 2 fingers: 20 uA} 3340 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3640 320 0 0 {name=MT2 l=1u w=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {8/4, 2 fingers: 20 uA; long L for matching} 3340 310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3640 320 0 0 {name=MT2 l=4u w=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 3660 290 0 1 {name=l97 lab=ta2}
-C {lab_pin.sym} 3620 320 0 0 {name=l98 lab=ib}
-C {lab_pin.sym} 3660 350 0 1 {name=l99 lab=vss}
+C {lab_pin.sym} 3620 320 0 0 {name=l98 lab=vbt}
+C {lab_pin.sym} 3660 350 0 1 {name=l99 lab=st2}
 C {lab_pin.sym} 3660 320 0 1 {name=l100 lab=vss}
-T {8/1, 2 fingers: as MT1} 3730 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 4030 320 0 0 {name=MT3 l=1u w=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {8/4, 2 fingers: 20 uA; long L for matching} 3730 310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4030 320 0 0 {name=MT3 l=4u w=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 4050 290 0 1 {name=l101 lab=tb1}
-C {lab_pin.sym} 4010 320 0 0 {name=l102 lab=ib}
-C {lab_pin.sym} 4050 350 0 1 {name=l103 lab=vss}
+C {lab_pin.sym} 4010 320 0 0 {name=l102 lab=vbt}
+C {lab_pin.sym} 4050 350 0 1 {name=l103 lab=st3}
 C {lab_pin.sym} 4050 320 0 1 {name=l104 lab=vss}
-T {8/1, 2 fingers: as MT1} 4120 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 4420 320 0 0 {name=MT4 l=1u w=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {8/4, 2 fingers: 20 uA; long L for matching} 4120 310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4420 320 0 0 {name=MT4 l=4u w=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 4440 290 0 1 {name=l105 lab=tb2}
-C {lab_pin.sym} 4400 320 0 0 {name=l106 lab=ib}
-C {lab_pin.sym} 4440 350 0 1 {name=l107 lab=vss}
+C {lab_pin.sym} 4400 320 0 0 {name=l106 lab=vbt}
+C {lab_pin.sym} 4440 350 0 1 {name=l107 lab=st4}
 C {lab_pin.sym} 4440 320 0 1 {name=l108 lab=vss}
-T {8/1, 2 fingers: as MT1} 4510 310 0 0 0.2 0.2 {}
+T {8/4, 2 fingers: 20 uA; long L for matching} 4510 310 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 4810 -150 0 0 {name=MC1 l=0.45u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 4830 -180 0 1 {name=l109 lab=fa}
 C {lab_pin.sym} 4790 -150 0 0 {name=l110 lab=vcp}
 C {lab_pin.sym} 4830 -120 0 1 {name=l111 lab=mc}
 C {lab_pin.sym} 4830 -150 0 1 {name=l112 lab=vdd}
 T {10/0.45: cascode, fast fold node} 4900 -160 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 4620 -10 0 0 {name=RM w=0.5e-6 l=63.9e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 4620 -10 0 0 {name=RM w=0.5e-6 l=2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 4620 -40 0 1 {name=l113 lab=mc}
 C {lab_pin.sym} 4620 20 0 1 {name=l114 lab=mir}
-T {33k: lifts MC1 drain to the vint level} 4710 -20 0 0 0.2 0.2 {}
+T {1k: MC1 drain at the level of vint, which the degenerated mirror now sets} 4710 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 5200 -150 0 0 {name=MC2 l=0.45u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 5220 -180 0 1 {name=l115 lab=fb}
 C {lab_pin.sym} 5180 -150 0 0 {name=l116 lab=vcp}
@@ -211,18 +271,18 @@ C {lab_pin.sym} 5180 100 0 0 {name=l124 lab=vcn}
 C {lab_pin.sym} 5220 130 0 1 {name=l125 lab=nb}
 C {lab_pin.sym} 5220 100 0 1 {name=l126 lab=vss}
 T {20/2: as MN1} 5290 90 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 4810 300 0 0 {name=MM1 l=2u w=16u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4810 300 0 0 {name=MM1 l=1u w=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 4830 270 0 1 {name=l127 lab=na}
 C {lab_pin.sym} 4790 300 0 0 {name=l128 lab=mir}
-C {lab_pin.sym} 4830 330 0 1 {name=l129 lab=vss}
+C {lab_pin.sym} 4830 330 0 1 {name=l129 lab=sm1}
 C {lab_pin.sym} 4830 300 0 1 {name=l130 lab=vss}
-T {16/2, 2 fingers: 15 uA, long L for balance} 4900 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 5200 300 0 0 {name=MM2 l=2u w=16u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {8/1, 2 fingers: 17 uA; small, so that the degenerated mirror pole stays near 190 MHz} 4900 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5200 300 0 0 {name=MM2 l=1u w=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 5220 270 0 1 {name=l131 lab=nb}
 C {lab_pin.sym} 5180 300 0 0 {name=l132 lab=mir}
-C {lab_pin.sym} 5220 330 0 1 {name=l133 lab=vss}
+C {lab_pin.sym} 5220 330 0 1 {name=l133 lab=sm2}
 C {lab_pin.sym} 5220 300 0 1 {name=l134 lab=vss}
-T {16/2, 2 fingers: as MM1} 5290 290 0 0 0.2 0.2 {}
+T {8/1, 2 fingers: 17 uA; small, so that the degenerated mirror pole stays near 190 MHz} 5290 290 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 5590 100 0 0 {name=CI model=cap_cmim w=15.5e-6 l=15.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 5590 70 0 1 {name=l135 lab=vint}
 C {lab_pin.sym} 5590 130 0 1 {name=l136 lab=vss}

@@ -267,7 +267,8 @@ Operating point and time step in the slow range
    (rshunt, 3 pA at the supply) in every channel bench solves all of these, the 30 offset samples
    included. With the third restorer walk_slow again stopped on a time step too small at
    ss_hot_bcs, at a pulse corner, with or without the shunt; absolute tolerances of 10 pA and
-   10 uV (abstol, vntol) in the slow-range benches let it finish, at 163 ps.
+   10 uV (abstol, vntol) in the slow-range benches let it finish, at 163 ps. noise_slow now solves and
+   meets at tt with 1.87 mV rms at pp/pn (single run before CI).
 
 Comparison of the noise total
    With the present comparator the integrated noise1 spectrum of the jitter bench came out 9 % above

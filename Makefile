@@ -10,7 +10,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 STIMULI := $(wildcard benches/stim/*.pwl)
 SIMDIR = build/signoff/cfd.sim.$(1)/spec/$(1)/tt
 
-.PHONY: all setup netlist layout extract layout-picture stimuli sim channel plots test signoff check block clean crossings walk-mismatch
+.PHONY: all setup netlist layout extract layout-picture stimuli sim channel plots test signoff check block clean crossings walk-mismatch settle
 
 all: check
 
@@ -94,4 +94,18 @@ crossings: netlist layout extract
 
 # walk at each of the 30 mismatch samples of the offset row, at tt (not in CI: about ten CPU-hours)
 walk-mismatch: netlist layout extract
-	signoff sim benches/sweeps/walk_mismatch.toml walk_fast walk_slow --corner tt --samples 30 --out build/walk_mismatch
+	signoff sim benches/sweeps/walk_mismatch.toml walk_fast walk_slow --corner tt --samples 30 --out build/walk_mismatch; \
+	status=$$?; \
+	$(PYTHON) scripts/walk_mismatch_table.py build/walk_mismatch/spec doc/walk_mismatch.rst \
+	  "make walk-mismatch on commit $$(git rev-parse --short HEAD)" || exit 1; \
+	exit $$status
+
+# lobes and settling of the largest pulse through each restorer, from the walk runs that `make check` left
+SETTLE_RUNS = $(wildcard build/signoff/cfd/spec/walk_fast/*/walk.dat build/signoff/cfd/spec/walk_slow/*/walk.dat)
+settle:
+	test -n "$(SETTLE_RUNS)" || { echo "no walk runs under build/signoff/cfd/spec: run make check first"; exit 1; }
+	for f in $(SETTLE_RUNS); do \
+	  d=$$(dirname $$f); r=$$(basename $$(dirname $$d)); \
+	  out=$$($(PYTHON) benches/cfdmeas.py --dir $$d settle benches/stim/$$r.pwl) || exit 1; \
+	  echo "$$r $$(basename $$d): $$(echo $$out)"; \
+	done

@@ -230,6 +230,52 @@ def settle_time(time, signals, tolerances, finals, start, end):
     return float(time[inside][np.nonzero(bad)[0][-1] + 1] - start)
 
 
+def lobes(time, deviation, tolerance):
+    """excursions of a deviation beyond +/- tolerance, in order: (sign, extreme, end time) each
+
+    A lobe is a run of samples beyond the tolerance on one side; it ends where the deviation
+    comes back inside the tolerance or crosses to the other side.
+    """
+    if tolerance <= 0:
+        raise MeasureError("the tolerance of the lobe count is not positive")
+    side = np.where(deviation > tolerance, 1, np.where(deviation < -tolerance, -1, 0))
+    found = []
+    i, n = 0, len(side)
+    while i < n:
+        if side[i] == 0:
+            i += 1
+            continue
+        j = i
+        while j + 1 < n and side[j + 1] == side[i]:
+            j += 1
+        part = deviation[i:j + 1]
+        extreme = float(part[np.argmax(np.abs(part))])
+        found.append((int(side[i]), extreme, float(time[j])))
+        i = j + 1
+    return found
+
+
+def pulse_settling(time, value, onset, end, share=0.01):
+    """lobes of a restored pulse beyond share of its largest excursion, and its settling time after onset
+
+    The baseline is taken over the 20 ns before onset. Returns the lobes, the extreme of the last
+    lobe as a share of the largest (negative when the two lie on opposite sides), and the time from
+    onset to the end of the last lobe.
+    """
+    base = baseline(time, value, onset - 20e-9, onset - 1e-9)
+    inside = (time >= onset) & (time < end)
+    if np.count_nonzero(inside) < 3:
+        raise MeasureError("no samples in the settling window")
+    deviation = value[inside] - base
+    largest = float(deviation[np.argmax(np.abs(deviation))])
+    if largest == 0.0:
+        raise MeasureError("the pulse leaves no excursion")
+    found = lobes(time[inside], deviation, share * abs(largest))
+    if abs(deviation[-1]) > share * abs(largest):
+        raise MeasureError("the pulse does not settle within %g of its peak before %g s" % (share, end))
+    return found, found[-1][1] / largest, found[-1][2] - onset
+
+
 def trip_point(sweep, state, level):
     """first sweep value where state crosses level going up"""
     up = crossings(sweep, state, level, +1)
@@ -526,13 +572,27 @@ def command_noise(args):
     return 0
 
 
+def command_settle(args):
+    """the largest pulse of a walk run through each restorer: its lobes and settling"""
+    table = read_table(os.path.join(args.dir, "walk.dat"), ["time", "cf", "armd"])
+    onsets, amplitudes, stop = read_stimulus(args.stimulus)
+    i = int(np.argmax(amplitudes))
+    onset, end = windows(onsets, stop)[i]
+    for name in ("cf", "armd"):
+        found, last, settle = pulse_settling(table["time"], table[name], onset, end)
+        emit("%s_lobes" % name, len(found), "%d")
+        emit("%s_last_lobe_pct" % name, 100.0 * last)
+        emit("%s_settle_ns" % name, settle * 1e9)
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "3.3")))
     parser.add_argument("--threshold", type=float, default=THRESHOLD_MV, help="pulses above this (mV) are due an output")
     sub = parser.add_subparsers(dest="command", required=True)
-    for name in ("walk", "threshold", "rate", "startup", "jitter", "overload", "noise", "mode"):
+    for name in ("walk", "threshold", "rate", "startup", "jitter", "overload", "noise", "mode", "settle"):
         p = sub.add_parser(name)
         p.add_argument("stimulus")
         if name == "startup":
@@ -548,7 +608,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     handler = {"walk": command_walk, "threshold": command_threshold, "rate": command_rate, "loop": command_loop, "startup": command_startup,
                "offset": command_offset, "jitter": command_jitter, "mode": command_mode,
-               "overload": command_overload, "noise": command_noise}[args.command]
+               "overload": command_overload, "noise": command_noise, "settle": command_settle}[args.command]
     try:
         return handler(args)
     except MeasureError as error:

@@ -149,6 +149,40 @@ Slewing on large pulses
    high. The pairs were degenerated and the integrating capacitor reduced to 0.36 pF, which is the
    origin of the low Gm above.
 
+Recovery after an over-range pulse (open)
+   The overload bench times a 100 mV LSO pulse 200 ns after one of 740 mV. With the degenerated OTA
+   it reads 161.3 ps at tt and 216.4 ps at ss_hot against 100 ps. The same deck at tt with the large
+   pulse at 370 and 185 mV gave 81.5 and 38.9 ps, and CF baseline shifts of -2.20 and -1.10 mV
+   against -4.16 mV at 740 mV: the error is linear in the large pulse, so the restorer does not wind
+   up, and after the over-range pulse the baselines return as after an in-range one, scaled. What
+   is left is the linear response of a first-order restorer of time constant tau to the 40 ns tail,
+   -tau/(40 ns - tau) of the CF tail, which is about 1.4 times the input tail. At the planned 8 ns
+   that is about 2.4 mV 200 ns after 740 mV, near the 100 ps limit.
+   The loop is slower in the channel than planned. In the block fixture (make block CELL=cfd_blr) the
+   CF restorer crosses over at 18.2 MHz with 68.5 deg and a time constant of 8.1 ns; in the channel
+   (restorer_loop at tt) at 13.9 MHz with 54.9 deg, so tau is about 11.4 ns (13.6 ns at ss_hot).
+   An AC run with both integrators held put the CF summing nodes at 0.83 pF a side (the delay
+   filter's 480 um stage-five sinks and 520 um PMOS sources) against about 0.35 pF planned, a pole
+   near 53 MHz; the loop gain of the channel also loses 20 deg of phase below 5 MHz, whose source
+   around the cell is not located yet.
+   Three attempts are recorded: the one-pair OTA with its clamp (128 ps at tt, not in the channel),
+   the degenerated OTA now built (above), and the same with a 0.69 times smaller integrator, which
+   gave 108 ps at tt, 91.5 ps at ff_cold and 144.4 ps at ss_hot with the CF phase margin down to
+   51.6 deg at ff_cold, 52.4 at tt and 54.4 at ss_hot. That change was not kept: it does not meet
+   the row at tt or ss_hot and takes most of the phase margin. Meeting the row needs less
+   capacitance on the CF summing nodes, so that the loop reaches 8 ns with margin at every corner.
+   These are single-bench runs (signoff sim) of the schematic with the extracted filter.
+
+Settling of the largest pulse
+   `make settle` reads the walk runs of `make check` and gives, for the largest pulse through each
+   restorer, the lobes beyond 1 % of its largest excursion and the time to settle inside that band.
+   A restorer that rings shows more lobes than the pulse shape gives: two for the arming path
+   (the pulse and its undershoot) and three for the CF path (the first negative lobe, the main lobe
+   and the undershoot of the tail). On the runs of the degenerated OTA, the 370 mV LSO pulse at tt
+   gave three CF lobes and two arming lobes, settling in 165 ns, and the 370 mV BGO pulse at
+   ss_hot_bcs three and two, settling in 584 and 636 ns (single-bench runs). The README gives the
+   figures of the CI run at every corner.
+
 Delay filter
 ------------
 

@@ -463,3 +463,64 @@ def test_offset_without_the_slow_sweep_prints_nothing(tmp_path, capsys):
     assert capsys.readouterr().out == ""
     with pytest.raises(MeasureError):
         cfdmeas.arm_threshold_pct(np.array([0.0, 1.0]), np.array([0.0, 1.0]), np.array([0.0, VDD]), -0.01, VDD / 2)
+
+
+def restored_pulse(t, onset, sign=1.0):
+    """a lobe peaking at 1.0 5 ns after onset, an undershoot of -0.2 from 20 to 40 ns, then rest"""
+    dt = t - onset
+    y = np.where((dt >= 0) & (dt < 5e-9), dt / 5e-9, 0.0)
+    y = np.where((dt >= 5e-9) & (dt < 10e-9), (10e-9 - dt) / 5e-9, y)
+    y = np.where((dt >= 20e-9) & (dt < 40e-9), -0.2, y)
+    return sign * y
+
+
+def test_lobes_of_a_damped_sine_in_order():
+    t = np.linspace(0.0, 100e-9, 100001)
+    y = np.exp(-t / 30e-9) * np.sin(2 * np.pi * t / 40e-9)
+    found = cfdmeas.lobes(t, y, 0.1)
+    assert [s for s, _, _ in found] == [1, -1, 1]
+    # extremes of exp(-t/tau) sin(w t) lie where tan(w t) = w tau
+    w, tau = 2 * np.pi / 40e-9, 30e-9
+    for k in (0, 1):
+        tk = (math.atan(w * tau) + k * math.pi) / w
+        assert found[k][1] == pytest.approx(math.exp(-tk / tau) * math.sin(w * tk), rel=1e-3)
+
+
+def test_pulse_settling_known_answer_in_both_signs():
+    t = np.arange(0.0, 400e-9, 10e-12)
+    for sign in (1.0, -1.0):
+        y = 0.3 + restored_pulse(t, 100e-9, sign)
+        found, last, settle = cfdmeas.pulse_settling(t, y, 100e-9, 300e-9)
+        assert [s for s, _, _ in found] == [int(sign), -int(sign)]
+        assert last == pytest.approx(-0.2, abs=1e-6)
+        assert settle == pytest.approx(40e-9, abs=0.1e-9)
+
+
+def test_pulse_settling_fails_when_the_pulse_has_not_settled():
+    t = np.arange(0.0, 400e-9, 10e-12)
+    y = restored_pulse(t, 100e-9)
+    with pytest.raises(MeasureError):
+        cfdmeas.pulse_settling(t, y, 100e-9, 130e-9)
+    with pytest.raises(MeasureError):
+        cfdmeas.lobes(t, y, 0.0)
+
+
+def test_settle_command_takes_the_largest_pulse(tmp_path, capsys):
+    stim = tmp_path / "walk.pwl"
+    stim.write_text("* onsets_ns 100 400\n* amplitudes_mv 370 100\n* stop_ns 700\n")
+    t = np.arange(0.0, 700e-9, 10e-12)
+    cf = restored_pulse(t, 100e-9) + 0.1 * restored_pulse(t, 400e-9)
+    armd = restored_pulse(t, 100e-9, -1.0)
+    write_table(tmp_path / "walk.dat", ["time", "cf", "armd"], [t, cf, armd])
+    assert cfdmeas.main(["--dir", str(tmp_path), "settle", str(stim)]) == 0
+    printed = printed_figures(capsys)
+    assert printed["cf_lobes"] == "2"
+    assert float(printed["cf_last_lobe_pct"]) == pytest.approx(-20.0, abs=0.01)
+    assert float(printed["cf_settle_ns"]) == pytest.approx(40.0, abs=0.1)
+    assert float(printed["armd_last_lobe_pct"]) == pytest.approx(-20.0, abs=0.01)
+    # a missing column and a value that is not finite must fail
+    write_table(tmp_path / "walk.dat", ["time", "cf"], [t, cf])
+    assert cfdmeas.main(["--dir", str(tmp_path), "settle", str(stim)]) == 1
+    armd[5] = np.nan
+    write_table(tmp_path / "walk.dat", ["time", "cf", "armd"], [t, cf, armd])
+    assert cfdmeas.main(["--dir", str(tmp_path), "settle", str(stim)]) == 1

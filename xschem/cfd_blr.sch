@@ -147,14 +147,14 @@ C {sg13g2_pr/rppd.sym} 3510 -420 0 0 {name=RF1 w=2e-6 l=49.7e-6 model=rppd body=
 C {lab_pin.sym} 3510 -450 0 1 {name=l61 lab=vdd}
 C {lab_pin.sym} 3510 -390 0 1 {name=l62 lab=dfa}
 T {6.5k: 0.35 V, so the fold current follows this resistor, 100 um2 for matching} 3600 -430 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 5200 450 0 0 {name=RM2 w=2e-6 l=135e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 5200 450 0 0 {name=RM2 w=2e-6 l=90e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 5200 420 0 1 {name=l185 lab=sm2}
 C {lab_pin.sym} 5200 480 0 1 {name=l186 lab=vss}
-T {17.6k: 0.3 V, so the mirror ratio follows the resistors, 270 um2 for matching} 5290 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 4810 450 0 0 {name=RM1 w=2e-6 l=135e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {11.7k: 0.2 V, so the mirror ratio follows the resistors; at 0.3 V the mirror lost gain at cold wcs corners} 5290 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 4810 450 0 0 {name=RM1 w=2e-6 l=90e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 4810 420 0 1 {name=l183 lab=sm1}
 C {lab_pin.sym} 4810 480 0 1 {name=l184 lab=vss}
-T {17.6k: 0.3 V, so the mirror ratio follows the resistors, 270 um2 for matching} 4900 440 0 0 0.2 0.2 {}
+T {11.7k: 0.2 V, so the mirror ratio follows the resistors; at 0.3 V the mirror lost gain at cold wcs corners} 4900 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 4420 470 0 0 {name=RT4 w=2e-6 l=96e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 4420 440 0 1 {name=l181 lab=st4}
 C {lab_pin.sym} 4420 500 0 1 {name=l182 lab=vss}
@@ -276,13 +276,13 @@ C {lab_pin.sym} 4830 270 0 1 {name=l127 lab=na}
 C {lab_pin.sym} 4790 300 0 0 {name=l128 lab=mir}
 C {lab_pin.sym} 4830 330 0 1 {name=l129 lab=sm1}
 C {lab_pin.sym} 4830 300 0 1 {name=l130 lab=vss}
-T {8/1, 2 fingers: 17 uA; small, so that the degenerated mirror pole stays near 190 MHz} 4900 290 0 0 0.2 0.2 {}
+T {8/1, 2 fingers: 17 uA; small, so that the degenerated mirror pole stays high} 4900 290 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 5200 300 0 0 {name=MM2 l=1u w=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 5220 270 0 1 {name=l131 lab=nb}
 C {lab_pin.sym} 5180 300 0 0 {name=l132 lab=mir}
 C {lab_pin.sym} 5220 330 0 1 {name=l133 lab=sm2}
 C {lab_pin.sym} 5220 300 0 1 {name=l134 lab=vss}
-T {8/1, 2 fingers: 17 uA; small, so that the degenerated mirror pole stays near 190 MHz} 5290 290 0 0 0.2 0.2 {}
+T {8/1, 2 fingers: 17 uA; small, so that the degenerated mirror pole stays high} 5290 290 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 5590 100 0 0 {name=CI model=cap_cmim w=15.5e-6 l=15.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 5590 70 0 1 {name=l135 lab=vint}
 C {lab_pin.sym} 5590 130 0 1 {name=l136 lab=vss}

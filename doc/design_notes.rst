@@ -116,24 +116,29 @@ OTA offset and noise (open)
    What remains of the offset is the comparator's second stage, which a loop in the restorer can
    only null through two more ports carrying the comparator's last linear outputs.
 
-   Third attempt, built and in the channel: the same topology and Gm with each current source made
-   to follow an rppd resistor. The fold sources run on their own bias with 0.35 V across 6.5 kohm
-   (2 by 50 um) and 48/0.9 devices; the tails on their own bias with 0.25 V across 12.5 kohm and 8/4
-   devices; the output mirror with 0.3 V across 17.6 kohm and 8/1 devices. A 16/2 mirror with the
+   Third attempt, built and in the channel: the same topology and Gm with each current source made to
+   follow an rppd resistor. The fold sources run on their own bias with 0.35 V across 6.5 kohm (2 by
+   50 um) and 48/0.9 devices; the tails on their own bias with 0.25 V across 12.5 kohm and 8/4
+   devices; the output mirror with 0.2 V across 11.7 kohm and 8/1 devices. A 16/2 mirror with the
    same degeneration gave 7.3 mV rms in the fixture but put its gate pole near 48 MHz, which took the
-   CF loop's phase margin to 46 deg at ff_cold; the 8/1 mirror keeps that pole near 190 MHz for
-   12 mV rms in the fixture. In the channel at tt over the 30 offset samples the offset fell from
-   71 to 18.6 mV at 3 sigma (sigma 6.2 mV, every sample solved), the jitter estimate from 67.1 to
-   56.6 ps (1989 uV rms at pp/pn, 41 % of it from the CF restorer), at 16.5 uA more per instance
-   (4.97 mA at 10 Mc/s). Phase margins of the CF loop: 54.9 deg at tt, 53.8 at ff_cold, 52.7 at
-   ss_cold, 57.5 at ss_hot and 60.5 at ss_hot_bcs. walk_fast at tt rose from 75 to 89.6 ps, which
-   a larger integrator that brought the crossover back to 12.5 MHz did not change (87.5 ps); the
-   cause is not found yet. The rest of the offset is the comparator's second stage: its
-   post-first-stage offset alone, in 30 samples of cfd_cmp by itself, is 8.1 mV rms at pp/pn
-   (3.9 mV at the comparator input). Three attempts are now recorded on the offset row; what is
-   left needs a nulling loop that senses after the comparator's second stage. The figures in this paragraph
-   come from single-bench runs (signoff sim) of the schematic with the extracted filter before the
-   change was committed; the README gives those of the CI run.
+   CF loop's phase margin to 46 deg at ff_cold. The 8/1 mirror at 0.3 V gave 12 mV rms in the fixture
+   but lost gain at the cold wcs corners (see Corners outside the signed set); at 0.2 V it gives 14
+   mV rms in the fixture. At rest in the fixture every source, mirror device and cascode keeps at
+   least 93 mV of V_DS above V_DSsat at tt, ss (3.0 V, 85 C and 0 C, wcs), ss with bcs and ff, the
+   least on the fold sources at ss and 0 C. In the channel at tt over the 30 offset samples the
+   offset fell from 71 to 19.9 mV at 3 sigma (sigma 6.5 mV, every sample solved), the jitter estimate
+   from 67.1 to 56.8 ps (1994 uV rms at pp/pn, 42 % of it from the CF restorer), at 16.5 uA more per
+   instance (4.97 mA at 10 Mc/s). The CF loop's phase margin is 55.95 deg or more at the five signed
+   corners and the six of `make crossings`, against 51.86 deg before. walk_fast at tt rose from 75 to
+   91.3 ps: the CF crossing itself walks 18.5 ps against 15.6 ps before and the comparator's delay
+   from the crossing 68.8 against 67.3 ps (read from the cf and zc columns of the walk runs); a
+   larger integrator that brought the crossover back down did not change it (87.5 ps), and the cause
+   is not found yet. The rest of the offset is the comparator's second stage: its post-first-stage
+   offset alone, in 30 samples of cfd_cmp by itself, is 8.1 mV rms at pp/pn (3.9 mV at the comparator
+   input). Three attempts are now recorded on the offset row; what is left needs a nulling loop that
+   senses after the comparator's second stage. The figures in this paragraph come from single-bench
+   runs (signoff sim) of the schematic with the extracted filter, on commit 76bbc38 or the working
+   copy before it; the README gives those of the CI run.
 
 Common-mode current into vref
    The first restorer drove 12 uA a side of common-mode current into the loads, because unequal finger
@@ -151,8 +156,9 @@ Slewing on large pulses
 
 Recovery after an over-range pulse (open)
    The overload bench times a 100 mV LSO pulse 200 ns after one of 740 mV. With the degenerated OTA
-   it reads 161.3 ps at tt and 216.4 ps at ss_hot against 100 ps. The same deck at tt with the large
-   pulse at 370 and 185 mV gave 81.5 and 38.9 ps, and CF baseline shifts of -2.20 and -1.10 mV
+   it reads 160.4 ps at tt and 215.9 ps at ss_hot against 100 ps (161.3 and 216.4 ps with 0.3 V on
+   its mirror). The same deck at tt, with 0.3 V on the mirror and the large pulse at 370 and 185 mV,
+   gave 81.5 and 38.9 ps, and CF baseline shifts of -2.20 and -1.10 mV
    against -4.16 mV at 740 mV: the error is linear in the large pulse, so the restorer does not wind
    up, and after the over-range pulse the baselines return as after an in-range one, scaled. What
    is left is the linear response of a first-order restorer of time constant tau to the 40 ns tail,
@@ -160,14 +166,16 @@ Recovery after an over-range pulse (open)
    that is about 2.4 mV 200 ns after 740 mV, near the 100 ps limit.
    The loop is slower in the channel than planned. In the block fixture (make block CELL=cfd_blr) the
    CF restorer crosses over at 18.2 MHz with 68.5 deg and a time constant of 8.1 ns; in the channel
-   (restorer_loop at tt) at 13.9 MHz with 54.9 deg, so tau is about 11.4 ns (13.6 ns at ss_hot).
+   (restorer_loop at tt) at 14.6 MHz with 56.5 deg, so tau is about 10.9 ns (13.2 ns at ss_hot,
+   12.1 MHz).
    An AC run with both integrators held put the CF summing nodes at 0.83 pF a side (the delay
    filter's 480 um stage-five sinks and 520 um PMOS sources) against about 0.35 pF planned, a pole
-   near 53 MHz; the loop gain of the channel also loses 20 deg of phase below 5 MHz, whose source
-   around the cell is not located yet.
-   Three attempts are recorded: the one-pair OTA with its clamp (128 ps at tt, not in the channel),
-   the degenerated OTA now built (above), and the same with a 0.69 times smaller integrator, which
-   gave 108 ps at tt, 91.5 ps at ff_cold and 144.4 ps at ss_hot with the CF phase margin down to
+   near 53 MHz, which costs 15 deg at the 14.6 MHz crossover. The loop gain of the channel has lost
+   18 deg of phase at 5 MHz and 37 deg at its crossover against 100 kHz, more than the node accounts
+   for, and the rest is not located yet. Three attempts are recorded: the one-pair OTA with its
+   clamp (128 ps at tt, not in the channel), the degenerated OTA now built (above), and the same,
+   with 0.3 V on its mirror, with a 0.69 times smaller integrator, which gave 108 ps at tt, 91.5 ps
+   at ff_cold and 144.4 ps at ss_hot with the CF phase margin down to
    51.6 deg at ff_cold, 52.4 at tt and 54.4 at ss_hot. That change was not kept: it does not meet
    the row at tt or ss_hot and takes most of the phase margin. Meeting the row needs less
    capacitance on the CF summing nodes, so that the loop reaches 8 ns with margin at every corner.
@@ -280,6 +288,41 @@ Departures from the plan's numbers
    against the 5 mA limit and the 3.2 mA target. None of these changes a block, a signal path or a
    loop, but the budgets of the plan no longer hold as written and need the same review before the
    plan is revised.
+
+Corners and mismatch
+--------------------
+
+Corners outside the signed set
+   `make crossings` runs the restorer loop, overload and fast-range threshold benches at six
+   combinations that the specification's ranges allow and the five signed corners leave out: ss at
+   3.6 V and 0 C with wcs passives, ff at 3.0 V and 85 C with bcs passives, and tt at 3.3 V with bcs
+   and with wcs passives at 85 C and at 0 C.
+   On commit 5693b36 (the first restorer OTA) the operating point of the threshold and overload
+   decks failed at ss at 3.6 V and 0 C; the CF phase margin was 54.6 to 60.9 deg, the arming one
+   68.2 to 71.2 deg, the threshold bench gave no error at the other five, and overload_recovery read
+   150 to 202 ps, as at the signed corners. The node shunt of the benches cured the operating point.
+   On commit 2336f68 (the degenerated OTA with 0.3 V on its mirror) every deck solved, threshold and
+   overload function gave no error at any of the six, but the CF phase margin fell to 49.55 deg at
+   tt with wcs passives at 0 C and 50.18 deg at ss at 3.6 V and 0 C: with the larger resistors of
+   the cold wcs corners the mirror's 0.3 V left its devices little drain voltage, and its gain and
+   pole fell. The mirror now has 0.2 V. On commit 76bbc38 `make crossings` gave, at the six
+   combinations: CF phase margin 56.0 to 59.9 deg (crossover 12.3 to 17.1 MHz), arming margin 72.8
+   to 73.7 deg, no threshold error and no overload function error at any of them, and
+   overload_recovery 136 to 201.5 ps (the open row, for the cause in Recovery after an over-range
+   pulse); the crossover at tt with wcs passives at 0 C rose from 12.0 to 15.7 MHz.
+
+Walk over the mismatch samples (open)
+   `make walk-mismatch` on commit 76bbc38 ran walk_fast and walk_slow at the 30 offset samples
+   (record: Walk over the mismatch samples, in doc/). The nominal walk is 91.3 and 86.9 ps. In the
+   fast range 18 of the 26 samples with a figure walk more than 150 ps, the worst 590 ps (sample 13);
+   in the slow range 17 of 22 walk more than 250 ps, the worst 1053 ps (sample 13). An offset of
+   V_os at the comparator moves the crossing by V_os over the CF slope, which is 17.7 uV/ps at
+   100 mV and 63 uV/ps at 370 mV in the fast range, so each mV of offset adds about 41 ps of walk,
+   and the 6.5 mV rms of the offset row gives walk of a few hundred ps.
+   Four fast-range and eight slow-range samples miss outputs or give extra ones. In fast-range
+   sample 10 the arming comparator sits tripped at rest (its offset is larger than the threshold),
+   so the latch is armed before the pulse and fires on the CF tail about 100 ns late. Both failures
+   follow from the offset and threshold mismatch rows and close with them.
 
 Measurement code
 ----------------

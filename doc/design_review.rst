@@ -113,8 +113,11 @@ does yet.
        about 29 mV rms at the comparator input. threshold_fast failed 7 and threshold_slow 8 of 8
        seeded samples at tt.
      - high
-     - Not fixed. The cause is the restorer OTA (R16). The offset bench now also sweeps the arming
-       path with both loops held and prints the effective threshold against thp - thn in each range.
+     - Not fixed. The cause is the offset at pp/pn (R16): the degenerated OTA halved it, but the
+       threshold still moves by up to 133 % (fast) and 221 % (slow) over the 30 samples, and in 4
+       fast-range and 8 slow-range samples of make walk-mismatch the arming comparator sits tripped
+       at rest and outputs are missed or extra. The offset bench sweeps the arming path with both
+       loops held and prints the effective threshold against thp - thn in each range.
      - threshold_fast_mismatch and threshold_slow_mismatch (30 samples, every sample within 15 %),
        open. threshold_fast and threshold_slow at every corner without mismatch.
    * - R16
@@ -126,7 +129,9 @@ does yet.
        took the offset from 71 to about 19 mV at 3 sigma over the 30 samples. A one-pair OTA with
        a gated nulling loop was built as a first cut and left out, because the channel's operating
        point did not solve with it. The rest is the comparator's second stage, which needs a
-       nulling loop sensing after that stage. The wind-up after an over-range pulse is not fixed.
+       nulling loop sensing after that stage. Nothing winds up after an over-range pulse: the
+       recovery error is linear in the large pulse (185, 370 and 740 mV give 39, 82 and 161 ps at
+       tt) and comes from the loop time constant, 11 to 13 ns in the channel against 8 ns planned.
      - offset (30 samples), open. overload_function and overload_recovery (a 100 mV LSO pulse 200 ns
        after one of 740 mV) at every corner.
    * - R17

@@ -38,6 +38,15 @@ def test_worst_and_failing_samples_in_either_order(tmp_path):
     assert "Worst sample: sample 3 at 226.1 ps" in text and "Timestep too small" in text
 
 
+def test_reason_of_a_missing_figure(tmp_path):
+    folder = tmp_path / "run"
+    folder.mkdir()
+    (folder / "post.log").write_text("errors = 2\ndelay_150mv_ns = 16.8\n")
+    assert "2 output(s) missed" in wmt.failure(str(folder), wmt.read_figures(str(folder)))
+    (folder / "post.log").write_text("cfdmeas: no arming or clock edge before the output\n")
+    assert wmt.failure(str(folder), wmt.read_figures(str(folder))).startswith("cfdmeas: no arming")
+
+
 def test_missing_folder_and_garbled_figure_fail(tmp_path):
     make_runs(tmp_path, [90.0] * 31, [120.0] * 30)
     assert wmt.main(["x", str(tmp_path), str(tmp_path / "t.rst"), "run"]) == 1

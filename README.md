@@ -103,11 +103,13 @@ first. `make sim BENCH=rate CORNER=ss_hot` runs one bench at one corner, `make p
 committed pulse stimuli from the command in their first line. `make layout` draws cfd_delay into
 build/layout, `make extract` extracts it and merges the parallel fingers of each device
 (scripts/merge_parallel.py) into the netlist that the channel benches simulate, and `make
-layout-picture` renews doc/cfd_delay_layout.png. Two longer runs are make targets outside CI:
-`make crossings` runs the restorer loop, overload and threshold benches at six supply, temperature
-and passive combinations that the signed corners leave out, and `make walk-mismatch` runs both walk
-benches at the 30 mismatch samples of the offset row (about ten CPU-hours). Neither has been run on
-the present circuit.
+layout-picture` renews doc/cfd_delay_layout.png. `make settle`, after `make check`, reads the walk
+runs and prints the lobes and settling time of the largest pulse through each restorer. Two longer
+runs are make targets outside CI: `make crossings` runs the restorer loop, overload and threshold
+benches at six supply, temperature and passive combinations that the signed corners leave out
+(results in the design notes, section Corners and mismatch), and `make walk-mismatch` runs both
+walk benches at the 30 mismatch samples of the offset row (about ten CPU-hours) and writes
+doc/walk_mismatch.rst.
 
 ## Sign-off
 
@@ -130,10 +132,10 @@ stack margin, switch drive, subtraction and delay at five corners) with one plan
 | spice | cfd_channel.spice, the channel above the leaves |
 | benches | sign-off decks, their measurement script cfdmeas.py, the stimulus generator and its committed output in stim/, block testbenches in block/, and the configurations of the make targets outside CI in sweeps/ |
 | layout | the Magic script that draws cfd_delay |
-| scripts | netlisting, merging of extracted fingers, plotting and the sign-off loop of `make check` |
+| scripts | netlisting, merging of extracted fingers, plotting, the table of walk over the mismatch samples and the sign-off loop of `make check` |
 | signoff | configuration, locked limits and the pending list |
-| tests | tests of the measurement code and the stimulus generator, and planted faults in faults/ |
-| doc | design notes, the review table and the plots |
+| tests | tests of the measurement code, the stimulus generator and the scripts, and planted faults in faults/ |
+| doc | design notes, the review table, the record of walk over the mismatch samples and the plots |
 
 ## Ports of cfd_channel
 

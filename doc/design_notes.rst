@@ -264,6 +264,21 @@ Threshold set from the planned arming gain
    The resistors are now 546 ohm each, from the measured gains and the first-stage gain of 1.97, which
    gives 30 mV in the fast range and 29 mV in the slow range at ithr = 30 uA.
 
+Fast-range threshold window at ss_hot_bcs
+   With the degenerated restorer OTA the 34.5 mV LSO pulse did not arm at ss_hot_bcs (threshold_fast
+   errors 1 in the CI run of 4685121): the new loop pulls the arming node down 0.43 mV more during the
+   rise, and the restored peak crossed the held threshold by 1.58 mV for 4.8 ns at the summing node,
+   too little for the arming comparator there. The fast-range window was lopsided, 1.9 to 3.0 mV
+   below the trip point for 25.5 mV and 1.6 to 3.4 mV above it for 34.5 mV over the five corners.
+   The two fast-range units of the threshold source are now 0.9 of a unit, which puts the fast
+   threshold 4 % lower and leaves the slow range alone. Margins at the summing node after the change
+   (single runs of threshold_fast and threshold_slow at the five corners): fast range 1.23 mV or more
+   below for 25.5 mV (least at ss_cold) and 2.20 mV or more above for 34.5 mV (least at ss_hot_bcs);
+   slow range 0.41 mV or more below (ss_cold) and 1.30 mV or more above (ff_cold), as before. A 1.2
+   times larger restorer integrator also mended the fast range but armed the slow range at ss_cold
+   on 25.5 mV, and 1.1 times left 0.05 mV there, so the integrator was not changed. The slow-range
+   window is narrow and follows the restorer's droop over the corners.
+
 Mirror units
    Threshold units of 1/1 beside a 5/1 master gave 43 uA for 30 uA because of the narrow-width effect,
    and the PMOS outputs gave 11 uA for 10 uA through channel-length modulation. Every mirror now uses

@@ -120,18 +120,18 @@ C {lab_pin.sym} 1540 800 0 0 {name=l74 lab=ithr}
 C {lab_pin.sym} 1580 830 0 1 {name=l75 lab=vss}
 C {lab_pin.sym} 1580 800 0 1 {name=l76 lab=vss}
 T {2/2 unit: one fifth of ithr} 1620 760 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1560 960 0 0 {name=MTN4 l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1560 960 0 0 {name=MTN4 l=2u w=1.8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 930 0 1 {name=l77 lab=tn4}
 C {lab_pin.sym} 1540 960 0 0 {name=l78 lab=ithr}
 C {lab_pin.sym} 1580 990 0 1 {name=l79 lab=vss}
 C {lab_pin.sym} 1580 960 0 1 {name=l80 lab=vss}
-T {2/2 unit: fast-range unit} 1620 920 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1560 1120 0 0 {name=MTN5 l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {1.8/2: fast-range unit at 0.9 of a unit, so the fast threshold sits 4 % below five units and its window is centred over the corners} 1620 920 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1560 1120 0 0 {name=MTN5 l=2u w=1.8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 1090 0 1 {name=l81 lab=tn5}
 C {lab_pin.sym} 1540 1120 0 0 {name=l82 lab=ithr}
 C {lab_pin.sym} 1580 1150 0 1 {name=l83 lab=vss}
 C {lab_pin.sym} 1580 1120 0 1 {name=l84 lab=vss}
-T {2/2 unit: fast-range unit} 1620 1080 0 0 0.2 0.2 {}
+T {1.8/2: fast-range unit at 0.9 of a unit, so the fast threshold sits 4 % below five units and its window is centred over the corners} 1620 1080 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2080 0 0 0 {name=MTP1 l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2100 -30 0 1 {name=l85 lab=vdd}
 C {lab_pin.sym} 2060 0 0 0 {name=l86 lab=tpbias}
@@ -150,18 +150,18 @@ C {lab_pin.sym} 2060 320 0 0 {name=l94 lab=tpbias}
 C {lab_pin.sym} 2100 350 0 1 {name=l95 lab=thp}
 C {lab_pin.sym} 2100 320 0 1 {name=l96 lab=vdd}
 T {4/2 unit: one fifth of ithr} 2140 280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2080 480 0 0 {name=MTP4 l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2080 480 0 0 {name=MTP4 l=2u w=3.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2100 450 0 1 {name=l97 lab=vdd}
 C {lab_pin.sym} 2060 480 0 0 {name=l98 lab=tpbias}
 C {lab_pin.sym} 2100 510 0 1 {name=l99 lab=tp4}
 C {lab_pin.sym} 2100 480 0 1 {name=l100 lab=vdd}
-T {4/2 unit: fast-range unit} 2140 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2080 640 0 0 {name=MTP5 l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {3.6/2: fast-range unit at 0.9 of a unit, as MTN4} 2140 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2080 640 0 0 {name=MTP5 l=2u w=3.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2100 610 0 1 {name=l101 lab=vdd}
 C {lab_pin.sym} 2060 640 0 0 {name=l102 lab=tpbias}
 C {lab_pin.sym} 2100 670 0 1 {name=l103 lab=tp5}
 C {lab_pin.sym} 2100 640 0 1 {name=l104 lab=vdd}
-T {4/2 unit: fast-range unit} 2140 600 0 0 0.2 0.2 {}
+T {3.6/2: fast-range unit at 0.9 of a unit, as MTN4} 2140 600 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2600 0 0 0 {name=SWN4 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2620 -30 0 1 {name=l105 lab=thn}
 C {lab_pin.sym} 2580 0 0 0 {name=l106 lab=dselb}

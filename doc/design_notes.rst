@@ -186,10 +186,11 @@ Settling of the largest pulse
    restorer, the lobes beyond 1 % of its largest excursion and the time to settle inside that band.
    A restorer that rings shows more lobes than the pulse shape gives: two for the arming path
    (the pulse and its undershoot) and three for the CF path (the first negative lobe, the main lobe
-   and the undershoot of the tail). On the runs of the degenerated OTA, the 370 mV LSO pulse at tt
-   gave three CF lobes and two arming lobes, settling in 165 ns, and the 370 mV BGO pulse at
-   ss_hot_bcs three and two, settling in 584 and 636 ns (single-bench runs). The README gives the
-   figures of the CI run at every corner.
+   and the undershoot of the tail). On the CI run of 16a0622 every corner gives three CF lobes and
+   two arming lobes for the 370 mV pulse in both ranges: no restorer rings. The pulse settles within
+   1 % in 160 to 176 ns (LSO) and 550 to 657 ns (BGO); the CF undershoot of the tail is 33 to 39 %
+   of the peak in the fast range and 11 to 33 % in the slow range, the arming one 24 to 25 % and 7
+   to 8 %.
 
 Delay filter
 ------------
@@ -327,8 +328,9 @@ Corners outside the signed set
    pulse); the crossover at tt with wcs passives at 0 C rose from 12.0 to 15.7 MHz.
 
 Walk over the mismatch samples (open)
-   `make walk-mismatch` on commit 76bbc38 ran walk_fast and walk_slow at the 30 offset samples
-   (record: Walk over the mismatch samples, in doc/). The nominal walk is 91.3 and 86.9 ps. In the
+   `make walk-mismatch` on commit 76bbc38, before the fast-range threshold was lowered by 4 %, ran
+   walk_fast and walk_slow at the 30 offset samples (record: Walk over the mismatch samples, in
+   doc/). The nominal walk is 91.3 and 86.9 ps. In the
    fast range 18 of the 26 samples with a figure walk more than 150 ps, the worst 590 ps (sample 13);
    in the slow range 17 of 22 walk more than 250 ps, the worst 1053 ps (sample 13). An offset of
    V_os at the comparator moves the crossing by V_os over the CF slope, which is 17.7 uV/ps at

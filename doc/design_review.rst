@@ -114,7 +114,7 @@ does yet.
        seeded samples at tt.
      - high
      - Not fixed. The cause is the offset at pp/pn (R16): the degenerated OTA halved it, but the
-       threshold still moves by up to 133 % (fast) and 221 % (slow) over the 30 samples, and in 4
+       threshold still moves by up to 138 % (fast) and 220 % (slow) over the 30 samples, and in 4
        fast-range and 8 slow-range samples of make walk-mismatch the arming comparator sits tripped
        at rest and outputs are missed or extra. The offset bench sweeps the arming path with both
        loops held and prints the effective threshold against thp - thn in each range.

@@ -97,7 +97,7 @@ walk-mismatch: netlist layout extract
 	signoff sim benches/sweeps/walk_mismatch.toml walk_fast walk_slow --corner tt --samples 30 --out build/walk_mismatch; \
 	status=$$?; \
 	$(PYTHON) scripts/walk_mismatch_table.py build/walk_mismatch/spec doc/walk_mismatch.rst \
-	  "make walk-mismatch on commit $$(git rev-parse --short HEAD)" || exit 1; \
+	  "make walk-mismatch on commit $$(git describe --always --dirty)" || exit 1; \
 	exit $$status
 
 # lobes and settling of the largest pulse through each restorer, from the walk runs that `make check` left

@@ -260,7 +260,7 @@ def pulse_settling(time, value, onset, end, share=0.01):
 
     The baseline is taken over the 20 ns before onset. Returns the lobes, the extreme of the last
     lobe as a share of the largest (negative when the two lie on opposite sides), and the time from
-    onset to the end of the last lobe.
+    onset after which the pulse stays within that share (settle_time).
     """
     base = baseline(time, value, onset - 20e-9, onset - 1e-9)
     inside = (time >= onset) & (time < end)
@@ -271,9 +271,10 @@ def pulse_settling(time, value, onset, end, share=0.01):
     if largest == 0.0:
         raise MeasureError("the pulse leaves no excursion")
     found = lobes(time[inside], deviation, share * abs(largest))
-    if abs(deviation[-1]) > share * abs(largest):
+    settle = settle_time(time, [value], [share * abs(largest)], [base], onset, end)
+    if settle is None:
         raise MeasureError("the pulse does not settle within %g of its peak before %g s" % (share, end))
-    return found, found[-1][1] / largest, found[-1][2] - onset
+    return found, found[-1][1] / largest, settle
 
 
 def trip_point(sweep, state, level):

@@ -1,5 +1,26 @@
 import walk_mismatch_table as wmt
 
+wmt.LIMITS_PS.update(wmt.read_limits())
+
+
+def test_limits_come_from_the_locked_file(tmp_path):
+    assert wmt.read_limits() == {"walk_fast": 150.0, "walk_slow": 250.0}
+    bad = tmp_path / "limits.toml"
+    bad.write_text('[[spec]]\nname = "walk_fast"\nmax = 150\n')
+    try:
+        wmt.read_limits(str(bad))
+    except wmt.TableError:
+        pass
+    else:
+        raise AssertionError("a limits file without walk_slow must fail")
+    bad.write_text("[[spec]\n")
+    try:
+        wmt.read_limits(str(bad))
+    except wmt.TableError:
+        pass
+    else:
+        raise AssertionError("a garbled limits file must fail")
+
 
 def make_runs(root, fast, slow):
     """run folders with post.log files; a value of None leaves a folder whose run stopped"""

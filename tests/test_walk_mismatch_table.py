@@ -1,3 +1,5 @@
+import pytest
+
 import walk_mismatch_table as wmt
 
 wmt.LIMITS_PS.update(wmt.read_limits())
@@ -6,20 +8,10 @@ wmt.LIMITS_PS.update(wmt.read_limits())
 def test_limits_come_from_the_locked_file(tmp_path):
     assert wmt.read_limits() == {"walk_fast": 150.0, "walk_slow": 250.0}
     bad = tmp_path / "limits.toml"
-    bad.write_text('[[spec]]\nname = "walk_fast"\nmax = 150\n')
-    try:
-        wmt.read_limits(str(bad))
-    except wmt.TableError:
-        pass
-    else:
-        raise AssertionError("a limits file without walk_slow must fail")
-    bad.write_text("[[spec]\n")
-    try:
-        wmt.read_limits(str(bad))
-    except wmt.TableError:
-        pass
-    else:
-        raise AssertionError("a garbled limits file must fail")
+    for text in ('[[spec]]\nname = "walk_fast"\nmax = 150\n', "[[spec]\n"):
+        bad.write_text(text)
+        with pytest.raises(wmt.TableError):
+            wmt.read_limits(str(bad))
 
 
 def make_runs(root, fast, slow):

@@ -4,319 +4,417 @@ K {}
 V {}
 S {}
 E {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MC1 l=0.45u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=vdd}
-C {lab_pin.sym} -20 0 0 0 {name=l2 lab=zc}
-C {lab_pin.sym} 20 30 0 1 {name=l3 lab=clkb}
-C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vdd}
-T {3/0.45 against 1/0.45: hv PMOS is about three times weaker} 60 -40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 160 0 0 {name=MC2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 130 0 1 {name=l5 lab=clkb}
-C {lab_pin.sym} -20 160 0 0 {name=l6 lab=zc}
-C {lab_pin.sym} 20 190 0 1 {name=l7 lab=vss}
-C {lab_pin.sym} 20 160 0 1 {name=l8 lab=vss}
-T {minimum logic NMOS} 60 120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 320 0 0 {name=MC3 l=0.45u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 290 0 1 {name=l9 lab=vdd}
-C {lab_pin.sym} -20 320 0 0 {name=l10 lab=clkb}
-C {lab_pin.sym} 20 350 0 1 {name=l11 lab=clk}
-C {lab_pin.sym} 20 320 0 1 {name=l12 lab=vdd}
-T {clock buffer} 60 280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 480 0 0 {name=MC4 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 450 0 1 {name=l13 lab=clk}
-C {lab_pin.sym} -20 480 0 0 {name=l14 lab=clkb}
-C {lab_pin.sym} 20 510 0 1 {name=l15 lab=vss}
-C {lab_pin.sym} 20 480 0 1 {name=l16 lab=vss}
-T {clock buffer} 60 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 640 0 0 {name=MD1 l=0.45u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 610 0 1 {name=l17 lab=vdd}
-C {lab_pin.sym} -20 640 0 0 {name=l18 lab=ar}
-C {lab_pin.sym} 20 670 0 1 {name=l19 lab=darb}
-C {lab_pin.sym} 20 640 0 1 {name=l20 lab=vdd}
-T {data buffer} 60 600 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 800 0 0 {name=MD2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 770 0 1 {name=l21 lab=darb}
-C {lab_pin.sym} -20 800 0 0 {name=l22 lab=ar}
-C {lab_pin.sym} 20 830 0 1 {name=l23 lab=vss}
-C {lab_pin.sym} 20 800 0 1 {name=l24 lab=vss}
-T {data buffer} 60 760 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 960 0 0 {name=MD3 l=0.45u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 930 0 1 {name=l25 lab=vdd}
-C {lab_pin.sym} -20 960 0 0 {name=l26 lab=darb}
-C {lab_pin.sym} 20 990 0 1 {name=l27 lab=data}
-C {lab_pin.sym} 20 960 0 1 {name=l28 lab=vdd}
-T {data buffer} 60 920 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1120 0 0 {name=MD4 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1090 0 1 {name=l29 lab=data}
-C {lab_pin.sym} -20 1120 0 0 {name=l30 lab=darb}
-C {lab_pin.sym} 20 1150 0 1 {name=l31 lab=vss}
-C {lab_pin.sym} 20 1120 0 1 {name=l32 lab=vss}
-T {data buffer} 60 1080 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 520 0 0 0 {name=MX1 l=0.45u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 540 -30 0 1 {name=l33 lab=vdd}
-C {lab_pin.sym} 500 0 0 0 {name=l34 lab=zcb}
-C {lab_pin.sym} 540 30 0 1 {name=l35 lab=zcdummy}
-C {lab_pin.sym} 540 0 0 1 {name=l36 lab=vdd}
-T {same load as MC1 and MC2} 580 -40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 520 160 0 0 {name=MX2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 130 0 1 {name=l37 lab=zcdummy}
-C {lab_pin.sym} 500 160 0 0 {name=l38 lab=zcb}
-C {lab_pin.sym} 540 190 0 1 {name=l39 lab=vss}
-C {lab_pin.sym} 540 160 0 1 {name=l40 lab=vss}
-T {same load as MC1 and MC2} 580 120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 520 320 0 0 {name=MX3 l=0.45u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 540 290 0 1 {name=l41 lab=vdd}
-C {lab_pin.sym} 500 320 0 0 {name=l42 lab=arb}
-C {lab_pin.sym} 540 350 0 1 {name=l43 lab=ardummy}
-C {lab_pin.sym} 540 320 0 1 {name=l44 lab=vdd}
-T {same load as MD1 and MD2} 580 280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 520 480 0 0 {name=MX4 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 450 0 1 {name=l45 lab=ardummy}
-C {lab_pin.sym} 500 480 0 0 {name=l46 lab=arb}
-C {lab_pin.sym} 540 510 0 1 {name=l47 lab=vss}
-C {lab_pin.sym} 540 480 0 1 {name=l48 lab=vss}
-T {same load as MD1 and MD2} 580 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1040 0 0 0 {name=TA1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1060 -30 0 1 {name=l49 lab=data}
-C {lab_pin.sym} 1020 0 0 0 {name=l50 lab=clkb}
-C {lab_pin.sym} 1060 30 0 1 {name=l51 lab=m}
-C {lab_pin.sym} 1060 0 0 1 {name=l52 lab=vss}
-T {transmission gate} 1100 -40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1040 160 0 0 {name=TA2 l=0.45u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1060 130 0 1 {name=l53 lab=m}
-C {lab_pin.sym} 1020 160 0 0 {name=l54 lab=clk}
-C {lab_pin.sym} 1060 190 0 1 {name=l55 lab=data}
-C {lab_pin.sym} 1060 160 0 1 {name=l56 lab=vdd}
-T {transmission gate} 1100 120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1040 320 0 0 {name=GA1 l=0.45u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1060 290 0 1 {name=l57 lab=vdd}
-C {lab_pin.sym} 1020 320 0 0 {name=l58 lab=m}
-C {lab_pin.sym} 1060 350 0 1 {name=l59 lab=m2}
-C {lab_pin.sym} 1060 320 0 1 {name=l60 lab=vdd}
-T {nand with rstb} 1100 280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1040 480 0 0 {name=GA2 l=0.45u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1060 450 0 1 {name=l61 lab=vdd}
-C {lab_pin.sym} 1020 480 0 0 {name=l62 lab=rstb}
-C {lab_pin.sym} 1060 510 0 1 {name=l63 lab=m2}
-C {lab_pin.sym} 1060 480 0 1 {name=l64 lab=vdd}
-T {nand with rstb} 1100 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1040 640 0 0 {name=GA3 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1060 610 0 1 {name=l65 lab=m2}
-C {lab_pin.sym} 1020 640 0 0 {name=l66 lab=m}
-C {lab_pin.sym} 1060 670 0 1 {name=l67 lab=na}
-C {lab_pin.sym} 1060 640 0 1 {name=l68 lab=vss}
-T {stacked pair at twice the width} 1100 600 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1040 800 0 0 {name=GA4 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1060 770 0 1 {name=l69 lab=na}
-C {lab_pin.sym} 1020 800 0 0 {name=l70 lab=rstb}
-C {lab_pin.sym} 1060 830 0 1 {name=l71 lab=vss}
-C {lab_pin.sym} 1060 800 0 1 {name=l72 lab=vss}
-T {stacked pair at twice the width} 1100 760 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1040 960 0 0 {name=GB1 l=0.45u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1060 930 0 1 {name=l73 lab=vdd}
-C {lab_pin.sym} 1020 960 0 0 {name=l74 lab=m2}
-C {lab_pin.sym} 1060 990 0 1 {name=l75 lab=m2b}
-C {lab_pin.sym} 1060 960 0 1 {name=l76 lab=vdd}
-T {master feedback} 1100 920 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1040 1120 0 0 {name=GB2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1060 1090 0 1 {name=l77 lab=m2b}
-C {lab_pin.sym} 1020 1120 0 0 {name=l78 lab=m2}
-C {lab_pin.sym} 1060 1150 0 1 {name=l79 lab=vss}
-C {lab_pin.sym} 1060 1120 0 1 {name=l80 lab=vss}
-T {master feedback} 1100 1080 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1040 1280 0 0 {name=TB1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1060 1250 0 1 {name=l81 lab=m2b}
-C {lab_pin.sym} 1020 1280 0 0 {name=l82 lab=clk}
-C {lab_pin.sym} 1060 1310 0 1 {name=l83 lab=m}
-C {lab_pin.sym} 1060 1280 0 1 {name=l84 lab=vss}
-T {feedback gate} 1100 1240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1040 1440 0 0 {name=TB2 l=0.45u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1060 1410 0 1 {name=l85 lab=m}
-C {lab_pin.sym} 1020 1440 0 0 {name=l86 lab=clkb}
-C {lab_pin.sym} 1060 1470 0 1 {name=l87 lab=m2b}
-C {lab_pin.sym} 1060 1440 0 1 {name=l88 lab=vdd}
-T {feedback gate} 1100 1400 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1560 0 0 0 {name=TC1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1580 -30 0 1 {name=l89 lab=m2}
-C {lab_pin.sym} 1540 0 0 0 {name=l90 lab=clk}
-C {lab_pin.sym} 1580 30 0 1 {name=l91 lab=s}
-C {lab_pin.sym} 1580 0 0 1 {name=l92 lab=vss}
-T {transmission gate} 1620 -40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1560 160 0 0 {name=TC2 l=0.45u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1580 130 0 1 {name=l93 lab=s}
-C {lab_pin.sym} 1540 160 0 0 {name=l94 lab=clkb}
-C {lab_pin.sym} 1580 190 0 1 {name=l95 lab=m2}
-C {lab_pin.sym} 1580 160 0 1 {name=l96 lab=vdd}
-T {transmission gate} 1620 120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1560 320 0 0 {name=GC1 l=0.45u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1580 290 0 1 {name=l97 lab=vdd}
-C {lab_pin.sym} 1540 320 0 0 {name=l98 lab=s}
-C {lab_pin.sym} 1580 350 0 1 {name=l99 lab=nc}
-C {lab_pin.sym} 1580 320 0 1 {name=l100 lab=vdd}
-T {nor with rst, stacked PMOS at twice the width} 1620 280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1560 480 0 0 {name=GC2 l=0.45u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1580 450 0 1 {name=l101 lab=nc}
-C {lab_pin.sym} 1540 480 0 0 {name=l102 lab=rst}
-C {lab_pin.sym} 1580 510 0 1 {name=l103 lab=q}
-C {lab_pin.sym} 1580 480 0 1 {name=l104 lab=vdd}
-T {nor with rst} 1620 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1560 640 0 0 {name=GC3 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1580 610 0 1 {name=l105 lab=q}
-C {lab_pin.sym} 1540 640 0 0 {name=l106 lab=s}
-C {lab_pin.sym} 1580 670 0 1 {name=l107 lab=vss}
-C {lab_pin.sym} 1580 640 0 1 {name=l108 lab=vss}
-T {nor with rst} 1620 600 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1560 800 0 0 {name=GC4 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1580 770 0 1 {name=l109 lab=q}
-C {lab_pin.sym} 1540 800 0 0 {name=l110 lab=rst}
-C {lab_pin.sym} 1580 830 0 1 {name=l111 lab=vss}
-C {lab_pin.sym} 1580 800 0 1 {name=l112 lab=vss}
-T {nor with rst} 1620 760 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1560 960 0 0 {name=GD1 l=0.45u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1580 930 0 1 {name=l113 lab=vdd}
-C {lab_pin.sym} 1540 960 0 0 {name=l114 lab=q}
-C {lab_pin.sym} 1580 990 0 1 {name=l115 lab=qb}
-C {lab_pin.sym} 1580 960 0 1 {name=l116 lab=vdd}
-T {slave feedback} 1620 920 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1560 1120 0 0 {name=GD2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1580 1090 0 1 {name=l117 lab=qb}
-C {lab_pin.sym} 1540 1120 0 0 {name=l118 lab=q}
-C {lab_pin.sym} 1580 1150 0 1 {name=l119 lab=vss}
-C {lab_pin.sym} 1580 1120 0 1 {name=l120 lab=vss}
-T {slave feedback} 1620 1080 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1560 1280 0 0 {name=TD1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1580 1250 0 1 {name=l121 lab=qb}
-C {lab_pin.sym} 1540 1280 0 0 {name=l122 lab=clkb}
-C {lab_pin.sym} 1580 1310 0 1 {name=l123 lab=s}
-C {lab_pin.sym} 1580 1280 0 1 {name=l124 lab=vss}
-T {feedback gate} 1620 1240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1560 1440 0 0 {name=TD2 l=0.45u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1580 1410 0 1 {name=l125 lab=s}
-C {lab_pin.sym} 1540 1440 0 0 {name=l126 lab=clk}
-C {lab_pin.sym} 1580 1470 0 1 {name=l127 lab=qb}
-C {lab_pin.sym} 1580 1440 0 1 {name=l128 lab=vdd}
-T {feedback gate} 1620 1400 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2080 0 0 0 {name=MT1 l=0.45u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2100 -30 0 1 {name=l129 lab=vdd}
-C {lab_pin.sym} 2060 0 0 0 {name=l130 lab=q}
-C {lab_pin.sym} 2100 30 0 1 {name=l131 lab=timer}
-C {lab_pin.sym} 2100 0 0 1 {name=l132 lab=vdd}
-T {10/0.45: recharges CT within about 3 ns} 2140 -40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2080 160 0 0 {name=MT2 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2100 130 0 1 {name=l133 lab=tr}
-C {lab_pin.sym} 2060 160 0 0 {name=l134 lab=q}
-C {lab_pin.sym} 2100 190 0 1 {name=l135 lab=vss}
-C {lab_pin.sym} 2100 160 0 1 {name=l136 lab=vss}
-T {discharge switch, small beside RT} 2140 120 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2080 320 0 0 {name=RT w=0.5u l=57u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2080 290 0 1 {name=l137 lab=timer}
-C {lab_pin.sym} 2080 350 0 1 {name=l138 lab=tr}
-T {about 30 kohm: RC near 10 ns, half swing after 7 ns at tt} 2120 280 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2080 480 0 0 {name=CT model=cap_cmim w=15u l=15u m=1 spiceprefix=X}
-C {lab_pin.sym} 2080 450 0 1 {name=l139 lab=timer}
-C {lab_pin.sym} 2080 510 0 1 {name=l140 lab=vss}
-T {about 0.34 pF} 2120 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2080 640 0 0 {name=MT3 l=0.45u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2100 610 0 1 {name=l141 lab=vdd}
-C {lab_pin.sym} 2060 640 0 0 {name=l142 lab=timer}
-C {lab_pin.sym} 2100 670 0 1 {name=l143 lab=tb1}
-C {lab_pin.sym} 2100 640 0 1 {name=l144 lab=vdd}
-T {timer threshold} 2140 600 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2080 800 0 0 {name=MT4 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2100 770 0 1 {name=l145 lab=tb1}
-C {lab_pin.sym} 2060 800 0 0 {name=l146 lab=timer}
-C {lab_pin.sym} 2100 830 0 1 {name=l147 lab=vss}
-C {lab_pin.sym} 2100 800 0 1 {name=l148 lab=vss}
-T {timer threshold} 2140 760 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2080 960 0 0 {name=MT5 l=0.45u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2100 930 0 1 {name=l149 lab=vdd}
-C {lab_pin.sym} 2060 960 0 0 {name=l150 lab=tb1}
-C {lab_pin.sym} 2100 990 0 1 {name=l151 lab=tbuf}
-C {lab_pin.sym} 2100 960 0 1 {name=l152 lab=vdd}
-T {timer buffer, low once the hold time has passed} 2140 920 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2080 1120 0 0 {name=MT6 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2100 1090 0 1 {name=l153 lab=tbuf}
-C {lab_pin.sym} 2060 1120 0 0 {name=l154 lab=tb1}
-C {lab_pin.sym} 2100 1150 0 1 {name=l155 lab=vss}
-C {lab_pin.sym} 2100 1120 0 1 {name=l156 lab=vss}
-T {timer buffer} 2140 1080 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2600 0 0 0 {name=MR1 l=0.45u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2620 -30 0 1 {name=l157 lab=vdd}
-C {lab_pin.sym} 2580 0 0 0 {name=l158 lab=tbuf}
-C {lab_pin.sym} 2620 30 0 1 {name=l159 lab=nr}
-C {lab_pin.sym} 2620 0 0 1 {name=l160 lab=vdd}
-T {nor, stacked PMOS at twice the width} 2660 -40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2600 160 0 0 {name=MR2 l=0.45u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2620 130 0 1 {name=l161 lab=nr}
-C {lab_pin.sym} 2580 160 0 0 {name=l162 lab=data}
-C {lab_pin.sym} 2620 190 0 1 {name=l163 lab=rst}
-C {lab_pin.sym} 2620 160 0 1 {name=l164 lab=vdd}
-T {nor} 2660 120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2600 320 0 0 {name=MR3 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2620 290 0 1 {name=l165 lab=rst}
-C {lab_pin.sym} 2580 320 0 0 {name=l166 lab=tbuf}
-C {lab_pin.sym} 2620 350 0 1 {name=l167 lab=vss}
-C {lab_pin.sym} 2620 320 0 1 {name=l168 lab=vss}
-T {nor} 2660 280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2600 480 0 0 {name=MR4 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2620 450 0 1 {name=l169 lab=rst}
-C {lab_pin.sym} 2580 480 0 0 {name=l170 lab=data}
-C {lab_pin.sym} 2620 510 0 1 {name=l171 lab=vss}
-C {lab_pin.sym} 2620 480 0 1 {name=l172 lab=vss}
-T {nor} 2660 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2600 640 0 0 {name=MR5 l=0.45u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2620 610 0 1 {name=l173 lab=vdd}
-C {lab_pin.sym} 2580 640 0 0 {name=l174 lab=rst}
-C {lab_pin.sym} 2620 670 0 1 {name=l175 lab=rstb}
-C {lab_pin.sym} 2620 640 0 1 {name=l176 lab=vdd}
-T {clear inverse} 2660 600 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2600 800 0 0 {name=MR6 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2620 770 0 1 {name=l177 lab=rstb}
-C {lab_pin.sym} 2580 800 0 0 {name=l178 lab=rst}
-C {lab_pin.sym} 2620 830 0 1 {name=l179 lab=vss}
-C {lab_pin.sym} 2620 800 0 1 {name=l180 lab=vss}
-T {clear inverse} 2660 760 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3120 0 0 0 {name=MO1 l=0.45u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 3140 -30 0 1 {name=l181 lab=vdd}
-C {lab_pin.sym} 3100 0 0 0 {name=l182 lab=q}
-C {lab_pin.sym} 3140 30 0 1 {name=l183 lab=qo}
-C {lab_pin.sym} 3140 0 0 1 {name=l184 lab=vdd}
-T {first stage} 3180 -40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3120 160 0 0 {name=MO2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 3140 130 0 1 {name=l185 lab=qo}
-C {lab_pin.sym} 3100 160 0 0 {name=l186 lab=q}
-C {lab_pin.sym} 3140 190 0 1 {name=l187 lab=vss}
-C {lab_pin.sym} 3140 160 0 1 {name=l188 lab=vss}
-T {first stage} 3180 120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3120 320 0 0 {name=MO3 l=0.45u w=12u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 3140 290 0 1 {name=l189 lab=vdd}
-C {lab_pin.sym} 3100 320 0 0 {name=l190 lab=qo}
-C {lab_pin.sym} 3140 350 0 1 {name=l191 lab=out}
-C {lab_pin.sym} 3140 320 0 1 {name=l192 lab=vdd}
-T {12/0.45 and 4/0.45: about 0.3 ns edges into 50 fF} 3180 280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3120 480 0 0 {name=MO4 l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 3140 450 0 1 {name=l193 lab=out}
-C {lab_pin.sym} 3100 480 0 0 {name=l194 lab=qo}
-C {lab_pin.sym} 3140 510 0 1 {name=l195 lab=vss}
-C {lab_pin.sym} 3140 480 0 1 {name=l196 lab=vss}
-T {output stage} 3180 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3120 640 0 0 {name=MA1 l=0.45u w=12u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 3140 610 0 1 {name=l197 lab=vdd}
-C {lab_pin.sym} 3100 640 0 0 {name=l198 lab=darb}
-C {lab_pin.sym} 3140 670 0 1 {name=l199 lab=arm}
-C {lab_pin.sym} 3140 640 0 1 {name=l200 lab=vdd}
-T {arm driver from the buffered data} 3180 600 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3120 800 0 0 {name=MA2 l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 3140 770 0 1 {name=l201 lab=arm}
-C {lab_pin.sym} 3100 800 0 0 {name=l202 lab=darb}
-C {lab_pin.sym} 3140 830 0 1 {name=l203 lab=vss}
-C {lab_pin.sym} 3140 800 0 1 {name=l204 lab=vss}
-T {arm driver} 3180 760 0 0 0.2 0.2 {}
-C {iopin.sym} -300 -200 0 0 {name=p1 lab=vdd}
-C {iopin.sym} -300 -180 0 0 {name=p2 lab=vss}
-C {ipin.sym} -300 -160 0 0 {name=p3 lab=zc}
-C {ipin.sym} -300 -140 0 0 {name=p4 lab=zcb}
-C {ipin.sym} -300 -120 0 0 {name=p5 lab=ar}
-C {ipin.sym} -300 -100 0 0 {name=p6 lab=arb}
-C {opin.sym} -300 -80 0 0 {name=p7 lab=out}
-C {opin.sym} -300 -60 0 0 {name=p8 lab=arm}
+C {sg13g2_pr/sg13_hv_pmos.sym} 100 100 0 0 {name=MC1 l=0.45u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 240 0 0 {name=MC2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 440 100 0 0 {name=MC3 l=0.45u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 440 240 0 0 {name=MC4 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 100 0 0 {name=MD1 l=0.45u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 240 0 0 {name=MD2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1140 100 0 0 {name=MD3 l=0.45u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1140 240 0 0 {name=MD4 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1480 100 0 0 {name=MA1 l=0.45u w=12u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1480 240 0 0 {name=MA2 l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1900 100 0 0 {name=MX1 l=0.45u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1900 240 0 0 {name=MX2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2240 100 0 0 {name=MX3 l=0.45u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2240 240 0 0 {name=MX4 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 900 0 0 {name=TA1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 900 2 1 {name=TA2 l=0.45u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 500 800 0 0 {name=GA1 l=0.45u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 940 0 0 {name=GA3 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 1040 0 0 {name=GA4 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 800 0 0 {name=GA2 l=0.45u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1100 900 0 0 {name=TC1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1300 900 2 1 {name=TC2 l=0.45u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 700 0 0 {name=GC1 l=0.45u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 800 0 0 {name=GC2 l=0.45u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 940 0 0 {name=GC3 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1800 940 0 0 {name=GC4 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2160 800 0 0 {name=MO1 l=0.45u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2160 940 0 0 {name=MO2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2500 800 0 0 {name=MO3 l=0.45u w=12u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2500 940 0 0 {name=MO4 l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 930 1400 0 1 {name=GB1 l=0.45u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 930 1540 0 1 {name=GB2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 760 1500 0 1 {name=TB1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 560 1500 2 0 {name=TB2 l=0.45u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2000 1400 0 1 {name=GD1 l=0.45u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 1540 0 1 {name=GD2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1830 1500 0 1 {name=TD1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1630 1500 2 0 {name=TD2 l=0.45u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 100 2100 0 0 {name=MT1 l=0.45u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 2340 0 0 {name=MT2 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 120 2240 0 0 {name=RT w=0.5u l=57u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/cap_cmim.sym} 560 2240 0 0 {name=CT model=cap_cmim w=15u l=15u m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 2100 0 0 {name=MT3 l=0.45u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 2240 0 0 {name=MT4 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1140 2100 0 0 {name=MT5 l=0.45u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1140 2240 0 0 {name=MT6 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1580 2000 0 0 {name=MR1 l=0.45u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1580 2100 0 0 {name=MR2 l=0.45u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1580 2240 0 0 {name=MR3 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1880 2240 0 0 {name=MR4 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2200 2100 0 0 {name=MR5 l=0.45u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2200 2240 0 0 {name=MR6 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 120 130 120 170 {}
+N 120 170 120 210 {}
+N 80 100 80 170 {}
+N 80 170 80 240 {}
+N 120 100 120 70 {}
+N 120 240 120 270 {}
+N -40 170 80 170 {}
+N 460 130 460 170 {}
+N 460 170 460 210 {}
+N 420 100 420 170 {}
+N 420 170 420 240 {}
+N 460 100 460 70 {}
+N 460 240 460 270 {}
+N 120 170 420 170 {}
+N 460 170 540 170 {}
+N 820 130 820 170 {}
+N 820 170 820 210 {}
+N 780 100 780 170 {}
+N 780 170 780 240 {}
+N 820 100 820 70 {}
+N 820 240 820 270 {}
+N 660 170 780 170 {}
+N 1160 130 1160 170 {}
+N 1160 170 1160 210 {}
+N 1120 100 1120 170 {}
+N 1120 170 1120 240 {}
+N 1160 100 1160 70 {}
+N 1160 240 1160 270 {}
+N 820 170 1000 170 {}
+N 1000 170 1120 170 {}
+N 1160 170 1240 170 {}
+N 1500 130 1500 170 {}
+N 1500 170 1500 210 {}
+N 1460 100 1460 170 {}
+N 1460 170 1460 240 {}
+N 1500 100 1500 70 {}
+N 1500 240 1500 270 {}
+N 1000 170 1000 305 {}
+N 1000 305 1460 305 {}
+N 1460 305 1460 240 {}
+N 1500 170 1580 170 {}
+N 1920 130 1920 170 {}
+N 1920 170 1920 210 {}
+N 1880 100 1880 170 {}
+N 1880 170 1880 240 {}
+N 1920 100 1920 70 {}
+N 1920 240 1920 270 {}
+N 1760 170 1880 170 {}
+N 1920 170 1980 170 {}
+N 2260 130 2260 170 {}
+N 2260 170 2260 210 {}
+N 2220 100 2220 170 {}
+N 2220 170 2220 240 {}
+N 2260 100 2260 70 {}
+N 2260 240 2260 270 {}
+N 2100 170 2220 170 {}
+N 2260 170 2320 170 {}
+N 120 70 120 0 {}
+N 460 70 460 0 {}
+N 820 70 820 0 {}
+N 1160 70 1160 0 {}
+N 1500 70 1500 0 {}
+N 1920 70 1920 0 {}
+N 2260 70 2260 0 {}
+N 120 270 120 340 {}
+N 460 270 460 340 {}
+N 820 270 820 340 {}
+N 1160 270 1160 340 {}
+N 1500 270 1500 340 {}
+N 1920 270 1920 340 {}
+N 2260 270 2260 340 {}
+N -40 0 2260 0 {}
+N -40 340 2260 340 {}
+N 120 870 320 870 {}
+N 120 930 120 960 {}
+N 120 960 320 960 {}
+N 320 960 320 930 {}
+N 120 900 170 900 {}
+N 320 900 370 900 {}
+N -40 870 120 870 {}
+N 320 960 400 960 {}
+N 400 960 480 960 {}
+N 480 800 480 940 {}
+N 480 940 480 960 {}
+N 520 830 520 870 {}
+N 520 870 520 910 {}
+N 520 970 520 1010 {}
+N 820 830 820 870 {}
+N 520 870 820 870 {}
+N 820 870 950 870 {}
+N 950 870 1120 870 {}
+N 1120 870 1320 870 {}
+N 1120 930 1120 960 {}
+N 1120 960 1320 960 {}
+N 1320 960 1320 930 {}
+N 1120 900 1170 900 {}
+N 1320 900 1370 900 {}
+N 1320 960 1380 960 {}
+N 1380 960 1430 960 {}
+N 1480 700 1430 700 {}
+N 1430 700 1430 940 {}
+N 1430 940 1430 960 {}
+N 1430 940 1480 940 {}
+N 1520 730 1520 770 {}
+N 1520 830 1520 870 {}
+N 1520 870 1520 910 {}
+N 1820 910 1820 870 {}
+N 1520 870 1820 870 {}
+N 1820 870 2020 870 {}
+N 2020 870 2140 870 {}
+N 2180 830 2180 870 {}
+N 2180 870 2180 910 {}
+N 2140 800 2140 870 {}
+N 2140 870 2140 940 {}
+N 2180 800 2180 770 {}
+N 2180 940 2180 970 {}
+N 2520 830 2520 870 {}
+N 2520 870 2520 910 {}
+N 2480 800 2480 870 {}
+N 2480 870 2480 940 {}
+N 2520 800 2520 770 {}
+N 2520 940 2520 970 {}
+N 2180 870 2480 870 {}
+N 2520 870 2600 870 {}
+N 520 800 520 770 {}
+N 820 800 820 770 {}
+N 520 940 570 940 {}
+N 520 1040 520 1070 {}
+N 1520 700 1520 670 {}
+N 1520 800 1570 800 {}
+N 1520 940 1520 970 {}
+N 1820 940 1820 970 {}
+N 520 770 520 600 {}
+N 820 770 820 600 {}
+N 1520 670 1520 600 {}
+N 2180 770 2180 600 {}
+N 2520 770 2520 600 {}
+N 520 1070 520 1140 {}
+N 1520 970 1520 1140 {}
+N 1820 970 1820 1140 {}
+N 2180 970 2180 1140 {}
+N 2520 970 2520 1140 {}
+N -40 600 2520 600 {}
+N -40 1140 2520 1140 {}
+N 910 1430 910 1470 {}
+N 910 1470 910 1510 {}
+N 950 1400 950 1470 {}
+N 950 1470 950 1540 {}
+N 910 1400 910 1370 {}
+N 910 1540 910 1570 {}
+N 950 870 950 1400 {}
+N 740 1470 540 1470 {}
+N 740 1530 740 1560 {}
+N 740 1560 540 1560 {}
+N 540 1560 540 1530 {}
+N 740 1500 690 1500 {}
+N 540 1500 490 1500 {}
+N 910 1470 740 1470 {}
+N 540 1560 400 1560 {}
+N 400 1560 400 960 {}
+N 1980 1430 1980 1470 {}
+N 1980 1470 1980 1510 {}
+N 2020 1400 2020 1470 {}
+N 2020 1470 2020 1540 {}
+N 1980 1400 1980 1370 {}
+N 1980 1540 1980 1570 {}
+N 2020 870 2020 1400 {}
+N 1810 1470 1610 1470 {}
+N 1810 1530 1810 1560 {}
+N 1810 1560 1610 1560 {}
+N 1610 1560 1610 1530 {}
+N 1810 1500 1760 1500 {}
+N 1610 1500 1560 1500 {}
+N 1980 1470 1810 1470 {}
+N 1610 1560 1380 1560 {}
+N 1380 1560 1380 960 {}
+N 910 1370 910 1300 {}
+N 1980 1370 1980 1300 {}
+N 910 1570 910 1640 {}
+N 1980 1570 1980 1640 {}
+N -40 1300 1980 1300 {}
+N -40 1640 1980 1640 {}
+N -40 2170 80 2170 {}
+N 80 2100 80 2170 {}
+N 80 2170 80 2340 {}
+N 120 2130 120 2170 {}
+N 120 2170 120 2210 {}
+N 120 2270 120 2310 {}
+N 120 2170 560 2170 {}
+N 560 2170 780 2170 {}
+N 560 2170 560 2210 {}
+N 560 2270 560 2440 {}
+N 820 2130 820 2170 {}
+N 820 2170 820 2210 {}
+N 780 2100 780 2170 {}
+N 780 2170 780 2240 {}
+N 820 2100 820 2070 {}
+N 820 2240 820 2270 {}
+N 1160 2130 1160 2170 {}
+N 1160 2170 1160 2210 {}
+N 1120 2100 1120 2170 {}
+N 1120 2170 1120 2240 {}
+N 1160 2100 1160 2070 {}
+N 1160 2240 1160 2270 {}
+N 820 2170 1120 2170 {}
+N 1160 2170 1510 2170 {}
+N 1560 2000 1510 2000 {}
+N 1510 2000 1510 2170 {}
+N 1510 2170 1510 2240 {}
+N 1510 2240 1560 2240 {}
+N 1600 2030 1600 2070 {}
+N 1600 2130 1600 2170 {}
+N 1600 2170 1600 2210 {}
+N 1900 2210 1900 2170 {}
+N 2220 2130 2220 2170 {}
+N 2220 2170 2220 2210 {}
+N 2180 2100 2180 2170 {}
+N 2180 2170 2180 2240 {}
+N 2220 2100 2220 2070 {}
+N 2220 2240 2220 2270 {}
+N 1600 2170 1900 2170 {}
+N 1900 2170 2180 2170 {}
+N 2220 2170 2300 2170 {}
+N 120 2100 120 2070 {}
+N 120 2340 120 2370 {}
+N 1600 2000 1600 1970 {}
+N 1600 2100 1650 2100 {}
+N 1600 2240 1600 2270 {}
+N 1900 2240 1900 2270 {}
+N 120 2070 120 1900 {}
+N 1600 1970 1600 1900 {}
+N 820 2070 820 1900 {}
+N 1160 2070 1160 1900 {}
+N 2220 2070 2220 1900 {}
+N 120 2370 120 2440 {}
+N 1600 2270 1600 2440 {}
+N 1900 2270 1900 2440 {}
+N 820 2270 820 2440 {}
+N 1160 2270 1160 2440 {}
+N 2220 2270 2220 2440 {}
+N -40 1900 2220 1900 {}
+N -40 2440 2220 2440 {}
+C {ipin.sym} -40 170 0 0 {name=p1 lab=zc}
+C {lab_pin.sym} 540 170 0 1 {name=l1 lab=clk}
+C {lab_wire.sym} 280 170 0 0 {name=l2 lab=clkb}
+C {ipin.sym} 660 170 0 0 {name=p2 lab=ar}
+C {lab_pin.sym} 1240 170 0 1 {name=l3 lab=data}
+C {opin.sym} 1580 170 0 0 {name=p3 lab=arm}
+C {ipin.sym} 1760 170 0 0 {name=p4 lab=zcb}
+C {lab_pin.sym} 1980 170 0 1 {name=l4 lab=zcdummy}
+C {ipin.sym} 2100 170 0 0 {name=p5 lab=arb}
+C {lab_pin.sym} 2320 170 0 1 {name=l5 lab=ardummy}
+C {iopin.sym} -40 0 2 0 {name=p6 lab=vdd}
+C {iopin.sym} -40 340 2 0 {name=p7 lab=vss}
+C {lab_pin.sym} -40 870 0 0 {name=l6 lab=data}
+C {lab_pin.sym} 170 900 0 1 {name=l7 lab=vss}
+C {lab_pin.sym} 370 900 0 1 {name=l8 lab=vdd}
+C {lab_pin.sym} 80 900 0 0 {name=l9 lab=clkb}
+C {lab_pin.sym} 280 900 0 0 {name=l10 lab=clk}
+C {lab_pin.sym} 780 800 0 0 {name=l11 lab=rstb}
+C {lab_pin.sym} 480 1040 0 0 {name=l12 lab=rstb}
+C {lab_pin.sym} 1170 900 0 1 {name=l13 lab=vss}
+C {lab_pin.sym} 1370 900 0 1 {name=l14 lab=vdd}
+C {lab_pin.sym} 1080 900 0 0 {name=l15 lab=clk}
+C {lab_pin.sym} 1280 900 0 0 {name=l16 lab=clkb}
+C {lab_pin.sym} 1480 800 0 0 {name=l17 lab=rst}
+C {lab_pin.sym} 1780 940 0 0 {name=l18 lab=rst}
+C {lab_wire.sym} 1670 870 0 0 {name=l19 lab=q}
+C {opin.sym} 2600 870 0 0 {name=p8 lab=out}
+C {lab_pin.sym} 570 940 0 1 {name=l20 lab=vss}
+C {lab_pin.sym} 1570 800 0 1 {name=l21 lab=vdd}
+C {lab_pin.sym} -40 600 0 0 {name=l22 lab=vdd}
+C {lab_pin.sym} -40 1140 0 0 {name=l23 lab=vss}
+C {lab_pin.sym} 690 1500 0 0 {name=l24 lab=vss}
+C {lab_pin.sym} 490 1500 0 0 {name=l25 lab=vdd}
+C {lab_pin.sym} 780 1500 0 1 {name=l26 lab=clk}
+C {lab_pin.sym} 580 1500 0 1 {name=l27 lab=clkb}
+C {lab_pin.sym} 1760 1500 0 0 {name=l28 lab=vss}
+C {lab_pin.sym} 1560 1500 0 0 {name=l29 lab=vdd}
+C {lab_pin.sym} 1850 1500 0 1 {name=l30 lab=clkb}
+C {lab_pin.sym} 1650 1500 0 1 {name=l31 lab=clk}
+C {lab_pin.sym} -40 1300 0 0 {name=l32 lab=vdd}
+C {lab_pin.sym} -40 1640 0 0 {name=l33 lab=vss}
+C {lab_pin.sym} -40 2170 0 0 {name=l34 lab=q}
+C {lab_pin.sym} 1560 2100 0 0 {name=l35 lab=data}
+C {lab_pin.sym} 1860 2240 0 0 {name=l36 lab=data}
+C {lab_wire.sym} 1750 2170 0 0 {name=l37 lab=rst}
+C {lab_pin.sym} 2300 2170 0 1 {name=l38 lab=rstb}
+C {lab_pin.sym} 1650 2100 0 1 {name=l39 lab=vdd}
+C {lab_pin.sym} -40 1900 0 0 {name=l40 lab=vdd}
+C {lab_pin.sym} -40 2440 0 0 {name=l41 lab=vss}
+C {lab_wire.sym} 1230 305 0 0 {name=l42 lab=darb}
+C {lab_wire.sym} 220 960 0 0 {name=l43 lab=m}
+C {lab_wire.sym} 670 870 0 0 {name=l44 lab=m2}
+C {lab_wire.sym} 520 990 1 0 {name=l45 lab=na}
+C {lab_wire.sym} 1500 1560 0 0 {name=l46 lab=s}
+C {lab_wire.sym} 1520 750 1 0 {name=l47 lab=nc}
+C {lab_wire.sym} 2330 870 0 0 {name=l48 lab=qo}
+C {lab_wire.sym} 640 1470 0 0 {name=l49 lab=m2b}
+C {lab_wire.sym} 1710 1470 0 0 {name=l50 lab=qb}
+C {lab_wire.sym} 340 2170 0 0 {name=l51 lab=timer}
+C {lab_wire.sym} 120 2290 1 0 {name=l52 lab=tr}
+C {lab_wire.sym} 970 2170 0 0 {name=l53 lab=tb1}
+C {lab_wire.sym} 1340 2170 0 0 {name=l54 lab=tbuf}
+C {lab_wire.sym} 1600 2050 1 0 {name=l55 lab=nr}
+T {3/0.45 against 1/0.45: hv pmos
+is about three times weaker} 220 72 0 0 0.2 0.2 {}
+T {minimum logic nmos} 220 212 0 0 0.2 0.2 {}
+T {clock buffer} 560 72 0 0 0.2 0.2 {}
+T {clock buffer} 560 212 0 0 0.2 0.2 {}
+T {data buffer} 920 72 0 0 0.2 0.2 {}
+T {data buffer} 920 212 0 0 0.2 0.2 {}
+T {data buffer} 1260 72 0 0 0.2 0.2 {}
+T {data buffer} 1260 212 0 0 0.2 0.2 {}
+T {arm driver from the buffered
+data} 1600 72 0 0 0.2 0.2 {}
+T {arm driver} 1600 212 0 0 0.2 0.2 {}
+T {same load as MC1 and MC2} 2020 72 0 0 0.2 0.2 {}
+T {same load as MC1 and MC2} 2020 212 0 0 0.2 0.2 {}
+T {same load as MD1 and MD2} 2360 72 0 0 0.2 0.2 {}
+T {same load as MD1 and MD2} 2360 212 0 0 0.2 0.2 {}
+T {transmission gate} 140 845 0 0 0.2 0.2 {}
+T {nand with rstb} 620 772 0 0 0.2 0.2 {}
+T {stacked pair at twice the width} 620 912 0 0 0.2 0.2 {}
+T {stacked pair at twice the width} 620 1012 0 0 0.2 0.2 {}
+T {nand with rstb} 920 772 0 0 0.2 0.2 {}
+T {transmission gate} 1140 845 0 0 0.2 0.2 {}
+T {nor with rst, stacked pmos at
+twice the width} 1620 672 0 0 0.2 0.2 {}
+T {nor with rst} 1620 772 0 0 0.2 0.2 {}
+T {nor with rst} 1620 912 0 0 0.2 0.2 {}
+T {nor with rst} 1920 912 0 0 0.2 0.2 {}
+T {first stage} 2280 772 0 0 0.2 0.2 {}
+T {first stage} 2280 912 0 0 0.2 0.2 {}
+T {12/0.45 and 4/0.45: about 0.3 ns
+edges into 50 fF} 2620 772 0 0 0.2 0.2 {}
+T {output stage} 2620 912 0 0 0.2 0.2 {}
+T {master feedback} 990 1372 0 0 0.2 0.2 {}
+T {master feedback} 990 1512 0 0 0.2 0.2 {}
+T {feedback gate} 560 1445 0 0 0.2 0.2 {}
+T {slave feedback} 2060 1372 0 0 0.2 0.2 {}
+T {slave feedback} 2060 1512 0 0 0.2 0.2 {}
+T {feedback gate} 1630 1445 0 0 0.2 0.2 {}
+T {10/0.45: recharges CT within
+about 3 ns} 220 2072 0 0 0.2 0.2 {}
+T {discharge switch, small beside
+RT} 220 2312 0 0 0.2 0.2 {}
+T {about 30 kohm: rc near 10 ns,
+half swing after 7 ns at tt} 245 2215 0 0 0.2 0.2 {}
+T {about 0.34 pF} 685 2215 0 0 0.2 0.2 {}
+T {timer threshold} 920 2072 0 0 0.2 0.2 {}
+T {timer threshold} 920 2212 0 0 0.2 0.2 {}
+T {timer buffer, low once the hold
+time has passed} 1260 2072 0 0 0.2 0.2 {}
+T {timer buffer} 1260 2212 0 0 0.2 0.2 {}
+T {nor, stacked pmos at twice the
+width} 1700 1972 0 0 0.2 0.2 {}
+T {nor} 1700 2072 0 0 0.2 0.2 {}
+T {nor} 1700 2212 0 0 0.2 0.2 {}
+T {nor} 2000 2212 0 0 0.2 0.2 {}
+T {clear inverse} 2320 2072 0 0 0.2 0.2 {}
+T {clear inverse} 2320 2212 0 0 0.2 0.2 {}

@@ -10,7 +10,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 STIMULI := $(wildcard benches/stim/*.pwl)
 SIMDIR = build/signoff/cfd.sim.$(1)/spec/$(1)/tt
 
-.PHONY: all setup netlist layout extract layout-picture stimuli sim channel plots test signoff check block clean crossings walk-mismatch settle
+.PHONY: all setup netlist layout extract layout-picture stimuli model sim channel plots test signoff check block clean crossings walk-mismatch settle
 
 all: check
 
@@ -19,6 +19,15 @@ setup:
 	$(PYTHON) -m pip install -q --disable-pip-version-check numpy scipy pytest matplotlib
 
 netlist: $(NETLISTS)
+
+# verilog-a model of each block, compiled for ngspice
+MODULES := $(basename $(notdir $(wildcard model/*.va)))
+OSDI := $(MODULES:%=build/model/%.osdi)
+model: $(OSDI)
+
+build/model/%.osdi: model/%.va
+	mkdir -p build/model
+	openvaf $< -o $@ > $@.log 2>&1 || { cat $@.log; exit 1; }
 
 build/netlist/%.spice: xschem/%.sch xschem/%.sym scripts/netlist.sh
 	scripts/netlist.sh $< $@
@@ -51,7 +60,7 @@ stimuli:
 	done
 
 # one bench at one corner
-sim: netlist layout extract
+sim: netlist layout extract model
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # main job: the channel on lso pulses at tt, with its plot
@@ -59,24 +68,26 @@ channel: setup netlist layout extract
 	signoff sim $(CONFIG) walk_fast --corner tt
 	$(PYTHON) scripts/plot_channel.py $(call SIMDIR,walk_fast)/walk.dat benches/stim/walk_fast.pwl doc/channel_tt.png
 
-plots: netlist layout extract
-	signoff sim $(CONFIG) walk_fast --corner tt
-	signoff sim $(CONFIG) walk_slow --corner tt
-	$(PYTHON) scripts/plot_channel.py $(call SIMDIR,walk_fast)/walk.dat benches/stim/walk_fast.pwl doc/channel_tt.png
-	$(PYTHON) scripts/plot_delay.py $(call SIMDIR,walk_fast)/walk.dat benches/stim/walk_fast.pwl \
-	  $(call SIMDIR,walk_slow)/walk.dat benches/stim/walk_slow.pwl doc/delay_tt.png
+# datasheet curves from the runs that `make check` left under build/signoff/cfd/spec
+SPEC = build/signoff/cfd/spec
+plots:
+	test -f $(SPEC)/walk_fast/tt/walk.dat || { echo "no runs under $(SPEC): run make check first"; exit 1; }
+	$(PYTHON) scripts/plot_channel.py $(SPEC)/walk_fast/tt/walk.dat benches/stim/walk_fast.pwl doc/channel_tt.png
+	$(PYTHON) scripts/plot_delay.py $(SPEC)/walk_fast/tt/walk.dat benches/stim/walk_fast.pwl \
+	  $(SPEC)/walk_slow/tt/walk.dat benches/stim/walk_slow.pwl doc/delay_tt.png
+	$(PYTHON) scripts/plot_datasheet.py $(SPEC) . doc
 
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlist layout extract
+signoff: netlist layout extract model
 	signoff run $(CONFIG)
 
 clean:
 	rm -rf build
 
 # the project's tests: measurement code, then sign-off of every configuration
-check: setup netlist layout extract
+check: setup netlist layout extract model
 	$(PYTHON) -m pytest -q tests
 	scripts/signoff_all.sh
 

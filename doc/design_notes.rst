@@ -341,6 +341,85 @@ Walk over the mismatch samples (open)
    so the latch is armed before the pulse and fires on the CF tail about 100 ns late. Both failures
    follow from the offset and threshold mismatch rows and close with them.
 
+Model
+-----
+
+Restorer from its loop pieces
+   The first characterisation took the restorer from small-signal pieces measured with both loops
+   opened at the sense input: node impedance, the first stage and the restorer's transadmittance.
+   Their product came out about 30 % above the loop gain of the restorer_loop bench between 5 and
+   25 MHz, and the model's CF node crossed 160 ps late on a 100 mV LSO pulse. A rational fit to the
+   closed-loop node impedance from an AC run matched that impedance within 11 % but moved the crossing
+   to 370 ps early. The node and its restorer are now fitted in the time domain: the chain's measured
+   CF current of a 100 mV pulse is injected into the channel's summing nodes with every loop closed,
+   and R, C, the integrator gain and the sampling pole are fitted to the node voltage with the
+   crossing weighted apart (node deck of model/characterise.py, 1.8 % of the peak at tt).
+
+First-stage pole without its load
+   With the sense input of the restorer opened, the comparator's first stage showed a 0.31 ns pole,
+   and the model's x crossed 0.4 ns after the node against 0.72 ns in the channel. The restorer's
+   sampling network loads that stage. The pole is now measured in the comparator deck with a
+   cfd_blr on each first-stage output, 0.82 ns at tt.
+
+Comparator delay law
+   A linear chain with one tanh gave the same delay for every overdrive, while the circuit's stages
+   saturate on the negative lobe and recover. The decision is now four saturating stages and a
+   regenerative bistable, fitted to five CF-like edges (15 to 157 mV deep, 3 to 65 mV/ns) within
+   18 ps at tt.
+
+Transconductor pole
+   One pole put the copies' leading edge 8 % ahead of the circuit's, and the chain's crossing 89 ps
+   early. The copies now carry two poles (1.86 and 0.21 ns at tt).
+
+Ammeters behind the chain's output capacitance
+   Currents measured in the channel between cfd_delay and the summing node leave out the current into
+   the delay cell's own output capacitance, so a chain fitted to them and a node fitted to them did
+   not compose (CF crossing 714 ps early). The chain is fitted with its outputs held at the rest
+   level, where that capacitance carries no current, and the node sees the whole capacitance.
+
+Slow range loads the CF node
+   The node deck first ran with dsel low for both pulse shapes. With dsel high the CF node crosses
+   177 ps later for the same injected current, because the chain's switched capacitance behind its
+   last stage loads the node. The node deck now runs each shape in its own range, and the model
+   carries the difference as an output pole of the chain in the slow range (0.14 ns at tt).
+
+Large pulses in the slow range
+   In the slow range the chain's crossing moves by -124 ps from 100 to 370 mV with the outputs held,
+   while a linear chain on the same measured drive moves by -362 ps. The stage bias of the
+   square-law stage model is fitted to the shift, 0.17 mA a side at tt against about 0.2 mA a side
+   of bias, so the model's chain is strongly nonlinear there; the fit search was widened down to a
+   fifth of the signal peak to find it. The fast range needs 0.21 mA.
+
+Slow range at the slow corners (open)
+   The model bench on this circuit (signoff sim at the five corners) gives the largest output-time
+   difference in the fast range as 26 to 80 ps and in the slow range as 5 to 70 ps at tt, ff_cold and
+   ss_hot_bcs, but 144 ps at ss_cold and 178 ps at ss_hot. The miss is the 370 mV BGO pulse, whose CF
+   crossing the model puts 86 and 180 ps early. At ss_hot no stage bias of the square-law chain puts
+   a lone 370 mV pulse's crossing where the channel does (the fit ends at its widest value), and at
+   ss_cold the lone pulse is met but the same pulse 600 ns after a 190 mV one is not, so the chain's
+   large-signal behaviour in the slow range, a compression of its output at large swings of the CF
+   node, is not in the model's equations. Three attempts are recorded above (restorer from loop
+   pieces, rational restorer, time-domain node fit with the in-situ stage bias); the next is an
+   output-compliance term of the chain fitted to the held and in-situ currents.
+
+Planted fault for the model (open)
+   Two slips in cfd_cmp were tried as the fault that a model row must catch, each on `signoff sim ...
+   model --corner tt` in a patched copy: the regenerative stage's input pair at 1.2 um for 12 um, and
+   the output stage's pull-down at 4.5 um long for 0.45 um. The characterisation carried both into
+   the model, which then matched the transistors within 39 and 41 ps (first) and 32 and 66 ps
+   (second), so neither can serve. Slips that the model does not follow starve the arming comparator
+   (MPB4 of cfd_bias): at a fifth of its current it armed 5.6 to 7.4 ns late at tt and every pulse was
+   still timed, and the latch deck, then armed only 3 ns ahead, stopped the characterisation (it now
+   arms 24 ns ahead); at about a sixth (12 um long for 2 um) the transistors dropped every fast-range
+   pulse, but the comparator deck's dc sweep no longer converged, which would leave the row without a
+   figure rather than failing it. No model fault is planted yet.
+
+Latch fired twice
+   In the planned smooth latch the clear lasted only until the hold node discharged, while zc stays
+   high for 10 to 15 ns after disarm, so the set term fired again (review R22). The clear now also
+   clears the primed state and wins over the set, and the hold node resets only once the output has
+   fallen below a fifth.
+
 Measurement code
 ----------------
 

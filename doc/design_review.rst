@@ -5,6 +5,7 @@ The plan of the channel was reviewed before any circuit was drawn, by reviewers 
 specification and the plan. Each finding below was shown with a failing case, and the plan was changed
 before the schematics were started. A second reading of the plan added the cases R12 to R14. A review
 of the first transistor cut, with runs at a fifth corner and over mismatch samples, added R15 to R21.
+A review of the model's plan against the circuit, before the model was written, added R22 to R30.
 The column "covered by" names the bench or test that now holds the finding, and says so where nothing
 does yet.
 
@@ -174,3 +175,72 @@ does yet.
      - ss_hot_bcs is a locked corner. The comparator gain stages take their current from a
        delta-V_GS over rppd reference (ig_czc, ig_carm), so their gain partly follows the loads.
      - Every corner-wide row at ss_hot_bcs.
+   * - R22
+     - The planned smooth latch held its primed state while zc was high and cleared only until the
+       hold node discharged. zc stays high 10 to 15 ns after disarm in the channel, so the model would
+       set a second time or oscillate. A symmetric bistable can also solve its operating point at the
+       midpoint.
+     - high
+     - The clear wins over the set and clears the primed state; the hold node resets once the output
+       is below a fifth (arm.va).
+     - model_fast and model_slow: each pulse must give its output on both sides, a one-sided output
+       counts as the pulse's whole window.
+   * - R23
+     - A fitted output pole of the chain would count the node pole twice (+2.1 ns fast, +2.5 ns slow
+       on the crossing).
+     - high
+     - The chain is fitted with its outputs held at the rest level; its output pole is 10 ps in the
+       fast range, and the summing node carries the whole capacitance.
+     - model_fast and model_slow.
+   * - R24
+     - The node capacitance of the plan left out the transconductor's undelayed-copy drains (112 fF
+       a side, about 150 ps fast), and the delay deck loaded dp with 50 fF against 267 fF (27 ps).
+     - high
+     - The node and its restorer are fitted in the whole channel with every cell on the node, and
+       the chain is driven by cfd_gm itself.
+     - model_fast and model_slow; cf_node_fit_pct of the model bench.
+   * - R25
+     - A restorer fitted at one frequency of the loop gain is 22 % low where the pulse tails sit
+       (+230 ps fast, +480 ps slow).
+     - high
+     - Node and restorer fitted in the time domain to the node voltage of an injected CF current, the
+       crossing weighted apart (design notes, Model).
+     - model_fast and model_slow; cf_node_fit_pct.
+   * - R26
+     - The comparator's delay falls only 228 ps from 8 to 300 uV/ps; a linear chain with one tanh
+       is 105 to 430 ps off. The plan's comparator deck loaded pp/pn with a stand-in, did not
+       identify the first-stage pole, and fed a fixed bias.
+     - high
+     - Four saturating stages and a bistable fitted to five edges that start from CF-like negative
+       lobes; a cfd_blr loads each first-stage output; the first-stage pole from an AC run of that
+       deck; cfd_bias feeds both instances.
+     - cmp_fit_ps of the model bench (18 ps at tt); model_fast and model_slow.
+   * - R27
+     - The Poisson row of the reference uses one amplitude and that pulse's own peak. Amplitudes over
+       the range against the 100 mV pulse's peak read about 2.5 times higher.
+     - medium
+     - The row is built as the specification and the limits file word it (amplitudes over the range,
+       share of the 100 mV pulse's CF peak). The bench also prints the figure for 100 mV pulses
+       alone (sigma_fixed_pct).
+     - model_poisson.
+   * - R28
+     - Both planned faults would be carried into the model by the fit or fail other rows first.
+     - high
+     - Two slips in cfd_cmp that the characterisation carried were followed by the model within
+       100 ps, and a slip that the model does not follow stopped the characterisation (design notes,
+       Model). No model fault is planted yet.
+     - Not covered: listed in signoff/pending as model_fault.
+   * - R29
+     - 5.1 us of transistor channel a corner, repeated by the fault, would take CI to about 43 minutes.
+     - medium
+     - Trains of 0.9 us (fast) and 2.25 us (slow) with the pulses 250 and 700 ns apart; the
+       characterisation decks run with 20 ps steps or coarser.
+     - CI time in the README.
+   * - R30
+     - A linear chain cannot show the chain's large-signal shift, and the OTA's systematic offset
+       moves the crossing 6 to 9 ps.
+     - low
+     - Square-law stages with a stage bias fitted to the shift from 100 to 370 mV in each range, and
+       each restorer's rest level taken from the channel's operating point.
+     - model_fast and model_slow.
+

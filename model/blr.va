@@ -1,0 +1,36 @@
+// cfd_blr: summing node R_L || C_N, and the restorer that integrates the sensed first-stage output
+// through its sampling poles back into the node, slew-limited by the ota
+`include "disciplines.vams"
+
+module gibra_blr(cf, x, s);
+  inout cf, x, s;
+  electrical cf, x, s;
+  electrical xs1, xs2, w;
+
+  parameter real rload = 3.6k;     // node resistance a side, ohm
+  parameter real cnode = 0.9p;     // node capacitance a side, F
+  parameter real gint = 1.6e4;     // correction current per volt of x per second, A/(V s)
+  parameter real srate = 1e7;      // largest rate of the correction current, A/s
+  parameter real tau_s1 = 0.5n;    // sampling poles
+  parameter real tau_s2 = 0.5n;
+  parameter real xref = 0;         // level at which the loop holds x, V
+  parameter real icmax = 0.18;     // saturated correction current, mA
+
+  analog begin
+    // node: signal and correction currents (mA on their nodes) into R_L || C_N
+    I(s) <+ V(s) / rload - 1e-3 * (V(cf) + icmax * tanh(V(w) / icmax));
+    I(s) <+ ddt(cnode * V(s));
+
+    // sampling poles
+    I(xs1) <+ V(xs1) - (V(x) - xref);
+    I(xs1) <+ ddt(tau_s1 * V(xs1));
+    I(xs2) <+ V(xs2) - V(xs1);
+    I(xs2) <+ ddt(tau_s2 * V(xs2));
+
+    // integrator, in mA of correction: dw/dt = -srate tanh(gint xs / srate), held within
+    // twice the saturated correction as the ota output is held within its swing
+    I(w) <+ 1e3 * 1n * srate * tanh(gint * V(xs2) / srate);
+    I(w) <+ (V(w) - 2 * icmax * tanh(V(w) / (2 * icmax))) * 10;
+    I(w) <+ ddt(1n * V(w));
+  end
+endmodule

@@ -1,0 +1,898 @@
+#!/usr/bin/env python3
+"""Parameters of the channel model from block runs of the transistor cells at one corner.
+
+Each deck includes the corner's header and the cells' netlist that signoff gives ($SIGNOFF_HEADER,
+$SIGNOFF_NETLIST), runs in its own folder, and writes what the fits read. A failed run or a fit
+that can't be made raises ModelError, so that the bench exits non-zero with no figure.
+"""
+import math
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import brentq
+
+ROOT = Path(__file__).resolve().parent.parent
+MODULES = ("gm", "delay", "blr", "cmp", "arm")
+LN2_TWO_POLES = 1.6783
+
+
+class ModelError(Exception):
+    pass
+
+
+# running
+
+def start_deck(folder, name, text):
+    """write one deck in folder and start ngspice on it, one thread; returns the running process"""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / f"{name}.sp").write_text(text)
+    env = dict(os.environ, PDK="ihp-sg13g2")
+    if "SPICE_USERINIT_DIR" not in env:
+        # outside signoff: the kit's compiled models, as signoff's start-up file loads them
+        kit = Path(env.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
+        (folder / ".spiceinit").write_text("".join(f"osdi {p}\n" for p in sorted(kit.glob("*.osdi"))))
+    log = open(folder / f"{name}.log", "w")
+    process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+                               text=True, env=env)
+    process.deck = (folder, name, log)
+    return process
+
+
+def finish_deck(process):
+    """wait for a deck started by start_deck; its log's text, or ModelError if the run failed"""
+    folder, name, log = process.deck
+    code = process.wait()
+    log.close()
+    text = (folder / f"{name}.log").read_text()
+    if code != 0 or re.search(r"(?im)^error|no such vector|timestep too small|simulation interrupted", text):
+        raise ModelError(f"ngspice failed on {name}; see {folder / name}.log")
+    return text
+
+
+def run_deck(folder, name, text):
+    """write and run one deck in folder with one ngspice thread; the log is kept beside it"""
+    return finish_deck(start_deck(folder, name, text))
+
+
+def run_decks(folder, decks, workers=3):
+    """run several decks, a few at a time, one ngspice thread each; their logs by name"""
+    from concurrent.futures import ThreadPoolExecutor
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = {name: pool.submit(run_deck, folder, name, text) for name, text in decks.items()}
+        return {name: future.result() for name, future in futures.items()}
+
+
+def read_columns(path, count=None):
+    """wrdata with wr_singlescale and wr_vecnames: header, then rows"""
+    path = Path(path)
+    if not path.is_file():
+        raise ModelError(f"missing data file {path}")
+    with open(path) as handle:
+        header = handle.readline().split()
+        try:
+            data = np.loadtxt(handle, ndmin=2)
+        except ValueError as error:
+            raise ModelError(f"unreadable data in {path}: {error}")
+    if data.size == 0 or data.shape[1] != len(header) or (count and data.shape[1] != count):
+        raise ModelError(f"{path}: wrong number of columns")
+    if not np.all(np.isfinite(data)):
+        raise ModelError(f"{path} holds values that are not finite")
+    return data
+
+
+def read_results(log, names):
+    """'result NAME = VALUE' lines that a deck echoed"""
+    found = dict(re.findall(r"(?m)^result (\w+) = (\S+)", log))
+    missing = [n for n in names if n not in found]
+    if missing:
+        raise ModelError("the deck printed no " + ", ".join(missing))
+    try:
+        return {n: float(found[n]) for n in names}
+    except ValueError as error:
+        raise ModelError(f"garbled result: {error}")
+
+
+# fits
+
+def pole_fit(freq, gain, degrees=(3, 40)):
+    """gain and time constant of a one-pole response from its phase lag"""
+    freq, gain = np.asarray(freq), np.asarray(gain)
+    lag = -np.degrees(np.angle(gain))
+    inside = (lag >= degrees[0]) & (lag <= degrees[1])
+    if inside.sum() < 2:
+        raise ModelError("one-pole fit: no points with a phase lag in range")
+    tau = float(np.median(np.tan(np.radians(lag[inside])) / (2 * np.pi * freq[inside])))
+    return float(abs(gain[0])), tau
+
+
+def tanh_fit(x, y):
+    """slope g and limit L of y = L tanh(g x / L), from the slope at zero and a one-dimensional search"""
+    x, y = np.asarray(x), np.asarray(y)
+    order = np.argsort(x)
+    x, y = x[order], y[order]
+    if len(x) < 5 or x[0] >= 0 or x[-1] <= 0:
+        raise ModelError("tanh fit: the sweep does not span zero")
+    centre = np.abs(x) <= 0.1 * max(-x[0], x[-1])
+    slope = float(np.polyfit(x[centre], y[centre], 1)[0])
+    if slope == 0:
+        raise ModelError("tanh fit: no slope")
+    y0 = float(np.interp(0.0, x, y))
+    limits = np.abs(slope) * np.max(np.abs(x)) * np.logspace(-1, 2, 200)
+    errors = [np.sum((y - y0 - lim * np.sign(slope) * np.tanh(abs(slope) * x / lim)) ** 2) for lim in limits]
+    return slope, float(limits[int(np.argmin(errors))])
+
+
+def crossing(time, value, level=0.0, direction=+1, after=None):
+    """first interpolated crossing of level in the given direction, after a time"""
+    time, value = np.asarray(time), np.asarray(value)
+    start = 0 if after is None else int(np.searchsorted(time, after))
+    t, v = time[start:], value[start:] - level
+    if direction > 0:
+        index = np.nonzero((v[:-1] <= 0) & (v[1:] > 0))[0]
+    else:
+        index = np.nonzero((v[:-1] >= 0) & (v[1:] < 0))[0]
+    if len(index) == 0:
+        raise ModelError("no crossing found")
+    i = index[0]
+    return float(t[i] - v[i] * (t[i + 1] - t[i]) / (v[i + 1] - v[i]))
+
+
+def lobe_crossing(time, value, level=0.0):
+    """rising crossing of level after the lowest point before the highest one (the cf zero crossing)"""
+    time, value = np.asarray(time), np.asarray(value)
+    peak = int(np.argmax(value))
+    return crossing(time[:peak + 1], value[:peak + 1], level, +1, after=time[int(np.argmin(value[:peak + 1]))])
+
+
+def cascade_response(time, x, gain, swing, tau, tau_q, vtrip=0.0, hyst=0.0, vsharp=0.2e-3, stages=4):
+    """q (0 to 1) of the model comparator's decision (cmp.va) for first-stage outputs x, one row a waveform"""
+    time = np.asarray(time)
+    x = np.atleast_2d(x)
+    y = np.zeros((stages, x.shape[0]))
+    q = np.zeros(x.shape[0])
+    out = np.empty_like(x)
+    y0 = x[:, 0] - vtrip
+    for k in range(stages):
+        y[k] = swing * np.tanh(gain * (y0 if k == 0 else y[k - 1]) / swing)
+    q[:] = 0.5 * (1 + np.tanh((y[-1] - hyst) / vsharp)) > 0.5
+    out[:, 0] = q
+    for n in range(1, len(time)):
+        h = time[n] - time[n - 1]
+        y0 = x[:, n] - vtrip - hyst * (1 - 2 * q)
+        # backward euler keeps the stiff regeneration stable at picosecond steps
+        for k in range(stages):
+            target = swing * np.tanh(gain * (y0 if k == 0 else y[k - 1]) / swing)
+            y[k] = (y[k] + h / tau * target) / (1 + h / tau)
+        target = 0.5 * (1 + np.tanh(y[-1] / vsharp))
+        q = (q + h / tau_q * target) / (1 + h / tau_q)
+        out[:, n] = q
+    return out
+
+
+def cascade_fit(time, x, delays_measured, vtrip, guess):
+    """gain, swing and time constants of the decision stages from the delays of several first-stage waveforms
+
+    time: common time grid; x: one first-stage waveform a row; delays_measured: time of q at half swing
+    for each row. Returns (gain, swing, tau, tau_q).
+    """
+    x = np.atleast_2d(x)
+    measured = np.asarray(delays_measured, float)
+    if x.shape[0] != len(measured) or x.shape[0] < 3:
+        raise ModelError("comparator fit: three or more waveforms with their delays are needed")
+
+    def residual(theta):
+        gain, swing, tau, tau_q = np.exp(theta)
+        q = cascade_response(time, x, gain, swing, tau, tau_q, vtrip)
+        times = []
+        for row in q:
+            try:
+                times.append(crossing(time, row, 0.5, +1))
+            except ModelError:
+                times.append(time[-1] + 1e-9)
+        return (np.array(times) - measured) * 1e12
+
+    from scipy.optimize import least_squares
+    fit = least_squares(residual, np.log(guess), x_scale=1.0, diff_step=0.02, max_nfev=200)
+    if not np.all(np.isfinite(fit.x)):
+        raise ModelError("comparator fit: no finite result")
+    # a poor fit is not an error here: the model rows judge the model that it gives
+    return tuple(float(v) for v in np.exp(fit.x)), float(np.max(np.abs(fit.fun)))
+
+
+def chain_response(time, drive, tau0, ibias, stages=5):
+    """differential output of the model's delay chain (mA) for a differential drive (mA), as delay.va"""
+    time, drive = np.asarray(time), np.asarray(drive)
+    side = np.zeros((2, stages))
+    out = np.empty(len(time))
+    out[0] = 0.0
+    for k in range(1, len(time)):
+        dt = time[k] - time[k - 1]
+        steps = max(1, int(math.ceil(dt / (tau0 / 40))))
+        h = dt / steps
+        for _ in range(steps):
+            source = np.concatenate(([[0.5 * drive[k]], [-0.5 * drive[k]]], side[:, :-1]), axis=1)
+            rate = (source - side) * np.sqrt(np.clip(1 + side / ibias, 0.05, None)) / tau0
+            side = side + h * rate
+        out[k] = side[0, -1] - side[1, -1]
+    return out
+
+
+def chain_fit(cases, guess_tau):
+    """stage time constant and bias of the chain from the cf-current crossings of a small and a large pulse
+
+    cases: (time, delay copy mA, undelayed copy mA, gain, crossing time) for each pulse, small first.
+    tau0 puts the small pulse's crossing in place and the bias gives the shift to the large one; a chain
+    that shifts less than any bias gives is taken as linear (a bias of 100 times the peak).
+    """
+    if len(cases) != 2:
+        raise ModelError("chain fit: a small and a large pulse are needed")
+
+    def crossing_of(case, tau0, ibias):
+        time, drive, undelayed, gain, _ = case
+        cf = gain * chain_response(time, drive, tau0, ibias) - undelayed
+        return lobe_crossing(time, cf)
+
+    small, large = cases
+    target = large[4] - small[4]
+
+    def tau_for(ibias):
+        return brentq(lambda tau: crossing_of(small, tau, ibias) - small[4], 0.5 * guess_tau, 2 * guess_tau,
+                      xtol=1e-14)
+
+    def error(ibias):
+        tau = tau_for(ibias)
+        return crossing_of(large, tau, ibias) - crossing_of(small, tau, ibias) - target
+
+    peak = max(np.max(np.abs(large[1])), 1e-6)
+    grid = peak * np.array([0.2, 0.3, 0.45, 0.6, 1.0, 2.0, 4.0, 10.0, 100.0])
+    values = [error(b) for b in grid]
+    ibias = float(grid[int(np.argmin(np.abs(values)))])
+    for i in range(len(grid) - 1):
+        if values[i] * values[i + 1] <= 0:
+            ibias = float(brentq(error, grid[i], grid[i + 1], xtol=peak * 1e-3))
+            break
+    return float(tau_for(ibias)), ibias
+
+
+def pole_pulse_fit(time, source, output):
+    """gain and two time constants of output = gain source / ((1 + s tau_a) (1 + s tau_b)), from a pulse"""
+    from scipy import signal
+    from scipy.optimize import least_squares
+    time = np.asarray(time)
+    grid = np.arange(0, time[-1] - time[0], 20e-12)
+    u = np.interp(grid + time[0], time, source)
+    y = np.interp(grid + time[0], time, output)
+    if np.max(np.abs(u)) == 0 or np.max(np.abs(y)) == 0:
+        raise ModelError("pole fit: no signal")
+
+    def residual(theta):
+        gain, tau_a, tau_b = theta[0], math.exp(theta[1]), math.exp(theta[2])
+        system = signal.TransferFunction([gain], np.polymul([tau_a, 1], [tau_b, 1]))
+        _, response, _ = signal.lsim(system, u, grid)
+        return (response - y) / np.max(np.abs(y))
+
+    start = [float(np.max(np.abs(y)) / np.max(np.abs(u))) * np.sign(np.sum(u * y)), math.log(1e-9), math.log(0.2e-9)]
+    fit = least_squares(residual, start)
+    if np.max(np.abs(fit.fun)) > 0.05:
+        raise ModelError(f"pole fit: off by up to {np.max(np.abs(fit.fun)):.0%}")
+    tau_a, tau_b = sorted((math.exp(fit.x[1]), math.exp(fit.x[2])), reverse=True)
+    return float(fit.x[0]), tau_a, tau_b
+
+
+def node_model(params, a1, tau1):
+    """closed-loop transfer from the summing-node current (A) to its voltage: R || C, with the restorer
+    integrating the first-stage output (a1, tau1) through two equal sampling poles"""
+    from scipy import signal
+    rload, cnode, gint, tau_s = params
+    loop = np.polymul(np.polymul([tau1, 1], np.polymul([tau_s, 1], [tau_s, 1])), [1, 0])
+    num = rload * loop
+    den = np.polyadd(np.polymul(loop, [rload * cnode, 1]), [a1 * gint * rload])
+    return signal.TransferFunction(num, den)
+
+
+def node_pulse_fit(runs, a1, tau1, guess, level=0.0):
+    """R, C, integrator gain and sampling pole of a summing node and its restorer from the node voltage
+    that injected currents give, and a current pole for the runs marked as slow range (None where no run
+    is marked); runs: (time, current A, voltage V, slow) as deviations from rest. The rising crossing of
+    level (a deviation, after the lowest point before the peak) is weighted apart, as the comparator
+    times it. Returns the values and the worst waveform error as a share of each run's peak."""
+    from scipy import signal
+    from scipy.optimize import least_squares
+    if not runs:
+        raise ModelError("node fit: no runs")
+    for _, current, voltage, _ in runs:
+        if np.max(np.abs(current)) == 0 or np.max(np.abs(voltage)) == 0:
+            raise ModelError("node fit: a run without signal")
+    marked = any(slow for *_, slow in runs)
+    guess = list(guess) + ([50e-12] if marked else [])
+
+    def errors(theta):
+        values = np.exp(theta)
+        system = node_model(values[:4], a1, tau1)
+        waves, shifts = [], []
+        for time, current, voltage, slow in runs:
+            grid = np.arange(0, time[-1] - time[0], 50e-12)
+            drive = np.interp(grid + time[0], time, current)
+            if slow:
+                _, drive, _ = signal.lsim(signal.TransferFunction([1], [values[4], 1]), drive, grid)
+            _, response, _ = signal.lsim(system, drive, grid)
+            measured = np.interp(grid + time[0], time, voltage)
+            waves.append((response - measured) / np.max(np.abs(voltage)))
+            try:
+                shifts.append(lobe_crossing(grid, response, level) - lobe_crossing(grid, measured, level))
+            except ModelError:
+                shifts.append(1e-9)
+        return np.concatenate(waves), np.array(shifts)
+
+    def residual(theta):
+        # 20 ps on the timed crossing weighs as much as a sample off by its whole peak
+        waves, shifts = errors(theta)
+        return np.concatenate([waves, shifts / 20e-12])
+
+    fit = least_squares(residual, np.log(guess), diff_step=0.01, max_nfev=300)
+    waves, shifts = errors(fit.x)
+    worst = float(np.max(np.abs(waves)))
+    if not np.all(np.isfinite(fit.x)):
+        raise ModelError("node fit: no finite result")
+    values = [float(v) for v in np.exp(fit.x)]
+    return tuple(values[:4]), (values[4] if marked else None), worst
+
+
+def slew_fit(gint, steps, slopes):
+    """largest rate r of r tanh(gint x / r) from the ramps after a small and a large step of x
+
+    A ramp as fast as the linear rate at the large step gives a rate of 100 times that.
+    """
+    small, large = steps
+    linear = gint * large
+    if slopes[1] >= 0.98 * linear:
+        return 100 * linear
+    return float(brentq(lambda r: r * math.tanh(linear / r) - slopes[1], slopes[1] * 1.0001, 100 * linear))
+
+
+def preamble(header, netlist, title):
+    return (f"{title}\n.include {header}\n.include {netlist}\n"
+            ".option method=gear reltol=1e-4 rshunt=1e12\n")
+
+
+BIAS = """xbias vdd 0 ibias ithr dsel ib_gm ib_dly ib_rcf ib_rarm ib_czc ib_carm vref thp thn ig_czc ig_carm cfd_bias
+vdd vdd 0 {vdd}
+vbsup bsup 0 {vdd}
+iibias bsup ibias 20u
+iithr bsup ithr 30u
+"""
+
+CHANNEL_CORE = """.include {root}/spice/cfd_channel.spice
+xdut vdd 0 inp inn ibias ithr dsel out arm cfpp cfpn cfpp cfpn arpp arpn arpp arpn cfd_core
+vdd vdd 0 {vdd}
+vbsup bsup 0 {vdd}
+iibias bsup ibias 20u
+iithr bsup ithr 30u
+vdsel dsel 0 0
+vcm cm 0 1.65
+rsrc cm inp 50
+rcm cm inn 50
+cout out 0 50f
+carm arm 0 50f
+"""
+
+REST = CHANNEL_CORE + """.control
+set num_threads=1
+op
+echo "result cf_rest = $&v(xdut.cfp)"
+echo "result pp_rest = $&v(cfpp)"
+let xcf = v(cfpp) - v(cfpn)
+let xarm = v(arpp) - v(arpn)
+echo "result xref_cf = $&xcf"
+echo "result xref_arm = $&xarm"
+echo "result dp_rest = $&v(xdut.dp)"
+echo "result up_rest = $&v(xdut.up)"
+echo "result ap_rest = $&v(xdut.armp)"
+echo "result ibias_pin = $&v(ibias)"
+echo "result ithr_pin = $&v(ithr)"
+.endc
+.end
+"""
+
+# half of each differential current into the p node and out of the n node
+NODE = CHANNEL_CORE.replace("vdsel dsel 0 0", "vdsel dsel 0 {dsel}") + """icfp 0 xdut.cfp pwl({cf})
+icfn xdut.cfn 0 pwl({cf})
+iarp 0 xdut.armp pwl({arm})
+iarn xdut.armn 0 pwl({arm})
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 50p {stop} 0 200p
+let node = v(xdut.cfp) - v(xdut.cfn)
+let anode = v(xdut.armp) - v(xdut.armn)
+wrdata {name}.dat node anode
+.endc
+.end
+"""
+
+
+def pwl(time, value, step=100e-12):
+    grid = np.arange(time[0], time[-1], step)
+    return " ".join(f"{t:.5e} {v:.6e}" for t, v in zip(grid, np.interp(grid, time, value)))
+
+
+# a shaped pulse on inp through 50 ohm, as the stimulus: a step into the decay and three real poles
+PULSE = """.param vpeak=0.37 tdecay=40n tpole=2.5n peakgain=0.76678
+vstep step 0 pulse(0 1 5n 10p 10p 1 2)
+chp step hp {tdecay/1k}
+rhp hp 0 1k
+e1 b1 0 hp 0 1
+r1 b1 p1 1k
+c1 p1 0 {tpole/1k}
+e2 b2 0 p1 0 1
+r2 b2 p2 1k
+c2 p2 0 {tpole/1k}
+e3 b3 0 p2 0 1
+r3 b3 shape 1k
+c3 shape 0 {tpole/1k}
+vcm cm 0 1.65
+esrc src cm shape 0 {vpeak/peakgain}
+rsrc src inp 50
+rcm cm inn 50
+"""
+
+# the channel with every loop closed on a large pulse; the cf node's crossing
+INSITU = CHANNEL_CORE.replace("vdsel dsel 0 0", "vdsel dsel 0 {dsel}").replace(
+    "vcm cm 0 1.65\nrsrc cm inp 50\nrcm cm inn 50\n", "") + """{pulse}.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 10p {stop} 0 50p
+let node = v(xdut.cfp) - v(xdut.cfn)
+wrdata {name}.dat node
+.endc
+.end
+"""
+
+# the model channel, fed as the transistor channel is
+MODEL_HEAD = """{title}
+{loads}.include {header}
+.include {params}
+.include {root}/model/cfd_channel_model.spice
+.option method=gear reltol=1e-4
+xdut vdd 0 inp inn ibias ithr dsel out arm cfd_channel_model
+vdd vdd 0 {vdd}
+vbsup bsup 0 {vdd}
+iibias bsup ibias 20u
+iithr bsup ithr 30u
+cout out 0 50f
+carm arm 0 50f
+"""
+
+# the model channel on the same pulse
+MODEL_PULSE = MODEL_HEAD.replace("{title}", "model pulse") + """vdsel dsel 0 {dsel}
+{pulse}.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 10p {stop} 0 50p
+let node = v(xdut.s)
+wrdata {name}.dat node
+.endc
+.end
+"""
+
+
+def pulse_source(vpeak, rng):
+    tdecay, tpole, peakgain = ((40e-9, 2.5e-9, 0.76678), (300e-9, 5e-9, 0.54772))[rng]
+    return (PULSE.replace(".param vpeak=0.37 tdecay=40n tpole=2.5n peakgain=0.76678",
+                          f".param vpeak={vpeak:g} tdecay={tdecay:g} tpole={tpole:g} peakgain={peakgain}"))
+
+
+def large_signal_bias(crossing_of, target, guess):
+    """stage bias of the chain whose model puts the large pulse's cf crossing at target (s); crossing_of
+    runs the model for a bias and returns its crossing. A model that can't reach target takes the nearest."""
+    grid = guess * np.array([0.3, 0.45, 0.6, 0.8, 1.0, 1.5, 2.5, 5.0, 20.0, 500.0])
+    values = [crossing_of(b) - target for b in grid]
+    for i in range(len(grid) - 1):
+        if values[i] * values[i + 1] <= 0:
+            return float(brentq(lambda b: crossing_of(b) - target, grid[i], grid[i + 1], xtol=guess * 1e-3))
+    return float(grid[int(np.argmin(np.abs(values)))])
+
+
+GM = BIAS + """vdsel dsel 0 0
+x1 vdd 0 inp inn ib_gm dp dn up un ap an cfd_gm
+vip inp 0 dc 1.65
+vin inn 0 dc 1.65
+vdp dp 0 {dp}
+vdn dn 0 {dp}
+vup up 0 {up}
+vun un 0 {up}
+vap ap 0 {ap}
+van an 0 {ap}
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+dc vip 0.9 2.4 0.01
+let vd = v(inp) - v(inn)
+let idl = i(vdp) - i(vdn)
+let iun = i(vup) - i(vun)
+let iar = i(vap) - i(van)
+wrdata gm.dat vd idl iun iar
+.endc
+.end
+"""
+
+DELAY = BIAS + """.param vpeak=0.1 range=0 tdecay=40n tpole=2.5n peakgain=0.76678
+vdsel dsel 0 {{range*{vdd}}}
+* the transconductor drives the chain through ammeters; the cf outputs are held at their rest level
+xgm vdd 0 inp inn ib_gm gdp gdn gup gun gap gan cfd_gm
+vmdp gdp dp 0
+vmdn gdn dn 0
+vmup gup up 0
+vmun gun un 0
+vap gap 0 {ap}
+van gan 0 {ap}
+x1 vdd 0 dsel ib_dly dp dn up un cfp cfn cfd_delay
+vcfp cfp 0 {cf}
+vcfn cfn 0 {cf}
+* unit pulse: exponential decay through three real poles, as the stimulus, on inp through 50 ohm
+vstep step 0 pulse(0 1 5n 10p 10p 1 2)
+chp step hp {{tdecay/1k}}
+rhp hp 0 1k
+e1 b1 0 hp 0 1
+r1 b1 p1 1k
+c1 p1 0 {{tpole/1k}}
+e2 b2 0 p1 0 1
+r2 b2 p2 1k
+c2 p2 0 {{tpole/1k}}
+e3 b3 0 p2 0 1
+r3 b3 shape 1k
+c3 shape 0 {{tpole/1k}}
+vcm cm 0 1.65
+esrc src0 cm shape 0 {{vpeak/peakgain}}
+vofs src src0 dc 0
+rsrc src inp 50
+rcm cm inn 50
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+dc vofs -0.02 0.02 0.04
+let drive = (i(vmdp) - i(vmdn)) * 1e3
+let undelayed = (i(vmup) - i(vmun)) * 1e3
+let icf = (i(vcfp) - i(vcfn)) * 1e3
+wrdata delay_dc.dat drive undelayed icf
+{runs}
+.endc
+.end
+"""
+
+DELAY_RUN = """alterparam vpeak={vpeak}
+alterparam range={range}
+alterparam tdecay={tdecay}
+alterparam tpole={tpole}
+alterparam peakgain={peakgain}
+reset
+tran 10p {stop} 0 50p
+let vin = v(inp) - v(inn)
+let drive = (i(vmdp) - i(vmdn)) * 1e3
+let undelayed = (i(vmup) - i(vmun)) * 1e3
+let iarm = (i(vap) - i(van)) * 1e3
+let icf = (i(vcfp) - i(vcfn)) * 1e3
+wrdata {name}.dat vin drive undelayed iarm icf
+"""
+
+CMP = BIAS + """vdsel dsel 0 0
+x1 vdd 0 ib_czc ig_czc vdd inp inn pp pn q qb cfd_cmp
+x2 vdd 0 ib_carm ig_carm 0 inp inn app apn aq aqb cfd_cmp
+* the sense inputs of the restorers load the first-stage outputs in the channel
+x3 vdd 0 ib_rcf vref sp sn pp pn vref vref cfd_blr
+x4 vdd 0 ib_rarm vref asp asn app apn thn thp cfd_blr
+vsp sp 0 {cf}
+vsn sn 0 {cf}
+vasp asp 0 {cf}
+vasn asn 0 {cf}
+* the latch loads both comparators as in the channel
+x5 vdd 0 q qb aq aqb out arm cfd_arm
+cout out 0 50f
+carm arm 0 50f
+vcm cm 0 {cf}
+.param depth=0.04 slope=1e7
+vdiff d 0 dc -0.02 ac 1 pwl(0 0 1n 0 3n {{-depth}} 8n {{-depth}} {{8n + 2 * depth / slope}} {{depth}})
+einp inp cm d 0 0.5
+einn inn cm d 0 -0.5
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+op
+ac dec 20 100k 1g
+let x = v(pp) - v(pn)
+let ax = v(app) - v(apn)
+wrdata cmp_ac.dat real(x) imag(x) real(ax) imag(ax)
+dc vdiff -1 1 0.01
+let x = v(pp) - v(pn)
+let vd = v(d)
+wrdata cmp_lin.dat vd x
+dc vdiff -0.002 0.002 0.00002
+let x = v(pp) - v(pn)
+let ax = v(app) - v(apn)
+let vd = v(d)
+wrdata cmp_up.dat vd x ax v(q) v(aq)
+dc vdiff 0.002 -0.002 -0.00002
+let x = v(pp) - v(pn)
+let ax = v(app) - v(apn)
+let vd = v(d)
+wrdata cmp_down.dat vd x ax v(q) v(aq)
+{ramps}
+.endc
+.end
+"""
+
+CMP_RAMP = """alterparam depth={depth}
+alterparam slope={slope}
+reset
+tran 5p {stop} 0 50p
+let x = v(pp) - v(pn)
+let ax = v(app) - v(apn)
+let vd = v(d)
+wrdata {name}.dat vd x v(q) ax v(aq)
+"""
+
+# negative lobe and rising edge of the cf signal at the node: (depth V, slope V/s), small pulses to large
+CMP_EDGES = [(0.015, 3e6), (0.03, 8e6), (0.042, 17e6), (0.09, 35e6), (0.157, 65e6)]
+
+
+BLR = BIAS + """vdsel dsel 0 0
+x1 vdd 0 ib_rcf vref sp sn xp xn vref vref cfd_blr
+vsp sp 0 {cf}
+vsn sn 0 {cf}
+vxc xc 0 {xcm}
+* a step of the sensed input from rest
+vstep d 0 pwl(0 0 20n 0 20.05n {x1})
+exp xp xc d 0 0.5
+exn xn xc d 0 -0.5
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 10p 60n 0 50p
+let icorr = (i(vsp) - i(vsn)) * 1e3
+wrdata {name}.dat icorr
+.endc
+.end
+"""
+
+LATCH = BIAS + """vdsel dsel 0 0
+* the latch clocked by the cf comparator and armed by the arming comparator, as in the channel: armed at
+* 1 ns, the cf input through zero at 25 ns at a 100 mV pulse's slope, disarmed at 27 ns
+x1 vdd 0 ib_czc ig_czc vdd cp cn pp pn zc zcb cfd_cmp
+x2 vdd 0 ib_carm ig_carm 0 ap an app apn ar arb cfd_cmp
+x3 vdd 0 zc zcb ar arb out arm cfd_arm
+cout out 0 50f
+carm arm 0 50f
+vcm cm 0 {cf}
+vcf d 0 pwl(0 -0.02 24n -0.02 26n 0.02 50n 0.02)
+ecp cp cm d 0 0.5
+ecn cn cm d 0 -0.5
+varm e 0 pwl(0 -0.02 1n -0.02 1.1n 0.02 27n 0.02 27.1n -0.02)
+eap ap cm e 0 0.5
+ean an cm e 0 -0.5
+.control
+set num_threads=1
+tran 5p 50n 0 20p
+meas tran clock when v(zc)={half} rise=1
+meas tran rise when v(out)={half} rise=1
+meas tran fall when v(out)={half} fall=1
+echo "result latch_clock = $&clock"
+echo "result latch_rise = $&rise"
+echo "result latch_fall = $&fall"
+.endc
+.end
+"""
+
+
+def complex_columns(data, first):
+    return data[:, first] + 1j * data[:, first + 1]
+
+
+def characterise(header, netlist, folder, vdd):
+    """every model parameter at the corner of header, as a dict of .param names"""
+    folder = Path(folder).resolve()
+    p = {}
+    half = vdd / 2
+
+    # rest levels of the channel
+    log = run_deck(folder, "rest", preamble(header, netlist, "rest: operating point of the channel")
+                   + REST.format(root=ROOT, vdd=vdd))
+    rest = read_results(log, ["cf_rest", "pp_rest", "xref_cf", "xref_arm", "dp_rest", "up_rest", "ap_rest",
+                              "ibias_pin", "ithr_pin"])
+    p["cf_xref"], p["arm_xref"] = rest["xref_cf"], rest["xref_arm"]
+    p["pin_ibias_r"] = rest["ibias_pin"] / 20e-6
+    p["pin_ithr_r"] = rest["ithr_pin"] / 30e-6
+
+    # every deck that needs only the rest levels, a few at a time
+    shapes = {0: (40e-9, 2.5e-9, 0.76678, 60e-9), 1: (300e-9, 5e-9, 0.54772, 90e-9)}
+    runs = "".join(DELAY_RUN.format(name=f"delay_{rng}_{mv}", vpeak=mv * 1e-3, range=rng, tdecay=f"{tdecay:g}",
+                                    tpole=f"{tpole:g}", peakgain=peakgain, stop=f"{stop:g}")
+                   for rng, (tdecay, tpole, peakgain, stop) in shapes.items() for mv in (100, 370))
+    ramps = "".join(CMP_RAMP.format(name=f"edge_{i}", depth=depth, slope=f"{slope:g}",
+                                    stop=f"{8e-9 + 2 * depth / slope + 6e-9:g}")
+                    for i, (depth, slope) in enumerate(CMP_EDGES))
+    decks = {
+        "gm": preamble(header, netlist, "gm: dc transfer of the three copies")
+        + GM.format(vdd=vdd, dp=rest["dp_rest"], up=rest["up_rest"], ap=rest["ap_rest"]),
+        "delay": preamble(header, netlist, "delay: transconductor and chain, outputs held")
+        + DELAY.format(vdd=vdd, cf=rest["cf_rest"], ap=rest["ap_rest"], runs=runs),
+        "cmp": preamble(header, netlist, "cmp: comparator transfer, trip points and delay")
+        + CMP.format(vdd=vdd, cf=rest["cf_rest"], ramps=ramps),
+        "latch": preamble(header, netlist, "latch: clock to output and hold")
+        + LATCH.format(vdd=vdd, half=half, cf=rest["cf_rest"]),
+    }
+    for step in (0.5, 2.0):
+        decks[f"blr_{step:g}"] = (preamble(header, netlist, "blr: correction current after a sensed step")
+                                  + BLR.format(vdd=vdd, cf=rest["cf_rest"], xcm=rest["pp_rest"], x1=step,
+                                               name=f"blr_{step:g}"))
+    for rng, label, stop in ((0, "fast", 60e-9), (1, "slow", 90e-9)):
+        decks[f"insitu_{label}"] = (preamble(header, netlist, f"insitu: 370 mV pulse, {label} range")
+                                    + INSITU.format(root=ROOT, vdd=vdd, dsel=rng * vdd, pulse=pulse_source(0.37, rng),
+                                                    stop=f"{stop:g}", name=f"insitu_{label}"))
+    logs = run_decks(folder, decks)
+
+    # transconductor: clipping of each copy from its dc transfer into the channel rest levels
+    gm = read_columns(folder / "gm.dat", 5)
+    gd, ld = tanh_fit(gm[:, 1], gm[:, 2])
+    gu, lu = tanh_fit(gm[:, 1], gm[:, 3])
+    ga, la = tanh_fit(gm[:, 1], gm[:, 4])
+    if not (gd * gu > 0 and ga * gu > 0):
+        raise ModelError(f"transconductor copies of unlike sign: {gd:g} {gu:g} {ga:g}")
+    p["gm_ilim_d"], p["gm_ilim_u"], p["gm_ilim_a"] = ld, lu, la
+
+    # transconductor into the chain, the chain's outputs held at the cf rest level: 100 and 370 mV, each range
+    data = read_columns(folder / "delay_0_100.dat", 6)
+    time, vin = data[:, 0], data[:, 1]
+    gain_u, p["gm_tau"], p["gm_tau2"] = pole_pulse_fit(time, vin, data[:, 3] * 1e-3)
+    gain_d, _, _ = pole_pulse_fit(time, vin, data[:, 2] * 1e-3)
+    gain_a, p["gm_tau_a"], p["gm_tau2_a"] = pole_pulse_fit(time, vin, data[:, 4] * 1e-3)
+    sign = 1.0 if gain_u > 0 else -1.0
+    p["gm_gm"] = abs(gain_u)
+    p["gm_gain_d"], p["gm_gain_a"] = gain_d / gain_u, gain_a / gain_u
+    if p["gm_gain_d"] <= 0 or p["gm_gain_a"] <= 0:
+        raise ModelError("transconductor copies of unlike sign into the chain")
+    dc = read_columns(folder / "delay_dc.dat", 4)
+    drive, undelayed, icf = (dc[1, k] - dc[0, k] for k in (1, 2, 3))
+    p["dly_gain"] = float((icf + undelayed) / drive) if drive else 0.0
+    if not 0.5 < p["dly_gain"] < 1.5:
+        raise ModelError(f"delay path gain {p['dly_gain']:g} at dc")
+
+    # chain: stage time constant from the 100 mV crossing of the cf current, stage bias from the shift to 370 mV
+    for rng, label, guess in ((0, "fast", 0.9e-9), (1, "slow", 1.5e-9)):
+        cases = []
+        for mv in (100, 370):
+            data = read_columns(folder / f"delay_{rng}_{mv}.dat", 6)
+            time = data[:, 0]
+            drive, undelayed, icf = (sign * (data[:, k] - data[0, k]) for k in (2, 3, 5))
+            grid = np.arange(time[0], time[-1], 20e-12)
+            cross = lobe_crossing(time, icf)
+            cases.append((grid, np.interp(grid, time, drive), np.interp(grid, time, undelayed), p["dly_gain"], cross))
+        p[f"dly_tau_{label}"], p[f"dly_ibias_{label}"] = chain_fit(cases, guess)
+    p["dly_vsel"] = half
+    p["dly_tau_out"] = 10e-12
+
+    # comparator: first-stage gain and pole under the restorer's sense input, swing, trip points, decision stages
+    stage = read_columns(folder / "cmp_ac.dat", 5)
+    stage_cf, stage_arm = complex_columns(stage, 1), complex_columns(stage, 3)
+    p["cmp_a1"], p["cmp_tau1"] = pole_fit(stage[:, 0], stage_cf)
+    lin = read_columns(folder / "cmp_lin.dat", 3)
+    _, p["cmp_vlin"] = tanh_fit(lin[:, 1], lin[:, 2])
+    p["cmp_vlin"] /= p["cmp_a1"]
+    up, down = read_columns(folder / "cmp_up.dat", 6), read_columns(folder / "cmp_down.dat", 6)
+    for label, col_x, col_q in (("cf", 2, 4), ("arm", 3, 5)):
+        rise = crossing(up[:, 0], up[:, col_q], half, +1)
+        fall = crossing(down[:, 0][::-1], down[:, col_q][::-1], half, +1)
+        x_rise = float(np.interp(rise, up[:, 0], up[:, col_x]))
+        x_fall = float(np.interp(fall, down[:, 0][::-1], down[:, col_x][::-1]))
+        p[f"cmp{label}_vtrip"] = 0.5 * (x_rise + x_fall)
+        p[f"cmp{label}_hyst"] = 0.5 * (x_rise - x_fall)
+    grid = np.arange(0, 8e-9 + 2 * 0.015 / 3e6 + 6e-9, 5e-12)
+    rows, delays = [], []
+    for i in range(len(CMP_EDGES)):
+        data = read_columns(folder / f"edge_{i}.dat", 6)
+        time, x, q = data[:, 0], data[:, 2], data[:, 3]
+        rows.append(np.interp(grid, time, x))
+        delays.append(crossing(time, q, half, +1, after=8e-9))
+    (p["cmp_gain"], p["cmp_swing"], p["cmp_tau2"], p["cmp_tauq"]), p["cmp_fit_ps"] = cascade_fit(
+        grid, np.array(rows), delays, p["cmpcf_vtrip"], (12.0, 0.17, 0.8e-9, 0.15e-9))
+
+    # summing nodes and restorers: the chain's 100 mV cf current and the arming copy injected into the
+    # channel's nodes with every loop closed, in each range's pulse shape
+    runs = {}
+    for rng, label in ((0, "fast"), (1, "slow")):
+        data = read_columns(folder / f"delay_{rng}_100.dat", 6)
+        time = data[:, 0]
+        icf, iarm = (sign * (data[:, k] - data[0, k]) * 1e-3 for k in (5, 4))
+        decks[f"node_{label}"] = (preamble(header, netlist, f"node: summing-node currents, {label} range")
+                                  + NODE.format(root=ROOT, vdd=vdd, dsel=rng * vdd, cf=pwl(time, icf / 2),
+                                                arm=pwl(time, iarm / 2), stop=f"{time[-1]:g}", name=f"node_{label}"))
+        runs[label] = (time, icf, iarm)
+    run_decks(folder, {name: decks[name] for name in ("node_fast", "node_slow")})
+    for label in ("fast", "slow"):
+        runs[label] += (read_columns(folder / f"node_{label}.dat", 3),)
+    # the slow range loads the cf node more (its chain's switched capacitance behind the last stage), which
+    # the model carries as a current pole of the chain in that range
+    for label, current, column, guess in (("cf", 1, 1, (3.6e3, 0.9e-12, 1.6e4, 0.5e-9)),
+                                           ("arm", 2, 2, (3.7e3, 0.2e-12, 1.6e4, 0.5e-9))):
+        fit_runs = []
+        for rng, (time, icf, iarm, node) in runs.items():
+            voltage = np.interp(time, node[:, 0], node[:, column] - node[0, column])
+            fit_runs.append((time, (icf, iarm)[current - 1], voltage, label == "cf" and rng == "slow"))
+        # the cf comparator times the zero crossing; the arming one the crossing of the threshold
+        level = 0.0 if label == "cf" else -p["arm_xref"] / p["cmp_a1"]
+        values, extra, p[f"{label}_fit"] = node_pulse_fit(fit_runs, p["cmp_a1"], p["cmp_tau1"], guess, level)
+        p[f"{label}_rload"], p[f"{label}_cnode"], p[f"{label}_gint"], tau_s = values
+        p[f"{label}_tau_s1"] = p[f"{label}_tau_s2"] = tau_s
+        if extra is not None:
+            p["dly_tau_out_slow"] = extra
+
+    # restorer: saturated correction current, and the ramp rate after a small and a large step
+    slopes, limits = [], []
+    for step in (0.5, 2.0):
+        blr = read_columns(folder / f"blr_{step:g}.dat", 2)
+        time, icorr = blr[:, 0], blr[:, 1]
+        limits.append(abs(float(np.mean(icorr[time > 55e-9]))))
+        start = float(np.mean(icorr[(time > 15e-9) & (time < 20e-9)]))
+        moving = (time > 20.5e-9) & (np.abs(icorr - start) < 0.5 * abs(limits[-1] + abs(start)))
+        if moving.sum() < 5:
+            raise ModelError("blr: the correction current did not ramp after the step")
+        slopes.append(abs(float(np.polyfit(time[moving], icorr[moving], 1)[0])) * 1e-3)
+    p["cf_icmax"] = p["arm_icmax"] = float(np.mean(limits))
+    p["cf_srate"] = p["arm_srate"] = slew_fit(p["cf_gint"], (0.5, 2.0), slopes)
+
+    # latch: clock to output and the least output width
+    latch = read_results(logs["latch"], ["latch_clock", "latch_rise", "latch_fall"])
+    if not latch["latch_clock"] < latch["latch_rise"] < latch["latch_fall"]:
+        raise ModelError("latch: the output edges are out of order")
+    p["arm_tau_out"] = (latch["latch_rise"] - latch["latch_clock"]) / LN2_TWO_POLES
+    p["arm_thold"] = latch["latch_fall"] - latch["latch_rise"]
+    p["arm_tau_arm"] = 0.1e-9
+
+    # large pulses: the chain's output current at a large swing of the cf node is not what it gives into a
+    # held node, so each range's stage bias is set so that the model puts the cf crossing of a 370 mV
+    # pulse where the channel puts it
+    osdi = "".join(f"pre_osdi {ROOT / 'build' / 'model' / name}.osdi\n" for name in MODULES)
+    for rng, label, stop in ((0, "fast", 60e-9), (1, "slow", 90e-9)):
+        node = read_columns(folder / f"insitu_{label}.dat", 2)
+        target = lobe_crossing(node[:, 0], node[:, 1] - node[0, 1])
+
+        def crossing_of(ibias, rng=rng, label=label, stop=stop):
+            trial = dict(p, **{f"dly_ibias_{label}": ibias})
+            write_params(trial, folder / "trial_params.spice")
+            run_deck(folder, f"trial_{label}", MODEL_PULSE.format(
+                loads=f".control\n{osdi}.endc\n", header=header, params=folder / "trial_params.spice", root=ROOT,
+                vdd=f"{vdd:g}", dsel=f"{rng * vdd:g}", pulse=pulse_source(0.37, rng), stop=f"{stop:g}",
+                name=f"trial_{label}"))
+            model = read_columns(folder / f"trial_{label}.dat", 2)
+            return lobe_crossing(model[:, 0], model[:, 1] - model[0, 1])
+
+        p[f"dly_ibias_{label}"] = large_signal_bias(crossing_of, target, p[f"dly_ibias_{label}"])
+    return p
+
+
+def write_params(params, path):
+    lines = [f".param {name}={value:.6g}" for name, value in sorted(params.items())]
+    Path(path).write_text("* model parameters, written by model/characterise.py\n" + "\n".join(lines) + "\n")
+
+
+if __name__ == "__main__":
+    import sys
+    header, netlist, folder, vdd = sys.argv[1], sys.argv[2], sys.argv[3], float(sys.argv[4])
+    try:
+        params = characterise(header, netlist, folder, vdd)
+    except ModelError as error:
+        print(f"characterise: {error}", file=sys.stderr)
+        sys.exit(1)
+    write_params(params, Path(folder) / "model_params.spice")
+    for name, value in sorted(params.items()):
+        print(f"{name} = {value:.6g}")

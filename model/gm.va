@@ -1,0 +1,42 @@
+// cfd_gm: differential transconductor with three copies, each clipped and lowpassed
+// copy currents are carried as node voltages, 1 V per mA
+`include "disciplines.vams"
+
+module gibra_gm(inp, inn, d, u, a);
+  inout inp, inn, d, u, a;
+  electrical inp, inn, d, u, a;
+  electrical v1, va1;
+
+  parameter real gm = 0.5m;        // undelayed copy at zero input, A/V
+  parameter real gain_d = 2.0;     // delay copy against the undelayed copy
+  parameter real gain_a = 0.5;     // arming copy against the undelayed copy
+  parameter real ilim_d = 1m;      // clipping current of each copy
+  parameter real ilim_u = 0.5m;
+  parameter real ilim_a = 0.25m;
+  parameter real tau = 1n;         // mirror poles of the delay and undelayed copies
+  parameter real tau2 = 0.1n;
+  parameter real tau_a = 1n;       // mirror poles of the arming copy
+  parameter real tau2_a = 0.1n;
+  parameter real offset = 0;       // input-referred, V
+
+  real vin, id, iu, ia;
+
+  analog begin
+    // input through the second, faster pole of each mirror
+    I(v1) <+ V(v1) - (V(inp, inn) - offset);
+    I(v1) <+ ddt(tau2 * V(v1));
+    I(va1) <+ V(va1) - (V(inp, inn) - offset);
+    I(va1) <+ ddt(tau2_a * V(va1));
+    vin = V(v1);
+    id = ilim_d * tanh(gain_d * gm * vin / ilim_d);
+    iu = ilim_u * tanh(gm * vin / ilim_u);
+    ia = ilim_a * tanh(gain_a * gm * V(va1) / ilim_a);
+
+    I(d) <+ V(d) - 1e3 * id;
+    I(d) <+ ddt(tau * V(d));
+    I(u) <+ V(u) - 1e3 * iu;
+    I(u) <+ ddt(tau * V(u));
+    I(a) <+ V(a) - 1e3 * ia;
+    I(a) <+ ddt(tau_a * V(a));
+  end
+endmodule

@@ -27,8 +27,12 @@ pulse tails, and an arming latch with slow-rise-time reject gives the output.
                         ig (delta-V_GS over rppd), vref, threshold thp/thn
 ```
 
-cfd_delay is drawn (layout/cfd_delay.tcl, Magic) and every channel bench simulates its extraction.
-The other five cells are simulated as schematics.
+The channel has three views. The six leaf cells are xschem schematics, joined by spice/cfd_channel.spice.
+cfd_delay is also drawn (layout/cfd_delay.tcl, Magic), and every channel bench simulates its
+extraction; the other five cells are simulated as schematics. The Verilog-A model in model/ has one
+module a block and the subcircuit cfd_channel_model with the ports of cfd_channel. Its parameters are
+fitted at each corner from block runs of the transistor cells (model/characterise.py), and the model
+bench compares its output times with the transistors'. The datasheet is doc/datasheet.rst.
 
 ## Results
 
@@ -91,8 +95,7 @@ The plots below come from the walk benches of the same run at tt, and the layout
 
 ![cfd_delay as drawn by layout/cfd_delay.tcl, 1.88e5 um2 of cell area in the same run](doc/cfd_delay_layout.png)
 
-Rows marked open stand in signoff/pending with their reason. The Verilog-A model and the datasheet
-are not built yet.
+Rows marked open stand in signoff/pending with their reason.
 
 ## Commands
 
@@ -102,7 +105,9 @@ make check      # tests of the measurement code, then sign-off of every configur
 ```
 
 Both install the Python packages that the project imports (numpy, scipy, pytest, matplotlib) with pip
-first. `make sim BENCH=rate CORNER=ss_hot` runs one bench at one corner, `make plots` renews both plots in doc/,
+first. `make sim BENCH=rate CORNER=ss_hot` runs one bench at one corner, `make model` compiles the
+Verilog-A modules into build/model with OpenVAF, `make plots` renews the plots in doc/ from the runs
+that `make check` left,
 `make block CELL=cfd_cmp` runs one leaf cell on its own testbench at tt, and `make stimuli` rewrites the
 committed pulse stimuli from the command in their first line. `make layout` draws cfd_delay into
 build/layout, `make extract` extracts it and merges the parallel fingers of each device
@@ -118,14 +123,14 @@ doc/walk_mismatch.rst.
 ## Sign-off
 
 The project needs `signoff`, the installed sign-off command, besides ngspice, xschem, Magic, Netgen,
-KLayout and the IHP SG13G2 PDK under `$PDK_ROOT`. `make check` runs `signoff run` on each configuration in signoff/ and prints the
+KLayout, OpenVAF and the IHP SG13G2 PDK under `$PDK_ROOT`. `make check` runs `signoff run` on each configuration in signoff/ and prints the
 open items. The last line of a `signoff run` is its verdict, and only `SIGNOFF PASS` means signed off.
 `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending. CI fails on
 `SIGNOFF FAIL` or `SIGNOFF ERROR`.
 
 signoff/cfd.limits.toml is an equal copy of the locked limits, and signoff/cfd.toml adds the cells,
-benches, the project's own rows (threshold, mode change, overload, input noise) and two planted circuit
-faults. signoff/cfd_delay.toml signs off the drawn delay filter alone (DRC, LVS, extraction, its
+benches, the project's own rows (threshold, mode change, overload, input noise) and two planted
+circuit faults; the fault that must fail a model row is not planted yet (signoff/pending). signoff/cfd_delay.toml signs off the drawn delay filter alone (DRC, LVS, extraction, its
 stack margin, switch drive, subtraction and delay at five corners) with one planted layout fault.
 
 ## Layout of the project
@@ -135,11 +140,12 @@ stack margin, switch drive, subtraction and delay at five corners) with one plan
 | xschem | leaf schematics and symbols: cfd_bias, cfd_gm, cfd_delay, cfd_blr, cfd_cmp, cfd_arm |
 | spice | cfd_channel.spice, the channel above the leaves |
 | benches | sign-off decks, their measurement script cfdmeas.py, the stimulus generator and its committed output in stim/, block testbenches in block/, and the configurations of the make targets outside CI in sweeps/ |
+| model | Verilog-A modules of the blocks, cfd_channel_model, the characterisation and the model benches |
 | layout | the Magic script that draws cfd_delay |
 | scripts | netlisting, merging of extracted fingers, plotting, the table of walk over the mismatch samples and the sign-off loop of `make check` |
 | signoff | configuration, locked limits and the pending list |
-| tests | tests of the measurement code, the stimulus generator and the scripts, and planted faults in faults/ |
-| doc | design notes, the review table, the record of walk over the mismatch samples and the plots |
+| tests | tests of the measurement code, the model fits, the stimulus generator and the scripts, and planted faults in faults/ |
+| doc | datasheet, design notes, the review table, the records of walk over the mismatch samples and of pileup, and the plots |
 
 ## Ports of cfd_channel
 

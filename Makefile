@@ -10,7 +10,8 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 STIMULI := $(wildcard benches/stim/*.pwl)
 SIMDIR = build/signoff/cfd.sim.$(1)/spec/$(1)/tt
 
-.PHONY: all setup netlist layout extract layout-picture stimuli sim channel plots test signoff check block clean crossings walk-mismatch settle
+.PHONY: all setup netlist layout extract layout-picture stimuli sim channel plots test signoff check block clean crossings walk-mismatch settle \
+	pileup pileup-train
 
 all: check
 
@@ -109,3 +110,19 @@ settle:
 	  out=$$($(PYTHON) benches/cfdmeas.py --dir $$d settle benches/stim/$$r.pwl) || exit 1; \
 	  echo "$$r $$(basename $$d): $$(echo $$out)"; \
 	done
+
+# a 100 mv pulse 30 to 300 ns after a 370 mv one in each range, at tt (not in CI: about 25 minutes on two cores)
+pileup: netlist layout extract
+	signoff sim benches/sweeps/pileup.toml pileup_fast pileup_slow --corner tt -j 2 --out build/pileup; \
+	status=$$?; \
+	$(PYTHON) scripts/pileup_record.py pairs build/pileup/spec doc/pileup.rst doc/pileup_tt.png \
+	  "make pileup on commit $$(git describe --always --dirty)" || exit 1; \
+	exit $$status
+
+# a seeded 10 mc/s poisson train of lso pulses at tt (not in CI: about one hour of one core)
+pileup-train: netlist layout extract
+	signoff sim benches/sweeps/pileup.toml pileup_train --corner tt -j 1 --out build/pileup_train; \
+	status=$$?; \
+	$(PYTHON) scripts/pileup_record.py train build/pileup_train/spec doc/pileup.rst \
+	  "make pileup-train on commit $$(git describe --always --dirty)" || exit 1; \
+	exit $$status

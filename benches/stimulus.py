@@ -64,12 +64,31 @@ def dithered(nominal, seed, dither):
     return nominal + rng.uniform(0.0, dither, len(nominal))
 
 
+def poisson_train(count, rate, first, low, high, seed):
+    """seeded Poisson onsets from first on, with amplitudes uniform over [low, high]
+
+    Onsets are rounded to 0.1 ps and amplitudes to 10 uV, so that the header holds them exactly.
+    """
+    rng = np.random.default_rng(seed)
+    gaps = rng.exponential(1.0 / rate, count - 1)
+    onsets = np.round((first + np.concatenate([[0.0], np.cumsum(gaps)])) * 1e13) / 1e13
+    amplitudes = np.round(rng.uniform(low, high, count) * 1e5) / 1e5
+    return onsets, amplitudes
+
+
 def write_pwl(handle, name, plus, minus, times, values, header):
     for line in header:
         handle.write("* %s\n" % line)
     handle.write("%s %s %s pwl(\n" % (name, plus, minus))
+
+    # times keep 1 ps past 10 us too; a point that rounds onto the one before it is dropped
+    digits = max(6, int(np.floor(np.log10(times[-1]))) + 12) if times[-1] > 0 else 6
+    last = None
     for t, v in zip(times, values):
-        handle.write("+ %.6e %.6e\n" % (t, v))
+        stamp = "%.*e" % (digits, t)
+        if stamp != last:
+            handle.write("+ %s %.6e\n" % (stamp, v))
+        last = stamp
     handle.write("+ )\n")
 
 
@@ -82,6 +101,10 @@ def main(argv=None):
     parser.add_argument("--spacing-ns", type=float)
     parser.add_argument("--onsets-ns", help="comma list of onsets, in place of first and spacing")
     parser.add_argument("--stop-ns", type=float, help="end of the source (default: spacing after the last onset)")
+    parser.add_argument("--poisson-mhz", type=float, help="append a Poisson train of --count pulses at this rate")
+    parser.add_argument("--uniform-mv", help="low,high: amplitudes of the Poisson train, uniform between the two")
+    parser.add_argument("--train-first-ns", type=float, help="first onset of the Poisson train")
+    parser.add_argument("--train-count", type=int, help="pulses in the Poisson train")
     parser.add_argument("--seed", type=int, required=True)
     parser.add_argument("--dither-ns", type=float, default=0.5)
     parser.add_argument("--name", default="vpulse")
@@ -104,6 +127,21 @@ def main(argv=None):
         parser.error("need at least one pulse and amplitudes of zero or more")
     amplitudes = np.array([levels[i % len(levels)] for i in range(count)]) * 1e-3
     onsets = dithered(nominal, args.seed, args.dither_ns * 1e-9)
+
+    if args.poisson_mhz:
+        if not (args.onsets_ns and args.uniform_mv and args.train_first_ns and args.train_count):
+            parser.error("--poisson-mhz needs --onsets-ns, --uniform-mv, --train-first-ns and --train-count")
+        low, high = (float(x) * 1e-3 for x in args.uniform_mv.split(","))
+        if args.poisson_mhz <= 0 or args.train_count < 2 or not 0 <= low < high:
+            parser.error("the Poisson train needs a positive rate, two pulses or more and 0 <= low < high")
+        extra_onsets, extra_amplitudes = poisson_train(args.train_count, args.poisson_mhz * 1e6,
+                                                       args.train_first_ns * 1e-9, low, high, args.seed)
+        if extra_onsets[0] <= onsets[-1] or extra_onsets[-1] >= args.stop_ns * 1e-9:
+            parser.error("the Poisson train must start after the listed onsets and end before --stop-ns")
+        onsets = np.concatenate([onsets, extra_onsets])
+        amplitudes = np.concatenate([amplitudes, extra_amplitudes])
+    elif args.uniform_mv or args.train_first_ns or args.train_count:
+        parser.error("--uniform-mv, --train-first-ns and --train-count belong to --poisson-mhz")
     stop = (args.stop_ns * 1e-9) if args.stop_ns else onsets[-1] + args.spacing_ns * 1e-9
     times, values = train(onsets, amplitudes, args.shape, stop)
 
@@ -114,7 +152,7 @@ def main(argv=None):
         "shape %s, tau_decay %g ns, tau_pole %g ns" % (args.shape, SHAPES[args.shape]["tau_decay"] * 1e9,
                                                         SHAPES[args.shape]["tau_pole"] * 1e9),
         "onsets_ns " + " ".join("%.4f" % (t * 1e9) for t in onsets),
-        "amplitudes_mv " + " ".join("%g" % (a * 1e3) for a in amplitudes),
+        "amplitudes_mv " + " ".join("%.10g" % (a * 1e3) for a in amplitudes),
         "stop_ns %.4f" % (stop * 1e9),
     ]
     with open(args.output, "w") as handle:

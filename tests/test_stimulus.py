@@ -99,3 +99,51 @@ def test_committed_stimuli_equal_a_fresh_run(tmp_path):
         stimulus.main(words)
         committed = open(os.path.join(folder, name)).read().splitlines()[1:]
         assert fresh.read_text().splitlines()[1:] == committed, name
+
+
+def test_poisson_train_is_seeded_with_the_right_rate_and_range():
+    onsets, amplitudes = stimulus.poisson_train(4000, 10e6, 2e-6, 0.1, 0.37, 5)
+    again, _ = stimulus.poisson_train(4000, 10e6, 2e-6, 0.1, 0.37, 5)
+    other, _ = stimulus.poisson_train(4000, 10e6, 2e-6, 0.1, 0.37, 6)
+    assert np.array_equal(onsets, again) and not np.array_equal(onsets, other)
+    assert onsets[0] == 2e-6 and np.all(np.diff(onsets) > 0)
+    gaps = np.diff(onsets)
+    # exponential gaps: mean 100 ns, and about 1 - exp(-0.5) = 39 % of them under 50 ns
+    assert np.mean(gaps) == pytest.approx(100e-9, rel=0.05)
+    assert np.mean(gaps < 50e-9) == pytest.approx(0.393, abs=0.03)
+    assert amplitudes.min() >= 0.1 and amplitudes.max() <= 0.37
+    assert np.mean(amplitudes) == pytest.approx(0.235, abs=0.005)
+
+
+def test_poisson_header_holds_the_exact_pulses(tmp_path):
+    out = tmp_path / "x.pwl"
+    stimulus.main(["--shape", "lso", "--amplitudes-mv", "100,370", "--onsets-ns", "300,700", "--poisson-mhz", "10",
+                   "--train-count", "30", "--train-first-ns", "1100", "--uniform-mv", "100,370", "--stop-ns", "12000",
+                   "--seed", "3", "--output", str(out)])
+    lines = out.read_text().splitlines()
+    onsets = [float(x) for x in lines[2].split()[2:]]
+    amplitudes = [float(x) for x in lines[3].split()[2:]]
+    expected_onsets, expected_amplitudes = stimulus.poisson_train(30, 10e6, 1100e-9, 0.1, 0.37, 3)
+    assert len(onsets) == len(amplitudes) == 32
+    assert amplitudes[:2] == [100.0, 370.0]
+    assert np.allclose(np.array(onsets[2:]) * 1e-9, expected_onsets, rtol=0, atol=1e-17)
+    assert np.allclose(np.array(amplitudes[2:]) * 1e-3, expected_amplitudes, rtol=0, atol=1e-12)
+
+    # past 10 us the times keep 1 ps and still rise
+    times = [float(line.split()[1]) for line in lines if line.startswith("+ ") and len(line.split()) == 3]
+    assert np.all(np.diff(times) > 0)
+    late = [line.split()[1] for line in lines if line.startswith("+ 1.1")]
+    assert late and all(len(stamp.split("e")[0]) == len("1.1000000") for stamp in late)
+
+
+@pytest.mark.parametrize("bad", [
+    ["--train-count", "30", "--train-first-ns", "1100", "--uniform-mv", "100,370"],
+    ["--poisson-mhz", "10", "--train-count", "30", "--train-first-ns", "500", "--uniform-mv", "100,370"],
+    ["--poisson-mhz", "10", "--train-count", "30", "--train-first-ns", "1100", "--uniform-mv", "370,100"],
+    ["--poisson-mhz", "10", "--train-count", "30", "--train-first-ns", "1100"],
+    ["--poisson-mhz", "0.1", "--train-count", "30", "--train-first-ns", "1100", "--uniform-mv", "100,370"],
+])
+def test_poisson_arguments_are_checked(tmp_path, bad):
+    with pytest.raises(SystemExit):
+        stimulus.main(["--shape", "lso", "--amplitudes-mv", "100,370", "--onsets-ns", "300,700", "--stop-ns", "12000",
+                       "--seed", "3", "--output", str(tmp_path / "x.pwl")] + bad)

@@ -108,12 +108,14 @@ committed pulse stimuli from the command in their first line. `make layout` draw
 build/layout, `make extract` extracts it and merges the parallel fingers of each device
 (scripts/merge_parallel.py) into the netlist that the channel benches simulate, and `make
 layout-picture` renews doc/cfd_delay_layout.png. `make settle`, after `make check`, reads the walk
-runs and prints the lobes and settling time of the largest pulse through each restorer. Two longer
+runs and prints the lobes and settling time of the largest pulse through each restorer. Longer
 runs are make targets outside CI: `make crossings` runs the restorer loop, overload and threshold
 benches at six supply, temperature and passive combinations that the signed corners leave out
-(results in the design notes, section Corners and mismatch), and `make walk-mismatch` runs both
+(results in the design notes, section Corners and mismatch), `make walk-mismatch` runs both
 walk benches at the 30 mismatch samples of the offset row (about ten CPU-hours) and writes
-doc/walk_mismatch.rst.
+doc/walk_mismatch.rst, and `make pileup` (pulse pairs in both ranges, about 25 minutes on two cores)
+and `make pileup-train` (a 10 Mc/s Poisson train, about one CPU-hour) fill in doc/pileup.rst and
+doc/pileup_tt.png.
 
 ## Sign-off
 

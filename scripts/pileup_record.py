@@ -112,9 +112,9 @@ def pairs(spec_dir, record, plot, label):
     lines.append("Isolated 100 mV pulse: %.3f ns (fast range) and %.3f ns (slow range) from onset to the rising "
                  "edge of out." % (runs["pileup_fast"][0]["delay_isolated_ns"],
                                    runs["pileup_slow"][0]["delay_isolated_ns"]))
-    late = ["%s %s ps" % (name.split(",")[0], cell(runs[bench][0].get("late_shift_1_ps"), "%+.1f"))
-            for bench, name in RANGES]
-    lines += ["The last isolated pulse of each run, one gap after the last pair, reads %s and %s." % tuple(late), ""]
+    late = tuple(cell(runs[bench][0].get("late_shift_1_ps"), "%+.1f ps") for bench, _ in RANGES)
+    lines += ["The last isolated pulse of each run, one gap after the last pair, is shifted by %s (fast range) "
+              "and %s (slow range)." % late, ""]
     lines += [".. list-table::", "   :header-rows: 1", "",
               "   * - Separation (ns)", "     - Fast shift (ps)", "     - Fast outputs", "     - Fast CF offset (mV)",
               "     - Slow shift (ps)", "     - Slow outputs", "     - Slow CF offset (mV)"]

@@ -48,8 +48,16 @@ def outputs_in(rises, start, end):
     return [r for r in rises if start <= r < end]
 
 
-def pair_figures(time, out, cf, onsets, amplitudes, stop, level, threshold):
-    """figures of a pair run: errors, the isolated delay, and shift, outputs and CF offset per separation"""
+def arm_peak(time, armd, start, end):
+    """largest arming signal in [start, end); arming is asserted above zero"""
+    inside = (time >= start) & (time < end)
+    if not np.any(inside):
+        raise MeasureError("no samples in the arming window")
+    return float(np.max(armd[inside]))
+
+
+def pair_figures(time, out, cf, armd, onsets, amplitudes, stop, level, threshold, arm_window=40e-9):
+    """figures of a pair run: errors, the isolated delay, and per separation the shift, outputs, CF offset and arming peak"""
     reference, pairs, late = pair_roles(amplitudes)
     errors, delays = cfdmeas.count_errors(time, out, onsets, amplitudes, stop, level, threshold)
     rises = [r for r, _ in cfdmeas.output_pulses(time, out, level)]
@@ -61,8 +69,12 @@ def pair_figures(time, out, cf, onsets, amplitudes, stop, level, threshold):
     def cf_before(i):
         return cfdmeas.baseline(time, cf, onsets[i] - 6e-9, onsets[i] - 1e-9)
 
+    def arm_after(i):
+        return arm_peak(time, armd, onsets[i], min(onsets[i] + arm_window, spans[i][1])) * 1e3
+
     cf_reference = cf_before(reference)
-    figures = [("errors", errors, "%d"), ("delay_isolated_ns", isolated * 1e9, "%.4f")]
+    figures = [("errors", errors, "%d"), ("delay_isolated_ns", isolated * 1e9, "%.4f"),
+               ("arm_peak_isolated_mv", arm_after(reference), "%.2f")]
     seen = set()
     for large, probe in sorted(pairs, key=lambda p: onsets[p[1]] - onsets[p[0]]):
         separation = int(round((onsets[probe] - onsets[large]) * 1e9))
@@ -72,6 +84,7 @@ def pair_figures(time, out, cf, onsets, amplitudes, stop, level, threshold):
         figures.append(("outputs_%dns" % separation, len(outputs_in(rises, *spans[probe])), "%d"))
         figures.append(("large_outputs_%dns" % separation, len(outputs_in(rises, *spans[large])), "%d"))
         figures.append(("cf_before_%dns_mv" % separation, (cf_before(probe) - cf_reference) * 1e3, "%.3f"))
+        figures.append(("arm_peak_%dns_mv" % separation, arm_after(probe), "%.2f"))
         if probe in delays:
             figures.append(("shift_%dns_ps" % separation, (delays[probe] - isolated) * 1e12, "%.1f"))
     for k, i in enumerate(late, 1):
@@ -148,10 +161,10 @@ def write_pulse_table(path, onsets, amplitudes, errors, expected, previous):
 
 
 def command_pairs(args):
-    table = cfdmeas.read_table(os.path.join(args.dir, "pileup.dat"), ["time", "out", "cf"])
+    table = cfdmeas.read_table(os.path.join(args.dir, "pileup.dat"), ["time", "out", "cf", "armd"])
     onsets, amplitudes, stop = cfdmeas.read_stimulus(args.stimulus)
-    figures = pair_figures(table["time"], table["out"], table["cf"], onsets, amplitudes, stop, args.vdd / 2.0,
-                           args.threshold)
+    figures = pair_figures(table["time"], table["out"], table["cf"], table["armd"], onsets, amplitudes, stop,
+                           args.vdd / 2.0, args.threshold)
     for name, value, fmt in figures:
         cfdmeas.emit(name, value, fmt)
     return 0

@@ -25,10 +25,12 @@ One more isolated 100 mV pulse follows the last pair after the same gap, and its
 gap leaves of the earlier pairs. Onsets carry a seeded dither below 0.5 ns (stimuli pileup_fast.pwl
 and pileup_slow.pwl, seeds 31 and 32).
 
-For each pair the table gives the shift of the 100 mV pulse's delay against the first isolated pulse
+For each pair the tables give the shift of the 100 mV pulse's delay against the first isolated pulse
 of the same run (positive when later), the number of outputs from its onset to the next onset (a
-shift is given only where there is exactly one), and the CF offset, which is the mean of cfp - cfn
-from 6 to 1 ns before its onset less the same mean before the isolated pulse.
+shift is given only where there is exactly one), the CF offset and the arming peak. The CF offset is
+the mean of cfp - cfn from 6 to 1 ns before the onset less the same mean before the isolated pulse.
+The arming peak is the largest armp - armn in the 40 ns after the onset. The arming restorer holds
+that signal at minus the threshold, so the pulse arms the channel only where the peak is positive.
 
 Run by ``make pileup``, which calls
 ``signoff sim benches/sweeps/pileup.toml pileup_fast pileup_slow --corner tt --out build/pileup``

@@ -56,7 +56,7 @@ def run_minutes(folder, data):
 
 
 def pair_rows(figures):
-    """(separation ns, outputs, shift ps or None, cf offset mV) in rising separation"""
+    """(separation ns, outputs, shift ps or None, cf offset mV, arming peak mV) in rising separation"""
     separations = sorted(int(m.group(1)) for m in (re.match(r"outputs_(\d+)ns$", n) for n in figures) if m)
     if not separations:
         raise RecordError("no pair figures")
@@ -65,12 +65,13 @@ def pair_rows(figures):
         try:
             outputs = int(figures["outputs_%dns" % separation])
             cf = figures["cf_before_%dns_mv" % separation]
+            arm = figures["arm_peak_%dns_mv" % separation]
         except KeyError as error:
             raise RecordError("figure %s is missing" % error)
         shift = figures.get("shift_%dns_ps" % separation)
         if (shift is None) != (outputs != 1):
             raise RecordError("the shift at %d ns does not match its output count" % separation)
-        rows.append((separation, outputs, shift, cf))
+        rows.append((separation, outputs, shift, cf, arm))
     return rows
 
 
@@ -109,26 +110,28 @@ def pairs(spec_dir, record, plot, label):
 
     lines = ["Run: %s, at tt (3.3 V, 27 C). Simulated in %.0f min (fast) and %.0f min (slow) of one core each." % (
         label, runs["pileup_fast"][2], runs["pileup_slow"][2]), ""]
-    lines.append("Isolated 100 mV pulse: %.3f ns (fast range) and %.3f ns (slow range) from onset to the rising "
-                 "edge of out." % (runs["pileup_fast"][0]["delay_isolated_ns"],
-                                   runs["pileup_slow"][0]["delay_isolated_ns"]))
-    late = tuple(cell(runs[bench][0].get("late_shift_1_ps"), "%+.1f ps") for bench, _ in RANGES)
-    lines += ["The last isolated pulse of each run, one gap after the last pair, is shifted by %s (fast range) "
-              "and %s (slow range)." % late, ""]
-    lines += [".. list-table::", "   :header-rows: 1", "",
-              "   * - Separation (ns)", "     - Fast shift (ps)", "     - Fast outputs", "     - Fast CF offset (mV)",
-              "     - Slow shift (ps)", "     - Slow outputs", "     - Slow CF offset (mV)"]
-    for k, separation in enumerate(separations):
-        lines.append("   * - %d" % separation)
-        for bench, _ in RANGES:
-            _, outputs, shift, cf = runs[bench][1][k]
-            lines += ["     - %s" % cell(shift, "%+.1f"), "     - %d" % outputs, "     - %+.2f" % cf]
+    for bench, name in RANGES:
+        figures, rows, _ = runs[bench]
+        if "arm_peak_isolated_mv" not in figures:
+            raise RecordError("%s has no arming peak of the isolated pulse" % bench)
+        title = name[0].upper() + name[1:]
+        lines += [title, "~" * len(title), "",
+                  "Isolated 100 mV pulse: delay %.3f ns, arming peak %.1f mV. The last isolated pulse, one gap after "
+                  "the last pair, is shifted by %s." % (figures["delay_isolated_ns"], figures["arm_peak_isolated_mv"],
+                                                        cell(figures.get("late_shift_1_ps"), "%+.1f ps")), "",
+                  ".. list-table::", "   :header-rows: 1", "",
+                  "   * - Separation (ns)", "     - Shift (ps)", "     - Outputs", "     - CF offset (mV)",
+                  "     - Arming peak (mV)"]
+        for separation, outputs, shift, cf, arm in rows:
+            lines += ["   * - %d" % separation, "     - %s" % cell(shift, "%+.1f"), "     - %d" % outputs,
+                      "     - %+.2f" % cf, "     - %+.1f" % arm]
+        lines.append("")
     text = replaced(record, "pairs", lines)
 
     figure, axis = plt.subplots(figsize=(5.5, 3.2))
     for (bench, name), marker in zip(RANGES, ("o-", "s-")):
-        timed = [(s, shift) for s, _, shift, _ in runs[bench][1] if shift is not None]
-        lost = [s for s, _, shift, _ in runs[bench][1] if shift is None]
+        timed = [(s, shift) for s, _, shift, _, _ in runs[bench][1] if shift is not None]
+        lost = [s for s, _, shift, _, _ in runs[bench][1] if shift is None]
         if timed:
             axis.plot(*zip(*timed), marker, label=name, markersize=4)
         if lost:

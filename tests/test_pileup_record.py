@@ -20,9 +20,10 @@ def make_run(root, bench, figures, minutes=10.0, csv=None):
 
 
 def pair_figures(shift_30, shift_100, late):
-    figures = {"errors": 0 if shift_30 is not None else 1, "delay_isolated_ns": 16.8,
-               "outputs_30ns": 1 if shift_30 is not None else 0, "cf_before_30ns_mv": -20.0,
-               "outputs_100ns": 1, "cf_before_100ns_mv": -2.5, "shift_100ns_ps": shift_100, "late_shift_1_ps": late}
+    figures = {"errors": 0 if shift_30 is not None else 1, "delay_isolated_ns": 16.8, "arm_peak_isolated_mv": 38.6,
+               "outputs_30ns": 1 if shift_30 is not None else 0, "cf_before_30ns_mv": -20.0, "arm_peak_30ns_mv": -9.8,
+               "outputs_100ns": 1, "cf_before_100ns_mv": -2.5, "arm_peak_100ns_mv": 30.5, "shift_100ns_ps": shift_100,
+               "late_shift_1_ps": late}
     if shift_30 is not None:
         figures["shift_30ns_ps"] = shift_30
     return figures
@@ -38,12 +39,16 @@ def test_pair_table_and_plot(tmp_path):
     text = record.read_text()
     assert "old" not in text and text.endswith(".. end train\n") and "text" in text
     assert "10 min (fast) and 11 min (slow)" in text
-    assert "-4.0 ps (fast range) and +7.0 ps (slow range)" in text
-    rows = text.split("   * - 30\n")[1].split("   * - 100\n")
-    cells = [line[len("     - "):] for line in rows[0].splitlines()]
-    assert cells == ["-", "0", "-20.00", "+1700.0", "1", "-20.00"]
-    cells = [line[len("     - "):] for line in rows[1].splitlines()[:6]]
-    assert cells == ["+950.0", "1", "-2.50", "-80.0", "1", "-2.50"]
+    fast, slow = text.split("Fast range, LSO\n")[1].split("Slow range, BGO\n")
+    assert "shifted by -4.0 ps" in fast and "shifted by +7.0 ps" in slow
+
+    def cells(part, separation):
+        block = part.split("   * - %d\n" % separation)[1]
+        return [line[len("     - "):] for line in block.splitlines()[:4]]
+    assert cells(fast, 30) == ["-", "0", "-20.00", "-9.8"]
+    assert cells(fast, 100) == ["+950.0", "1", "-2.50", "+30.5"]
+    assert cells(slow, 30) == ["+1700.0", "1", "-20.00", "-9.8"]
+    assert cells(slow, 100) == ["-80.0", "1", "-2.50", "+30.5"]
     assert plot.stat().st_size > 1000
 
 

@@ -57,15 +57,21 @@ def pair_waveforms(onsets, probe_delays, missing=()):
     time = np.arange(0.0, 2e-6, 10e-12)
     rises = [onset + delay for k, (onset, delay) in enumerate(zip(onsets, probe_delays)) if k not in missing]
     cf = np.zeros_like(time)
-    return time, square_pulses(time, rises), cf
+    armd = np.full_like(time, -0.02)
+    return time, square_pulses(time, rises), cf, armd
 
 
 def test_pair_shifts_from_known_delays():
     onsets, amplitudes, stop = cfdmeas.read_stimulus(case("pileup_pairs.pwl"))
     delays = [16.80e-9, 16.70e-9, 17.05e-9, 16.70e-9, 16.76e-9, 16.805e-9]
-    time, out, cf = pair_waveforms(onsets, delays)
+    time, out, cf, armd = pair_waveforms(onsets, delays)
     cf[(time >= onsets[2] - 10e-9) & (time < onsets[2])] = 2e-3
-    figures = {n: v for n, v, _ in pileupmeas.pair_figures(time, out, cf, onsets, amplitudes, stop, VDD / 2, 30.0)}
+    armd[(time >= onsets[0] + 10e-9) & (time < onsets[0] + 14e-9)] = 0.0386
+    # an arming bump before the probe's onset and one past its 40 ns window are not its own
+    armd[(time >= onsets[2] - 5e-9) & (time < onsets[2])] = 0.1
+    armd[(time >= onsets[2] + 41e-9) & (time < onsets[2] + 45e-9)] = 0.1
+    armd[(time >= onsets[2] + 12e-9) & (time < onsets[2] + 13e-9)] = -0.0098
+    figures = {n: v for n, v, _ in pileupmeas.pair_figures(time, out, cf, armd, onsets, amplitudes, stop, VDD / 2, 30.0)}
     assert figures["errors"] == 0
     assert figures["delay_isolated_ns"] == pytest.approx(16.80, abs=0.001)
     # a later probe reads positive, an earlier one negative
@@ -75,6 +81,9 @@ def test_pair_shifts_from_known_delays():
     assert figures["outputs_30ns"] == 1 and figures["large_outputs_100ns"] == 1
     assert figures["cf_before_30ns_mv"] == pytest.approx(2.0, abs=1e-6)
     assert figures["cf_before_100ns_mv"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["arm_peak_isolated_mv"] == pytest.approx(38.6, abs=1e-6)
+    assert figures["arm_peak_30ns_mv"] == pytest.approx(-9.8, abs=1e-6)
+    assert figures["arm_peak_100ns_mv"] == pytest.approx(-20.0, abs=1e-6)
 
 
 def test_pair_order_in_time_does_not_matter():
@@ -82,8 +91,8 @@ def test_pair_order_in_time_does_not_matter():
     onsets = np.array([300e-9, 700e-9, 800e-9, 1130e-9, 1160e-9])
     amplitudes = np.array([0.1, 0.37, 0.1, 0.37, 0.1])
     delays = [16.80e-9, 16.70e-9, 16.76e-9, 16.70e-9, 17.05e-9]
-    time, out, cf = pair_waveforms(onsets, delays)
-    figures = {n: v for n, v, _ in pileupmeas.pair_figures(time, out, cf, onsets, amplitudes, 1.6e-6, VDD / 2, 30.0)}
+    time, out, cf, armd = pair_waveforms(onsets, delays)
+    figures = {n: v for n, v, _ in pileupmeas.pair_figures(time, out, cf, armd, onsets, amplitudes, 1.6e-6, VDD / 2, 30.0)}
     assert figures["shift_30ns_ps"] == pytest.approx(250.0, abs=1.0)
     assert figures["shift_100ns_ps"] == pytest.approx(-40.0, abs=1.0)
 
@@ -91,8 +100,8 @@ def test_pair_order_in_time_does_not_matter():
 def test_lost_probe_has_no_shift_and_counts():
     onsets, amplitudes, stop = cfdmeas.read_stimulus(case("pileup_pairs.pwl"))
     delays = [16.80e-9, 16.70e-9, 17.05e-9, 16.70e-9, 16.76e-9, 16.805e-9]
-    time, out, cf = pair_waveforms(onsets, delays, missing=(2,))
-    figures = {n: v for n, v, _ in pileupmeas.pair_figures(time, out, cf, onsets, amplitudes, stop, VDD / 2, 30.0)}
+    time, out, cf, armd = pair_waveforms(onsets, delays, missing=(2,))
+    figures = {n: v for n, v, _ in pileupmeas.pair_figures(time, out, cf, armd, onsets, amplitudes, stop, VDD / 2, 30.0)}
     assert figures["errors"] == 1
     assert figures["outputs_30ns"] == 0
     assert "shift_30ns_ps" not in figures
@@ -101,16 +110,18 @@ def test_lost_probe_has_no_shift_and_counts():
 
 def test_lost_reference_fails():
     onsets, amplitudes, stop = cfdmeas.read_stimulus(case("pileup_pairs.pwl"))
-    time, out, cf = pair_waveforms(onsets, [16.8e-9] * 6, missing=(0,))
+    time, out, cf, armd = pair_waveforms(onsets, [16.8e-9] * 6, missing=(0,))
     with pytest.raises(MeasureError):
-        pileupmeas.pair_figures(time, out, cf, onsets, amplitudes, stop, VDD / 2, 30.0)
+        pileupmeas.pair_figures(time, out, cf, armd, onsets, amplitudes, stop, VDD / 2, 30.0)
 
 
 def test_pairs_command_fails_on_missing_data_and_garbled_stimulus(tmp_path, capsys):
     assert pileupmeas.main(["--dir", str(tmp_path), "pairs", case("pileup_pairs.pwl")]) == 1
     onsets, _, _ = cfdmeas.read_stimulus(case("pileup_pairs.pwl"))
-    time, out, cf = pair_waveforms(onsets, [16.8e-9] * 6)
+    time, out, cf, armd = pair_waveforms(onsets, [16.8e-9] * 6)
     write_table(tmp_path / "pileup.dat", ["time", "out", "cf"], [time[::10], out[::10], cf[::10]])
+    assert pileupmeas.main(["--dir", str(tmp_path), "pairs", case("pileup_pairs.pwl")]) == 1
+    write_table(tmp_path / "pileup.dat", ["time", "out", "cf", "armd"], [time[::10], out[::10], cf[::10], armd[::10]])
     assert pileupmeas.main(["--dir", str(tmp_path), "pairs", case("pileup_pairs_no_probe.pwl")]) == 1
     assert pileupmeas.main(["--dir", str(tmp_path), "pairs", case("pileup_train_garbled.pwl")]) == 1
     assert capsys.readouterr().out == ""

@@ -38,10 +38,145 @@ and then scripts/pileup_record.py to fill in the table and draw the plot.
 
 .. begin pairs
 
+Run: make pileup on commit 448ec68, at tt (3.3 V, 27 C). Simulated in 9 min (fast) and 11 min (slow) of one core each.
+
+Fast range, LSO
+~~~~~~~~~~~~~~~
+
+Isolated 100 mV pulse: delay 16.800 ns, arming peak 38.6 mV. The last isolated pulse, one gap after the last pair, is shifted by -4.4 ps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Separation (ns)
+     - Shift (ps)
+     - Outputs
+     - CF offset (mV)
+     - Arming peak (mV)
+   * - 30
+     - -
+     - 0
+     - +372.09
+     - -9.8
+   * - 40
+     - -
+     - 0
+     - +33.90
+     - -0.6
+   * - 60
+     - +2954.4
+     - 1
+     - -153.14
+     - +16.4
+   * - 80
+     - +1524.7
+     - 1
+     - -50.95
+     - +25.4
+   * - 100
+     - +972.1
+     - 1
+     - -26.31
+     - +30.5
+   * - 150
+     - +290.0
+     - 1
+     - -7.66
+     - +36.2
+   * - 200
+     - +78.7
+     - 1
+     - -2.19
+     - +37.9
+   * - 300
+     - +1.0
+     - 1
+     - -0.18
+     - +38.5
+
+Slow range, BGO
+~~~~~~~~~~~~~~~
+
+Isolated 100 mV pulse: delay 24.065 ns, arming peak 24.8 mV. The last isolated pulse, one gap after the last pair, is shifted by +7.6 ps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Separation (ns)
+     - Shift (ps)
+     - Outputs
+     - CF offset (mV)
+     - Arming peak (mV)
+   * - 30
+     - -
+     - 0
+     - +215.23
+     - +57.2
+   * - 40
+     - -
+     - 0
+     - +294.54
+     - +13.9
+   * - 60
+     - +1720.9
+     - 1
+     - +73.03
+     - +13.2
+   * - 80
+     - +7231.7
+     - 1
+     - +26.53
+     - +14.8
+   * - 100
+     - +10326.5
+     - 1
+     - -11.39
+     - +15.9
+   * - 150
+     - +2727.8
+     - 1
+     - -60.87
+     - +17.6
+   * - 200
+     - +1990.9
+     - 1
+     - -12.46
+     - +18.8
+   * - 300
+     - +1181.6
+     - 1
+     - -8.55
+     - +20.7
+
+
 .. end pairs
 
 .. image:: pileup_tt.png
    :alt: delay shift of a 100 mV pulse against the time since a 370 mV pulse, both ranges
+
+Every 370 mV pulse gave exactly one output, and the last isolated pulse of each run shows that the
+gaps leave less than 10 ps of the earlier pairs.
+
+In the fast range the 100 mV pulse is lost at 30 and 40 ns. It rides on the arming undershoot of the
+370 mV pulse, and its arming signal stays below zero, so the channel is never armed. From 60 ns on it
+is timed late by the CF offset at its onset divided by the slope of its own crossing, about 30 to
+38 ps per mV from 80 to 200 ns. The offset is what a first-order restorer of time constant tau
+leaves of the 40 ns tail, -tau/(40 ns - tau) of the CF tail. The 79 ps at 200 ns agrees with the
+overload deck run with a 370 mV pulse 200 ns ahead, which gave 81.5 ps (Design notes, section
+Restorer, Recovery after an over-range pulse).
+
+In the slow range the 300 ns BGO tail keeps the CF baseline moving over every separation. At 30 ns
+the output of the 370 mV pulse is still high (the arming peak in that row is the large pulse's own),
+and at 40 ns the CF signal does not cross zero while armed. From 60 to 300 ns the pulse is timed
+1.2 to 10.3 ns late, the worst at 100 ns, where the CF crossing comes about 10 ns late but still
+after arming, so the slow-rise-time reject passes it. Outputs this late make false coincidences,
+and a BGO pulse needs more than 300 ns after a full-scale one to be timed within 1 ns.
+
+The CF restorer runs with a time constant of about 10.9 ns in the channel against the 8 ns
++/- 25 % of its allocation, because the CF summing nodes carry 0.83 pF a side against 0.35 pF.
+Bringing the loop back to 8 ns would cut the tail's undershoot from about 0.37 to 0.25 of the CF tail
+in the fast range (0.038 to 0.027 in the slow range), and so every timed shift above by a quarter to
+a third. This is an estimate from that ratio and has not been simulated.
 
 Poisson train
 -------------

@@ -49,9 +49,22 @@ def sample_times(onsets, stop, tau_pole, tau_decay):
     return times[(times >= 0.0) & (times <= stop)]
 
 
-def train(onsets, amplitudes, shape, stop):
+def thinned(times, least):
+    """times with every point closer than least to the one kept before it dropped"""
+    kept = [times[0]]
+    for t in times[1:]:
+        if t - kept[-1] >= least:
+            kept.append(t)
+    if kept[-1] != times[-1]:
+        kept[-1] = times[-1]
+    return np.array(kept)
+
+
+def train(onsets, amplitudes, shape, stop, least=0.0):
     tau_decay, tau_pole = SHAPES[shape]["tau_decay"], SHAPES[shape]["tau_pole"]
     times = sample_times(onsets, stop, tau_pole, tau_decay)
+    if least > 0:
+        times = thinned(times, least)
     values = np.zeros_like(times)
     for onset, amplitude in zip(onsets, amplitudes):
         values += pulse(times - onset, amplitude, tau_decay, tau_pole)
@@ -105,6 +118,8 @@ def main(argv=None):
     parser.add_argument("--uniform-mv", help="low,high: amplitudes of the Poisson train, uniform between the two")
     parser.add_argument("--train-first-ns", type=float, help="first onset of the Poisson train")
     parser.add_argument("--train-count", type=int, help="pulses in the Poisson train")
+    parser.add_argument("--min-step-ps", type=float, default=0.0,
+                        help="drop sample points closer than this to the one before (dense trains)")
     parser.add_argument("--seed", type=int, required=True)
     parser.add_argument("--dither-ns", type=float, default=0.5)
     parser.add_argument("--name", default="vpulse")
@@ -143,7 +158,7 @@ def main(argv=None):
     elif args.uniform_mv or args.train_first_ns or args.train_count:
         parser.error("--uniform-mv, --train-first-ns and --train-count belong to --poisson-mhz")
     stop = (args.stop_ns * 1e-9) if args.stop_ns else onsets[-1] + args.spacing_ns * 1e-9
-    times, values = train(onsets, amplitudes, args.shape, stop)
+    times, values = train(onsets, amplitudes, args.shape, stop, args.min_step_ps * 1e-12)
 
     plus, minus = args.nodes.split()
     command = "benches/stimulus.py " + shlex.join(sys.argv[1:] if argv is None else argv)

@@ -181,9 +181,9 @@ a third. This is an estimate from that ratio and has not been simulated.
 Poisson train
 -------------
 
-benches/pileup_train.sp runs the fast range on a train of 280 LSO pulses at a Poisson rate of 10 Mc/s
-from 1.9 us to 28.7 us, with amplitudes drawn uniformly from 100 to 370 mV (stimulus
-pileup_train.pwl, seed 33, 29.1 us in all). Four isolated pulses of 100, 150, 220 and 370 mV, 400 ns
+benches/pileup_train.sp runs the fast range on a train of 180 LSO pulses at a Poisson rate of 10 Mc/s
+from 1.45 us to 18.7 us, with amplitudes drawn uniformly from 100 to 370 mV (stimulus
+pileup_train.pwl, seed 33, 19.1 us in all). Four isolated pulses of 100, 150, 220 and 370 mV, 300 ns
 apart, lead the train and give the isolated delay, taken linear in amplitude between them. Each output
 of the train is assigned to the pulse whose expected edge (onset plus isolated delay at its amplitude)
 lies nearest. A pulse with no output is lost, and one whose output lies more than 200 ps from its

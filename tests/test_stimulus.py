@@ -147,3 +147,16 @@ def test_poisson_arguments_are_checked(tmp_path, bad):
     with pytest.raises(SystemExit):
         stimulus.main(["--shape", "lso", "--amplitudes-mv", "100,370", "--onsets-ns", "300,700", "--stop-ns", "12000",
                        "--seed", "3", "--output", str(tmp_path / "x.pwl")] + bad)
+
+
+def test_thinning_keeps_the_ends_and_drops_close_points():
+    times = np.array([0.0, 5e-12, 15e-12, 30e-12, 45e-12, 100e-12])
+    assert np.allclose(stimulus.thinned(times, 20e-12), [0.0, 30e-12, 100e-12], rtol=0, atol=1e-18)
+    assert np.array_equal(stimulus.thinned(times, 0.0), times)
+    onsets = np.array([100e-9, 100.3e-9])
+    dense, _ = stimulus.train(onsets, np.array([0.1, 0.2]), "lso", 400e-9)
+    sparse, values = stimulus.train(onsets, np.array([0.1, 0.2]), "lso", 400e-9, least=20e-12)
+    assert np.min(np.diff(dense)) < 20e-12 <= np.min(np.diff(sparse)) + 1e-18
+    # the points kept carry the exact sum of both pulses
+    exact = stimulus.pulse(sparse - 100e-9, 0.1, 40e-9, 2.5e-9) + stimulus.pulse(sparse - 100.3e-9, 0.2, 40e-9, 2.5e-9)
+    assert np.allclose(values, exact, rtol=0, atol=1e-12)

@@ -25,7 +25,7 @@ class RecordError(Exception):
     pass
 
 
-def read_figures(folder):
+def read_figures(folder, needed):
     path = os.path.join(folder, "post.log")
     if not os.path.isfile(path):
         raise RecordError("missing %s" % path)
@@ -42,8 +42,8 @@ def read_figures(folder):
             if not math.isfinite(value):
                 raise RecordError("%s: %s is not finite" % (path, match.group(1)))
             figures[match.group(1)] = value
-    if "errors" not in figures:
-        raise RecordError("%s holds no figures" % path)
+    if needed not in figures:
+        raise RecordError("%s holds no %s figure" % (path, needed))
     return figures
 
 
@@ -100,9 +100,7 @@ def pairs(spec_dir, record, plot, label):
     runs = {}
     for bench, _ in RANGES:
         folder = os.path.join(spec_dir, bench, "tt")
-        figures = read_figures(folder)
-        if "delay_isolated_ns" not in figures:
-            raise RecordError("%s has no isolated delay" % folder)
+        figures = read_figures(folder, "delay_isolated_ns")
         runs[bench] = (figures, pair_rows(figures), run_minutes(folder, "pileup.dat"))
     separations = [r[0] for r in runs["pileup_fast"][1]]
     if separations != [r[0] for r in runs["pileup_slow"][1]]:
@@ -152,28 +150,36 @@ def pairs(spec_dir, record, plot, label):
     write(record, text)
 
 
+GAP_BINS_NS = (0.0, 20.0, 50.0, 100.0, 200.0, math.inf)
+
+
 def pulse_gaps(path, count):
-    """longest time from the pulse before, over the lost pulses and over the mistimed ones"""
+    """longest time from the pulse before over the lost and over the mistimed pulses, and the count of
+    timed, mistimed and lost pulses in each bin of that time"""
     if not os.path.isfile(path):
         raise RecordError("missing %s" % path)
-    lost, mistimed = [], []
     with open(path) as handle:
         if handle.readline().strip() != "onset_ns,amplitude_mv,gap_ns,expected_ns,error_ps":
             raise RecordError("%s has another header" % path)
         rows = [line.rstrip("\n").split(",") for line in handle if line.strip()]
     if len(rows) != count or any(len(r) != 5 for r in rows):
         raise RecordError("%s holds %d rows for %d pulses" % (path, len(rows), count))
-    for _, _, gap, _, error in rows:
-        if error == "":
-            lost.append(float(gap))
-        elif abs(float(error)) > 200.0:
-            mistimed.append(float(gap))
-    return {"lost": max(lost) if lost else None, "mistimed": max(mistimed) if mistimed else None}
+    lost, mistimed = [], []
+    bins = [[0, 0, 0] for _ in GAP_BINS_NS[1:]]
+    try:
+        for _, _, gap, _, error in rows:
+            gap = float(gap)
+            kind = 2 if error == "" else (1 if abs(float(error)) > 200.0 else 0)
+            (lost if kind == 2 else mistimed if kind == 1 else []).append(gap)
+            bins[next(k for k in range(len(bins)) if gap < GAP_BINS_NS[k + 1])][kind] += 1
+    except (ValueError, StopIteration):
+        raise RecordError("%s holds a garbled row" % path)
+    return {"lost": max(lost) if lost else None, "mistimed": max(mistimed) if mistimed else None, "bins": bins}
 
 
 def train(spec_dir, record, label):
     folder = os.path.join(spec_dir, "pileup_train", "tt")
-    figures = read_figures(folder)
+    figures = read_figures(folder, "pulses")
     needed = ["pulses", "lost", "mistimed", "extra_outputs", "short_outputs", "lost_pct", "mistimed_pct"]
     missing = [n for n in needed + ["delay_%dmv_ns" % a for a in (100, 150, 220, 370)] if n not in figures]
     if missing:
@@ -196,6 +202,15 @@ def train(spec_dir, record, label):
              "%s ns" % ", ".join("%.3f" % figures["delay_%dmv_ns" % a] for a in (100, 150, 220, 370)))]
     for name, value in rows:
         lines += ["   * - %s" % name, "     - %s" % value]
+    lines += ["", "The same pulses by the time since the pulse before them:", "",
+              ".. list-table::", "   :header-rows: 1", "",
+              "   * - Time since the pulse before (ns)", "     - Pulses", "     - Timed within 200 ps",
+              "     - Mistimed", "     - Lost"]
+    for k, (timed, late, gone) in enumerate(gaps["bins"]):
+        low, high = GAP_BINS_NS[k], GAP_BINS_NS[k + 1]
+        span = "%g and over" % low if math.isinf(high) else "%g to %g" % (low, high)
+        lines += ["   * - %s" % span, "     - %d" % (timed + late + gone), "     - %d" % timed, "     - %d" % late,
+                  "     - %d" % gone]
     write(record, replaced(record, "train", lines))
 
 

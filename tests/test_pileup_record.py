@@ -73,7 +73,7 @@ def test_record_without_its_block_fails(tmp_path):
     assert pileup_record.main(["x", "pairs", str(tmp_path), str(record), str(tmp_path / "p.png"), "label"]) == 1
 
 
-TRAIN = {"errors": 0, "delay_100mv_ns": 16.8, "delay_150mv_ns": 16.78, "delay_220mv_ns": 16.76,
+TRAIN = {"delay_100mv_ns": 16.8, "delay_150mv_ns": 16.78, "delay_220mv_ns": 16.76,
          "delay_370mv_ns": 16.71, "pulses": 4, "lost": 1, "mistimed": 1, "extra_outputs": 0, "short_outputs": 0,
          "lost_pct": 25.0, "mistimed_pct": 25.0, "rms_ps": 31.6, "mean_ps": 20.0}
 
@@ -88,10 +88,23 @@ def test_train_table_with_the_gaps_of_lost_and_mistimed_pulses(tmp_path):
     assert "55 min" in text and "1 (25.0 %)" in text and "31.6 ps" in text
     assert text.split("Longest gap before a lost pulse\n")[1].split()[1:3] == ["5.0", "ns"]
     assert text.split("Longest gap before a mistimed pulse\n")[1].split()[1:3] == ["50.0", "ns"]
+    # pulses, timed, mistimed and lost in each bin of the time since the pulse before
+    by_gap = {}
+    for block in text.split("   * - ")[1:]:
+        words = [line[len("     - "):] if line.startswith("     - ") else line for line in block.splitlines()]
+        by_gap[words[0]] = words[1:5]
+    assert by_gap["0 to 20"] == ["1", "0", "0", "1"]
+    assert by_gap["20 to 50"] == ["0", "0", "0", "0"]
+    assert by_gap["50 to 100"] == ["1", "0", "1", "0"]
+    assert by_gap["100 to 200"] == ["1", "1", "0", "0"]
+    assert by_gap["200 and over"] == ["1", "1", "0", "0"]
 
 
-def test_train_fails_on_a_short_pulse_table(tmp_path):
-    make_run(tmp_path, "pileup_train", TRAIN, csv="1900,100,400,1916.8,50.0\n")
+@pytest.mark.parametrize("csv", ["1900,100,400,1916.8,50.0\n",
+                                 "1900,100,400,1916.8,50.0\n1950,370,x,1966.71,-300.0\n1955,235,5,1971.7,\n"
+                                 "2100,160,145,2116.8,-10.0\n"])
+def test_train_fails_on_a_short_or_garbled_pulse_table(tmp_path, csv):
+    make_run(tmp_path, "pileup_train", TRAIN, csv=csv)
     record = tmp_path / "pileup.rst"
     record.write_text(RECORD)
     assert pileup_record.main(["x", "train", str(tmp_path), str(record), "label"]) == 1

@@ -192,8 +192,85 @@ extra. The rms is taken over the pulses that are neither lost nor mistimed. The 
 error of every pulse in pulses.csv.
 
 Run by ``make pileup-train``, which calls
-``signoff sim benches/sweeps/pileup.toml pileup_train --corner tt --out build/pileup_train``.
+``signoff sim benches/sweeps/pileup.toml pileup_train --corner tt --out build/pileup_train``. A first
+train of 280 pulses over 29.1 us, with dsel driven by an ideal source, stopped on a time step too
+small at 15.06 us after 48 minutes. The deck now drives dsel through 1 kohm with the looser absolute
+tolerances of the slow-range decks, and the stimulus drops sample points closer than 20 ps to the one
+before, which overlapping pulses otherwise leave.
 
 .. begin train
 
+Run: make pileup-train on commit 627792a, at tt (3.3 V, 27 C). Simulated in 73 min of one core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Pulses in the train
+     - 180
+   * - Lost (no output)
+     - 46 (25.6 %)
+   * - Mistimed (more than 200 ps from the isolated delay)
+     - 83 (46.1 %)
+   * - RMS timing error of the rest
+     - 100.0 ps
+   * - Mean timing error of the rest
+     - +65.1 ps
+   * - Longest gap before a lost pulse
+     - 88.4 ns
+   * - Longest gap before a mistimed pulse
+     - 322.4 ns
+   * - Extra outputs
+     - 0
+   * - Outputs shorter than 5 ns
+     - 0
+   * - Isolated delay at 100, 150, 220 and 370 mV
+     - 16.800, 16.779, 16.757, 16.709 ns
+
+The same pulses by the time since the pulse before them:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Time since the pulse before (ns)
+     - Pulses
+     - Timed within 200 ps
+     - Mistimed
+     - Lost
+   * - 0 to 20
+     - 37
+     - 2
+     - 5
+     - 30
+   * - 20 to 50
+     - 32
+     - 0
+     - 23
+     - 9
+   * - 50 to 100
+     - 40
+     - 0
+     - 33
+     - 7
+   * - 100 to 200
+     - 47
+     - 27
+     - 20
+     - 0
+   * - 200 and over
+     - 24
+     - 22
+     - 2
+     - 0
+
 .. end train
+
+The train agrees with the pairs. Of the 109 pulses that came within 100 ns of the one before, 2 were
+timed within 200 ps, 61 were mistimed and 46 were lost, while 22 of the 24 pulses that came 200 ns or
+more after the one before were timed. Of the 83 mistimed pulses 37 came more than 1 ns late, nearly
+as many as were lost, and the pulses timed within 200 ps still sit 65 ps late on average. Pulses with no other pulse in the 300 ns before them lie within
+1.2 ps of their isolated delay, which confirms the delays taken from the leading pulses, except one
+whose two successors followed within 14 ns and moved its crossing by 1.46 ns. Beyond 20 ns, where
+close pulses merge into one output, the losses and late outputs follow the pair results, so the
+shorter restorer time constant named under the pairs would lower them too.

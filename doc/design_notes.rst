@@ -327,6 +327,15 @@ Corners outside the signed set
    overload_recovery 136 to 201.5 ps (the open row, for the cause in Recovery after an over-range
    pulse); the crossover at tt with wcs passives at 0 C rose from 12.0 to 15.7 MHz.
 
+Mismatch draws after the redrawn schematics
+   The six leaf schematics were redrawn with wires; each writes the same devices with the same nets
+   (sorted netlists compared cell by cell), but in another order. The fixed seeds of the offset row
+   then draw another set of 30 samples, and the CI run of 0b1ea6f gives 24.3 mV at 3 sigma (sigma
+   7.5 mV) against 19.9 mV (6.5 mV) before, and the arming threshold under mismatch moves by up to
+   114 % and 183 % (7 and 6 of 30 within 15 %) against 138 % and 220 %. The nominal rows moved by at
+   most 0.1 ps (walk_fast 91.19 to 91.15 ps at tt). The walk-mismatch record below was made on the old
+   draws.
+
 Walk over the mismatch samples (open)
    `make walk-mismatch` on commit 76bbc38, before the fast-range threshold was lowered by 4 %, ran
    walk_fast and walk_slow at the 30 offset samples (record: Walk over the mismatch samples, in
@@ -340,6 +349,24 @@ Walk over the mismatch samples (open)
    sample 10 the arming comparator sits tripped at rest (its offset is larger than the threshold),
    so the latch is armed before the pulse and fires on the CF tail about 100 ns late. Both failures
    follow from the offset and threshold mismatch rows and close with them.
+
+Pileup
+------
+
+Late outputs on the tail of a large pulse (open)
+   The pileup record (make pileup and make pileup-train at tt) times a 100 mV LSO pulse +972 ps late
+   100 ns after a 370 mV one and +79 ps at 200 ns, and in a 10 Mc/s Poisson train 46 % of the pulses
+   more than 200 ps late and 26 % lost; BGO pulses are 1.2 to 10.3 ns late from 60 to 300 ns. The
+   shift in the fast range is the CF offset at the pulse's onset over its crossing slope, and the
+   offset is what the CF restorer leaves of the 40 ns tail. The restorer settles with about 10.9 ns
+   against its 8 ns allocation because the summing nodes carry 0.83 pF a side against 0.35 pF. The
+   step that needs no more current is to take capacitance off those nodes: the delay filter's
+   stage-five transistors and PMOS returns, 480 um and 520 um wide with their drains on the node, can
+   be cascoded by small devices so that the wide drains leave the node, and the returns can be made
+   narrower and longer at the same current. From
+   the tail ratio, 8 ns would cut the shifts by a quarter to a third (estimate, not simulated). A
+   pulse timed nanoseconds late is worse than a lost one, so a slow-range guard that disarms while
+   the CF baseline is far from rest is the second step.
 
 Model
 -----
@@ -413,6 +440,15 @@ Planted fault for the model (open)
    arms 24 ns ahead); at about a sixth (12 um long for 2 um) the transistors dropped every fast-range
    pulse, but the comparator deck's dc sweep no longer converged, which would leave the row without a
    figure rather than failing it. No model fault is planted yet.
+
+Integrator bound leaked the restorer
+   The model's integrator state was held within twice the saturated correction by a tanh bound with
+   a strong pull-back. The tanh departs from a line by 0.7 % already at a seventh of the bound, and
+   with its weight that leak was as large as the integration itself at 50 uA of correction, so the
+   model's CF node decayed without the undershoot of the circuit after each pulse (plot of the model
+   bench at tt, CI run of 0b1ea6f: +8 mV against -34 mV at 40 ns after a 100 mV LSO pulse). The bound
+   is now x / (1 + (x / x_max)^8)^(1/8), flat to 1e-8 in the linear range, and the tail matches within
+   1.5 mV.
 
 Latch fired twice
    In the planned smooth latch the clear lasted only until the hold node discharged, while zc stays

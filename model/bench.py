@@ -16,6 +16,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import characterise  # noqa: E402
 from characterise import ModelError, finish_deck, read_columns, run_deck, start_deck  # noqa: E402
 import cfdmeas  # noqa: E402
+import pileupmeas  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 from characterise import MODULES  # noqa: E402
@@ -189,9 +190,10 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran 50p {stop} 0 200p
-linearize v(xdut.s)
+linearize v(xdut.s) v(out)
 let cf = v(xdut.s)
-wrdata poisson.dat cf
+let out = v(out)
+wrdata poisson.dat cf out
 .endc
 .end
 """
@@ -199,15 +201,20 @@ wrdata poisson.dat cf
 LSO_PEAK_GAIN = 0.76678
 POISSON_RATE = 10e6
 POISSON_PULSES = 1500
-POISSON_FIRST = 1e-6
+POISSON_FIRST = 1.5e-6
+
+
+ISOLATED_MV = (100, 150, 220, 370)
 
 
 def poisson_record(seed, count, fixed=None):
-    """onsets (s) and amplitudes (V): an isolated 100 mV pulse at 200 ns, then a Poisson train from 1 us"""
+    """onsets (s) and amplitudes (V): isolated pulses of 100, 150, 220 and 370 mV 300 ns apart from
+    200 ns, then a Poisson train from 1.5 us, uniform over 100 to 370 mV unless one amplitude is fixed"""
     rng = np.random.default_rng(seed)
     onsets = POISSON_FIRST + np.cumsum(rng.exponential(1 / POISSON_RATE, count))
     amplitudes = np.full(count, fixed) if fixed else rng.uniform(0.1, 0.37, count)
-    return np.concatenate(([200e-9], onsets)), np.concatenate(([0.1], amplitudes))
+    isolated = 200e-9 + 300e-9 * np.arange(len(ISOLATED_MV))
+    return np.concatenate((isolated, onsets)), np.concatenate((np.array(ISOLATED_MV) * 1e-3, amplitudes))
 
 
 def charges(onsets, amplitudes, width=100e-12, capacitance=40e-12):
@@ -220,36 +227,60 @@ def charges(onsets, amplitudes, width=100e-12, capacitance=40e-12):
     return " ".join(points)
 
 
-def baseline_sigma_pct(time, cf, onsets, skip=50):
-    """standard deviation of the cf node at the onsets of the train's pulses (the first one, isolated, and
-    the next skip left out while the train builds up), as a share of the isolated pulse's cf peak"""
+def baseline_sigma_pct(time, cf, isolated, train, skip=50):
+    """standard deviation of the cf node at the onsets of the train's pulses (the first skip left out while
+    the train builds up), as a share of the cf peak of the isolated pulse at onset isolated"""
     time, cf = np.asarray(time), np.asarray(cf)
-    if len(onsets) < skip + 10:
+    if len(train) < skip + 10:
         raise ModelError("poisson record: too few pulses")
-    rest = float(np.interp(onsets[0] - 10e-9, time, cf))
-    window = (time > onsets[0]) & (time < onsets[0] + 100e-9)
+    rest = float(np.interp(isolated - 10e-9, time, cf))
+    window = (time > isolated) & (time < isolated + 100e-9)
     if not window.any():
         raise ModelError("poisson record: no samples on the isolated pulse")
     peak = float(np.max(cf[window])) - rest
     if peak <= 0:
         raise ModelError("poisson record: the isolated pulse has no positive cf lobe")
-    samples = np.interp(onsets[1 + skip:], time, cf)
+    samples = np.interp(train[skip:], time, cf)
     return 100 * float(np.std(samples)) / peak, peak
+
+
+def train_timing(time, out, onsets, amplitudes, vdd):
+    """lost and mistimed shares and the rms error of the rest, as the transistor train is judged
+    (benches/pileupmeas.py), against the isolated delays of the record's leading pulses"""
+    count = len(ISOLATED_MV)
+    level = vdd / 2
+    errors, delays = cfdmeas.count_errors(time, out, onsets[:count], amplitudes[:count], onsets[count], level,
+                                          cfdmeas.THRESHOLD_MV)
+    if errors or len(delays) != count:
+        raise ModelError("poisson record: the isolated pulses did not give one output each")
+    curve = pileupmeas.isolated_curve(amplitudes[:count], [delays[i] for i in range(count)])
+    train_onsets = onsets[count:]
+    expected = train_onsets + curve(amplitudes[count:])
+    rises = [r for r, _ in cfdmeas.output_pulses(time, out, level) if r >= train_onsets[0]]
+    timing, extra = pileupmeas.train_errors(rises, train_onsets, expected)
+    return pileupmeas.train_summary(timing), extra
 
 
 def command_poisson(args):
     header, netlist, folder, vdd = environment()
     _, path = characterised(header, netlist, folder, vdd)
     figures = []
+    count = len(ISOLATED_MV)
     for label, fixed, seed in (("", None, 31), ("_fixed", 0.1, 32)):
         onsets, amplitudes = poisson_record(seed, POISSON_PULSES, fixed)
         run = folder / f"poisson{label}"
         deck = POISSON.format(loads=osdi_lines(), header=header, params=path, root=ROOT, vdd=f"{vdd:g}",
                               steps=charges(onsets, amplitudes), stop=f"{onsets[-1] + 300e-9:g}")
         run_deck(run, "poisson", deck)
-        data = read_columns(run / "poisson.dat", 2)
-        sigma, peak = baseline_sigma_pct(data[:, 0], data[:, 1], onsets)
+        data = read_columns(run / "poisson.dat", 3)
+        sigma, peak = baseline_sigma_pct(data[:, 0], data[:, 1], onsets[0], onsets[count:])
         figures += [(f"sigma{label}_pct", sigma), (f"cf_peak{label}_mv", peak * 1e3)]
+        if fixed is None:
+            summary, extra = train_timing(data[:, 0], data[:, 2], onsets, amplitudes, vdd)
+            figures += [("train_pulses", summary["pulses"]), ("train_lost_pct", summary["lost_pct"]),
+                        ("train_mistimed_pct", summary["mistimed_pct"]), ("train_extra", extra)]
+            if summary["rms"] is not None:
+                figures.append(("train_rms_ps", summary["rms"] * 1e12))
     for name, value in figures:
         print(f"{name} = {value:.4g}")
     return 0

@@ -27,10 +27,11 @@ module gibra_blr(cf, x, s);
     I(xs2) <+ V(xs2) - V(xs1);
     I(xs2) <+ ddt(tau_s2 * V(xs2));
 
-    // integrator, in mA of correction: dw/dt = -srate tanh(gint xs / srate), held within
-    // twice the saturated correction as the ota output is held within its swing
+    // integrator, in mA of correction: dw/dt = -srate tanh(gint xs / srate), held within twice the
+    // saturated correction as the ota output is held within its swing; the bound is flat to 1e-8 in
+    // the linear range, so that it does not leak the integrator there
     I(w) <+ 1e3 * 1n * srate * tanh(gint * V(xs2) / srate);
-    I(w) <+ (V(w) - 2 * icmax * tanh(V(w) / (2 * icmax))) * 10;
+    I(w) <+ (V(w) - V(w) / pow(1 + pow(V(w) / (2 * icmax), 8), 0.125)) * 10;
     I(w) <+ ddt(1n * V(w));
   end
 endmodule

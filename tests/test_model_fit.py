@@ -234,18 +234,33 @@ def cfdmeas_error():
 
 def test_baseline_sigma_known_answer():
     time = np.arange(0, 20e-6, 1e-9)
-    onsets = np.concatenate(([200e-9], 1e-6 + np.arange(200) * 90e-9))
+    train = 1e-6 + np.arange(200) * 90e-9
     cf = np.zeros_like(time)
     lobe = (time > 205e-9) & (time < 235e-9)
     cf[lobe] = 0.1 * np.sin(np.pi * (time[lobe] - 205e-9) / 30e-9)
     levels = np.tile([0.01, -0.01], 100)
-    for onset, level in zip(onsets[1:], levels):
+    for onset, level in zip(train, levels):
         cf[(time >= onset - 5e-9) & (time <= onset + 5e-9)] = level
-    sigma, peak = bench.baseline_sigma_pct(time, cf, onsets)
+    sigma, peak = bench.baseline_sigma_pct(time, cf, 200e-9, train)
     assert peak == pytest.approx(0.1, rel=0.01)
     assert sigma == pytest.approx(10.0, rel=0.02)
     with pytest.raises(ModelError):
-        bench.baseline_sigma_pct(time, -np.abs(cf), onsets)
+        bench.baseline_sigma_pct(time, -np.abs(cf), 200e-9, train)
+    with pytest.raises(ModelError):
+        bench.baseline_sigma_pct(time, cf, 200e-9, train[:40])
+
+
+def test_poisson_record_leads_with_isolated_pulses():
+    onsets, amplitudes = bench.poisson_record(31, 100)
+    assert list(amplitudes[:4] * 1e3) == pytest.approx([100, 150, 220, 370])
+    assert np.all(np.diff(onsets) > 0)
+    assert onsets[4] > 1.1e-6
+    train = amplitudes[4:]
+    assert 0.1 <= train.min() and train.max() <= 0.37
+    # 10 Mc/s: the mean spacing of 100 pulses is near 100 ns
+    assert np.mean(np.diff(onsets[4:])) == pytest.approx(100e-9, rel=0.25)
+    again, _ = bench.poisson_record(31, 100)
+    assert np.array_equal(onsets, again)
 
 
 def test_charges_put_each_amplitude_on_the_decay():
@@ -265,3 +280,24 @@ def test_large_signal_bias_finds_the_crossing_and_else_the_nearest():
     assert ch.large_signal_bias(crossing_of, 20e-9 + 50e-12 / 0.1, 0.2) == pytest.approx(0.1, rel=1e-3)
     # out of reach on the late side: the smallest bias of the search
     assert ch.large_signal_bias(crossing_of, 25e-9, 0.2) == pytest.approx(0.06)
+
+
+def test_train_timing_counts_lost_and_mistimed():
+    onsets = np.concatenate((200e-9 + 300e-9 * np.arange(4), 1.5e-6 + 400e-9 * np.arange(60)))
+    amplitudes = np.concatenate(([0.1, 0.15, 0.22, 0.37], np.full(60, 0.2)))
+    time = np.arange(0, onsets[-1] + 400e-9, 0.05e-9)
+    out = np.zeros_like(time)
+    edges = list(onsets[:4] + 16.8e-9)
+    for k, onset in enumerate(onsets[4:]):
+        if k % 10 == 0:
+            continue                         # six lost
+        edges.append(onset + 16.8e-9 + (1e-9 if k % 10 == 1 else 0.0))   # six mistimed by 1 ns
+    for edge in edges:
+        out[(time >= edge) & (time < edge + 10e-9)] = 3.3
+    summary, extra = bench.train_timing(time, out, onsets, amplitudes, 3.3)
+    assert summary["pulses"] == 60
+    assert summary["lost"] == 6
+    assert summary["mistimed"] == 6
+    assert extra == 0
+    # edges fall on a 50 ps grid
+    assert summary["rms"] * 1e12 < 30

@@ -415,19 +415,16 @@ Large pulses in the slow range
    while a linear chain on the same measured drive moves by -362 ps. The stage bias of the
    square-law stage model is fitted to the shift, 0.17 mA a side at tt against about 0.2 mA a side
    of bias, so the model's chain is strongly nonlinear there; the fit search was widened down to a
-   fifth of the signal peak to find it. The fast range needs 0.21 mA.
+   fifth of the signal peak to find it. The fast range needs 0.20 mA.
 
-Slow range at the slow corners (open)
-   The model bench on this circuit (signoff sim at the five corners) gives the largest output-time
-   difference in the fast range as 26 to 80 ps and in the slow range as 5 to 70 ps at tt, ff_cold and
-   ss_hot_bcs, but 144 ps at ss_cold and 178 ps at ss_hot. The miss is the 370 mV BGO pulse, whose CF
-   crossing the model puts 86 and 180 ps early. At ss_hot no stage bias of the square-law chain puts
-   a lone 370 mV pulse's crossing where the channel does (the fit ends at its widest value), and at
-   ss_cold the lone pulse is met but the same pulse 600 ns after a 190 mV one is not, so the chain's
-   large-signal behaviour in the slow range, a compression of its output at large swings of the CF
-   node, is not in the model's equations. Three attempts are recorded above (restorer from loop
-   pieces, rational restorer, time-domain node fit with the in-situ stage bias); the next is an
-   output-compliance term of the chain fitted to the held and in-situ currents.
+Stage bias fitted in the channel
+   For a while each range's stage bias was refitted so that the model put a lone 370 mV pulse's CF
+   crossing where the channel does, on top of the fit with the outputs held. That refit made up for
+   the leaking integrator bound (below): with the bound fixed it drove the slow-range stage bias to a
+   third of its held value, and the model bench then timed the 190 and 370 mV BGO pulses 300 to 800 ps
+   late (120 to 807 ps at the five corners, signoff sim on 78fdc49). Without the refit, the stage bias
+   from the held outputs alone times both ranges within 100 ps at every corner, and the
+   characterisation runs two channel decks fewer.
 
 Planted fault for the model (open)
    Two slips in cfd_cmp were tried as the fault that a model row must catch, each on `signoff sim ...

@@ -421,39 +421,6 @@ def pwl(time, value, step=100e-12):
     return " ".join(f"{t:.5e} {v:.6e}" for t, v in zip(grid, np.interp(grid, time, value)))
 
 
-# a shaped pulse on inp through 50 ohm, as the stimulus: a step into the decay and three real poles
-PULSE = """.param vpeak=0.37 tdecay=40n tpole=2.5n peakgain=0.76678
-vstep step 0 pulse(0 1 5n 10p 10p 1 2)
-chp step hp {tdecay/1k}
-rhp hp 0 1k
-e1 b1 0 hp 0 1
-r1 b1 p1 1k
-c1 p1 0 {tpole/1k}
-e2 b2 0 p1 0 1
-r2 b2 p2 1k
-c2 p2 0 {tpole/1k}
-e3 b3 0 p2 0 1
-r3 b3 shape 1k
-c3 shape 0 {tpole/1k}
-vcm cm 0 1.65
-esrc src cm shape 0 {vpeak/peakgain}
-rsrc src inp 50
-rcm cm inn 50
-"""
-
-# the channel with every loop closed on a large pulse; the cf node's crossing
-INSITU = CHANNEL_CORE.replace("vdsel dsel 0 0", "vdsel dsel 0 {dsel}").replace(
-    "vcm cm 0 1.65\nrsrc cm inp 50\nrcm cm inn 50\n", "") + """{pulse}.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-tran 10p {stop} 0 50p
-let node = v(xdut.cfp) - v(xdut.cfn)
-wrdata {name}.dat node
-.endc
-.end
-"""
-
 # the model channel, fed as the transistor channel is
 MODEL_HEAD = """{title}
 {loads}.include {header}
@@ -468,37 +435,6 @@ iithr bsup ithr 30u
 cout out 0 50f
 carm arm 0 50f
 """
-
-# the model channel on the same pulse
-MODEL_PULSE = MODEL_HEAD.replace("{title}", "model pulse") + """vdsel dsel 0 {dsel}
-{pulse}.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-tran 10p {stop} 0 50p
-let node = v(xdut.s)
-wrdata {name}.dat node
-.endc
-.end
-"""
-
-
-def pulse_source(vpeak, rng):
-    tdecay, tpole, peakgain = ((40e-9, 2.5e-9, 0.76678), (300e-9, 5e-9, 0.54772))[rng]
-    return (PULSE.replace(".param vpeak=0.37 tdecay=40n tpole=2.5n peakgain=0.76678",
-                          f".param vpeak={vpeak:g} tdecay={tdecay:g} tpole={tpole:g} peakgain={peakgain}"))
-
-
-def large_signal_bias(crossing_of, target, guess):
-    """stage bias of the chain whose model puts the large pulse's cf crossing at target (s); crossing_of
-    runs the model for a bias and returns its crossing. A model that can't reach target takes the nearest."""
-    grid = guess * np.array([0.3, 0.45, 0.6, 0.8, 1.0, 1.5, 2.5, 5.0, 20.0, 500.0])
-    values = [crossing_of(b) - target for b in grid]
-    for i in range(len(grid) - 1):
-        if values[i] * values[i + 1] <= 0:
-            return float(brentq(lambda b: crossing_of(b) - target, grid[i], grid[i + 1], xtol=guess * 1e-3))
-    return float(grid[int(np.argmin(np.abs(values)))])
-
 
 GM = BIAS + """vdsel dsel 0 0
 x1 vdd 0 inp inn ib_gm dp dn up un ap an cfd_gm
@@ -735,10 +671,6 @@ def characterise(header, netlist, folder, vdd):
         decks[f"blr_{step:g}"] = (preamble(header, netlist, "blr: correction current after a sensed step")
                                   + BLR.format(vdd=vdd, cf=rest["cf_rest"], xcm=rest["pp_rest"], x1=step,
                                                name=f"blr_{step:g}"))
-    for rng, label, stop in ((0, "fast", 60e-9), (1, "slow", 90e-9)):
-        decks[f"insitu_{label}"] = (preamble(header, netlist, f"insitu: 370 mV pulse, {label} range")
-                                    + INSITU.format(root=ROOT, vdd=vdd, dsel=rng * vdd, pulse=pulse_source(0.37, rng),
-                                                    stop=f"{stop:g}", name=f"insitu_{label}"))
     logs = run_decks(folder, decks)
 
     # transconductor: clipping of each copy from its dc transfer into the channel rest levels
@@ -858,25 +790,6 @@ def characterise(header, netlist, folder, vdd):
     p["arm_thold"] = latch["latch_fall"] - latch["latch_rise"]
     p["arm_tau_arm"] = 0.1e-9
 
-    # large pulses: the chain's output current at a large swing of the cf node is not what it gives into a
-    # held node, so each range's stage bias is set so that the model puts the cf crossing of a 370 mV
-    # pulse where the channel puts it
-    osdi = "".join(f"pre_osdi {ROOT / 'build' / 'model' / name}.osdi\n" for name in MODULES)
-    for rng, label, stop in ((0, "fast", 60e-9), (1, "slow", 90e-9)):
-        node = read_columns(folder / f"insitu_{label}.dat", 2)
-        target = lobe_crossing(node[:, 0], node[:, 1] - node[0, 1])
-
-        def crossing_of(ibias, rng=rng, label=label, stop=stop):
-            trial = dict(p, **{f"dly_ibias_{label}": ibias})
-            write_params(trial, folder / "trial_params.spice")
-            run_deck(folder, f"trial_{label}", MODEL_PULSE.format(
-                loads=f".control\n{osdi}.endc\n", header=header, params=folder / "trial_params.spice", root=ROOT,
-                vdd=f"{vdd:g}", dsel=f"{rng * vdd:g}", pulse=pulse_source(0.37, rng), stop=f"{stop:g}",
-                name=f"trial_{label}"))
-            model = read_columns(folder / f"trial_{label}.dat", 2)
-            return lobe_crossing(model[:, 0], model[:, 1] - model[0, 1])
-
-        p[f"dly_ibias_{label}"] = large_signal_bias(crossing_of, target, p[f"dly_ibias_{label}"])
     return p
 
 

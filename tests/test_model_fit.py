@@ -271,17 +271,6 @@ def test_charges_put_each_amplitude_on_the_decay():
     assert charge == pytest.approx((0.1 + 0.37) / bench.LSO_PEAK_GAIN * 40e-12, rel=0.02)
 
 
-def test_large_signal_bias_finds_the_crossing_and_else_the_nearest():
-    # a crossing that moves later as the bias falls, like the chain's
-    def crossing_of(ibias):
-        return 20e-9 + 50e-12 / ibias
-
-    assert ch.large_signal_bias(crossing_of, 20e-9 + 50e-12 / 0.25, 0.2) == pytest.approx(0.25, rel=1e-3)
-    assert ch.large_signal_bias(crossing_of, 20e-9 + 50e-12 / 0.1, 0.2) == pytest.approx(0.1, rel=1e-3)
-    # out of reach on the late side: the smallest bias of the search
-    assert ch.large_signal_bias(crossing_of, 25e-9, 0.2) == pytest.approx(0.06)
-
-
 def test_train_timing_counts_lost_and_mistimed():
     onsets = np.concatenate((200e-9 + 300e-9 * np.arange(4), 1.5e-6 + 400e-9 * np.arange(60)))
     amplitudes = np.concatenate(([0.1, 0.15, 0.22, 0.37], np.full(60, 0.2)))

@@ -36,22 +36,25 @@ bench compares its output times with the transistors'. The datasheet is doc/data
 
 ## Results
 
-The figures below come from the run of `.ci/run` in a fresh clone of commit 16a0622 beside ../shared,
-with an empty HOME (29 minutes on 8 cores, SIGNOFF OPEN for the channel and SIGNOFF PASS for the
-delay filter). The channel benches simulate the five cells cfd_bias, cfd_gm, cfd_blr, cfd_cmp and
-cfd_arm from their schematics and cfd_delay from its extracted layout, with the fingers of each device
-merged; the rows of the delay filter alone run on its extraction. Corners are tt (3.3 V, 27 C), ss_hot
-(3.0 V, 85 C, worst-case passives), ss_cold (3.0 V, 0 C, worst-case passives), ff_cold (3.6 V, 0 C,
-best-case passives) and ss_hot_bcs (3.0 V, 85 C, ss devices with best-case passives).
+The transistor figures below come from the run of `.ci/run` in a fresh clone of commit 0b1ea6f beside
+../shared, with an empty HOME (36 minutes on 8 cores, SIGNOFF OPEN for the channel and SIGNOFF PASS
+for the delay filter). The model rows come from `signoff sim signoff/cfd.toml model --corner
+tt,ss_hot,ss_cold,ff_cold,ss_hot_bcs` and `... model_poisson --corner tt` on commit 78fdc49 with the
+model's present characterisation, which the later commits' CI runs again. The channel benches simulate
+the five cells cfd_bias, cfd_gm, cfd_blr, cfd_cmp and cfd_arm from their schematics and cfd_delay from
+its extracted layout, with the fingers of each device merged; the rows of the delay filter alone run
+on its extraction. Corners are tt (3.3 V, 27 C), ss_hot (3.0 V, 85 C, worst-case passives), ss_cold
+(3.0 V, 0 C, worst-case passives), ff_cold (3.6 V, 0 C, best-case passives) and ss_hot_bcs (3.0 V,
+85 C, ss devices with best-case passives).
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | ss_hot_bcs | State |
 |---|---|---|---|---|---|---|---|
-| Fast-range walk, 100 to 370 mV LSO (ps) | at most 150 | 91.19 | 82.75 | 93.17 | 89.28 | 105.1 | met |
-| Slow-range walk, 100 to 370 mV BGO (ps) | at most 250 | 86.92 | 83.13 | 87.36 | 85.25 | 160.1 | met |
+| Fast-range walk, 100 to 370 mV LSO (ps) | at most 150 | 91.15 | 82.75 | 93.27 | 89.28 | 105.1 | met |
+| Slow-range walk, 100 to 370 mV BGO (ps) | at most 250 | 86.92 | 83.14 | 87.36 | 85.25 | 160.1 | met |
 | CF baseline shift at 10 Mc/s (%) | at most 8 | 6.042 | - | - | - | - | met |
 | Phase margin, CF restorer (deg) | at least 50 | 56.49 | 58.58 | 57.52 | 55.95 | 60.91 | met |
 | Phase margin, arming restorer (deg) | at least 50 | 73.13 | 74.26 | 73.48 | 72.25 | 74.1 | met |
-| Offset at 3 sigma (mV) | within 6 | 19.9 (30 samples) | - | - | - | - | open |
+| Offset at 3 sigma (mV) | within 6 | 24.3 (30 samples) | - | - | - | - | open |
 | Fast-range jitter at 100 mV, estimated (ps) | at most 30 | 56.79 | - | - | - | - | open |
 | Supply current at 10 Mc/s (mA) | at most 5 | 4.965 | - | - | - | - | met |
 | Function at 10 Mc/s, missed or extra outputs | 0 | 0 | - | - | - | - | met |
@@ -59,34 +62,41 @@ best-case passives) and ss_hot_bcs (3.0 V, 85 C, ss devices with best-case passi
 | Start-up to a timed pulse (us) | at most 2 | 1.145 | 1.416 | 1.283 | 0.954 | 1.274 | met |
 | Arming threshold, fast range, errors | 0 | 0 | 0 | 0 | 0 | 0 | met |
 | Arming threshold, slow range, errors | 0 | 0 | 0 | 0 | 0 | 0 | met |
-| Arming threshold under mismatch, fast (%) | within 15 | up to 138; 9 of 30 within | - | - | - | - | open |
-| Arming threshold under mismatch, slow (%) | within 15 | up to 220; 8 of 30 within | - | - | - | - | open |
+| Arming threshold under mismatch, fast (%) | within 15 | up to 114; 7 of 30 within | - | - | - | - | open |
+| Arming threshold under mismatch, slow (%) | within 15 | up to 183; 6 of 30 within | - | - | - | - | open |
 | Range switch, pulses wrong | 0 | 0 | 0 | 0 | 0 | 0 | met |
 | Overload, missed or extra outputs | 0 | 0 | 0 | 0 | 0 | 0 | met |
 | Delay after a 740 mV pulse against isolated (ps) | at most 100 | 160.6 | 215.7 | 178.3 | 135.6 | 172.5 | open |
 | Noisy LSO pulses, outputs wrong | 0 | 0 | - | - | - | - | met |
 | Noisy BGO pulses, outputs wrong | 0 | 0 | - | - | - | - | met |
-| Model against transistors, fast (ps) | at most 100 | not built | - | - | - | - | open |
-| Model against transistors, slow (ps) | at most 100 | not built | - | - | - | - | open |
-| Stretch: fast-range walk at low rate (ps) | at most 80 | 91.19 | 82.75 | 93.17 | 89.28 | 105.1 | missed at tt, ss_hot, ss_cold, ff_cold, ss_hot_bcs |
-| Stretch: CF baseline sigma, Poisson, model (%) | at most 30 | not built | - | - | - | - | not built |
+| Model against transistors, fast (ps) | at most 100 | 39.75 | 86.17 | 26.24 | 21.18 | 76.68 | met |
+| Model against transistors, slow (ps) | at most 100 | 32.36 | 44.4 | 56.43 | 73.69 | 82.44 | met |
+| Stretch: fast-range walk at low rate (ps) | at most 80 | 91.15 | 82.75 | 93.27 | 89.28 | 105.1 | missed at tt, ss_hot, ss_cold, ff_cold, ss_hot_bcs |
+| Stretch: CF baseline sigma, Poisson, model (%) | at most 30 | 54.51 | - | - | - | - | missed |
 
 A dash marks a corner at which the row is not run; the offset and mismatch rows run at tt over their 30 samples.
 
 The transient benches are noiseless, so jitter is an estimate from .noise at the comparator's first
 stage: 1994 uV rms there against a slope of 35.11 uV/ps, with 42 % of the noise from the CF restorer,
 31 % from the delay filter and 17 % from the transconductor. The offset row has all 30 samples
-with a sigma of 6.5 mV. Over the same samples the arming threshold moves by up to 138 % (fast) and
-220 % (slow) of its value, which the two mismatch threshold rows show. The supply current excludes
-the ibias and ithr currents, which come from outside the channel (the rate bench feeds them from a
-separate supply). The start-up bench accepts an output while the supply rises, as ff_cold gives one,
-and times the test pulse 1.5 us after the supply reaches 90 %.
+with a sigma of 7.5 mV. The redrawn schematics write their devices in another order, so the fixed
+seeds draw other samples than before (19.9 mV at 3 sigma on the earlier drawing). Over the same samples
+the arming threshold moves by up to 114 % (fast) and 183 % (slow) of its value, which the two mismatch
+threshold rows show. The supply current excludes the ibias and ithr currents, which come from outside
+the channel (the rate bench feeds them from a separate supply). The start-up bench accepts an output
+while the supply rises, as ff_cold gives one, and times the test pulse 1.5 us after the supply reaches
+90 %.
 
 The largest pulse (370 mV) settles through each restorer without ringing at every corner: `make
 settle` on the same run reads three CF lobes and two arming lobes beyond 1 % of the peak (the pulse
 shape gives those), settling in 160 to 176 ns (LSO) and 550 to 657 ns (BGO).
 
-The plots below come from the walk benches of the same run at tt, and the layout picture from
+Pulses on the tail of a large one are timed late: the pileup record (doc/pileup.rst, `make pileup`
+and `make pileup-train` at tt on the transistors) gives a 100 mV LSO pulse +972 ps 100 ns after a
+370 mV one, and loses 25.6 % and mistimes 46.1 % of a 10 Mc/s Poisson train of 180 pulses. The
+datasheet, doc/datasheet.rst, holds the characteristics table, the curves and the model.
+
+The plots below come from the walk benches of the CI run at tt, and the layout picture from
 `make layout-picture`.
 
 ![CF, arming node and output for a 100 mV and a 370 mV LSO pulse](doc/channel_tt.png)
@@ -95,7 +105,8 @@ The plots below come from the walk benches of the same run at tt, and the layout
 
 ![cfd_delay as drawn by layout/cfd_delay.tcl, 1.88e5 um2 of cell area in the same run](doc/cfd_delay_layout.png)
 
-Rows marked open stand in signoff/pending with their reason.
+Rows marked open stand in signoff/pending with their reason, and so does the planted fault that a
+model row must catch, which is not planted yet.
 
 ## Commands
 

@@ -116,7 +116,7 @@ Electrical characteristics
 --------------------------
 
 The transistor figures come from the run of `.ci/run` on commit 0b1ea6f (fresh clone, 8 cores), the
-model figures from `signoff sim signoff/cfd.toml model` at the five corners on commit 78fdc49 with
+model figures from `signoff sim signoff/cfd.toml model` at the five corners on commit 4d1a77a with
 the model's present characterisation (the model bench of CI repeats it). The channel benches simulate
 cfd_bias, cfd_gm, cfd_blr, cfd_cmp and cfd_arm from their schematics, with the kit's wire loads, and
 cfd_delay from its extracted layout. Corners are tt (3.3 V, 27 C), ss_hot (3.0 V, 85 C, worst-case
@@ -350,7 +350,7 @@ are timed more than 200 ps from their isolated delay, and the rest have an rms e
 +65 ps). Of the pulses within 100 ns of the one before, 2 of 109 are timed within 200 ps.
 
 The model extends the train to 1500 pulses (model_poisson bench, `signoff sim signoff/cfd.toml
-model_poisson --corner tt` on commit 78fdc49, about 9 minutes of one core with its characterisation):
+model_poisson --corner tt` on commit 4d1a77a, about 8 minutes with its characterisation):
 64.5 % lost, 13.9 % mistimed and an rms error of 88 ps for the rest. The model loses far more pulses
 than the transistors (25.6 %), because its arming comparator shares the CF comparator's decision
 stages and so re-arms differently on a moving baseline; its lost and mistimed shares are therefore not

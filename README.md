@@ -39,8 +39,8 @@ bench compares its output times with the transistors'. The datasheet is doc/data
 The transistor figures below come from the run of `.ci/run` in a fresh clone of commit 0b1ea6f beside
 ../shared, with an empty HOME (36 minutes on 8 cores, SIGNOFF OPEN for the channel and SIGNOFF PASS
 for the delay filter). The model rows come from `signoff sim signoff/cfd.toml model --corner
-tt,ss_hot,ss_cold,ff_cold,ss_hot_bcs` and `... model_poisson --corner tt` on commit 78fdc49 with the
-model's present characterisation, which the later commits' CI runs again. The channel benches simulate
+tt,ss_hot,ss_cold,ff_cold,ss_hot_bcs` and `... model_poisson --corner tt` on commit 4d1a77a, the model and its
+characterisation as they stand. The channel benches simulate
 the five cells cfd_bias, cfd_gm, cfd_blr, cfd_cmp and cfd_arm from their schematics and cfd_delay from
 its extracted layout, with the fingers of each device merged; the rows of the delay filter alone run
 on its extraction. Corners are tt (3.3 V, 27 C), ss_hot (3.0 V, 85 C, worst-case passives), ss_cold

@@ -55,26 +55,26 @@ Pins
      - 3.0 to 3.6 V
    * - inp, inn
      - input
-     - MOS gates; common mode 1.65 V; the pulse is positive on inp, driven through 50 ohm, 100 to
-       370 mV peak
+     - MOS gates at a common mode of 1.65 V. The pulse is positive on inp, driven through 50 ohm,
+       100 to 370 mV peak
    * - ibias
      - input
      - reference current of 20 uA into the pin (pin near 0.88 V at tt), from which every bias is
        mirrored
    * - ithr
      - input
-     - 0 to 60 uA into the pin; arming threshold of 1 mV per uA referred to the input pulse peak, in
-       either range
+     - 0 to 60 uA into the pin, an arming threshold of 1 mV per uA referred to the input pulse peak
+       in either range
    * - dsel
      - input
-     - 3.3 V CMOS, static; low for the fast range (LSO), high for the slow range (BGO)
+     - 3.3 V CMOS, static, low for the fast range (LSO) and high for the slow range (BGO)
    * - out
      - output
-     - 3.3 V CMOS into 50 fF; rising edge at the CF zero crossing, high for the later of disarm and
-       the hold time
+     - 3.3 V CMOS into 50 fF, rising at the CF zero crossing and high for the later of disarm and
+       the hold time (8.8 ns at tt)
    * - arm
      - output
-     - 3.3 V CMOS into 50 fF; the arming comparator's state, for energy gating and monitoring
+     - 3.3 V CMOS into 50 fF, the arming comparator's state for energy gating and monitoring
 
 Operating conditions
 --------------------
@@ -115,13 +115,15 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-The transistor figures come from the run of `.ci/run` on commit 0b1ea6f (fresh clone, 8 cores), the
-model figures from `signoff sim signoff/cfd.toml model` at the five corners on commit 4d1a77a with
-the model's present characterisation (the model bench of CI repeats it). The channel benches simulate
+The figures come from the run of `.ci/run` on commit 121284c (fresh clone, 8 cores), transistor and
+model rows alike. The channel benches simulate
 cfd_bias, cfd_gm, cfd_blr, cfd_cmp and cfd_arm from their schematics, with the kit's wire loads, and
 cfd_delay from its extracted layout. Corners are tt (3.3 V, 27 C), ss_hot (3.0 V, 85 C, worst-case
 passives), ss_cold (3.0 V, 0 C, worst-case passives), ff_cold (3.6 V, 0 C, best-case passives) and
 ss_hot_bcs (3.0 V, 85 C, best-case passives). Rows with one corner are set at tt by the specification.
+Three rows of the table miss their limits: the offset, the jitter estimate and the delay error after a
+740 mV pulse. So do the two rows of the arming threshold under mismatch, given below the table. They
+stand in signoff/pending with their causes, and the design notes hold the attempts made on each.
 
 .. list-table::
    :header-rows: 1
@@ -182,13 +184,13 @@ ss_hot_bcs (3.0 V, 85 C, best-case passives). Rows with one corner are set at tt
      - tt only
      - schematic, cfd_delay extracted
    * - Missed or extra outputs at 10 Mc/s
-     - 
+     -
      - 0
      - 0
      - tt only
      - schematic, cfd_delay extracted
    * - Missed or extra outputs, isolated pulses
-     - 
+     -
      - 0
      - 0
      - 0 at every corner
@@ -200,25 +202,25 @@ ss_hot_bcs (3.0 V, 85 C, best-case passives). Rows with one corner are set at tt
      - 1.416 (ss_hot)
      - schematic, cfd_delay extracted
    * - Arming errors at 25.5 and 34.5 mV, fast
-     - 
+     -
      - 0
      - 0
      - 0 at every corner
      - schematic, cfd_delay extracted
    * - Arming errors at 25.5 and 34.5 mV, slow
-     - 
+     -
      - 0
      - 0
      - 0 at every corner
      - schematic, cfd_delay extracted
    * - Pulses wrong after a range switch
-     - 
+     -
      - 0
      - 0
      - 0 at every corner
      - schematic, cfd_delay extracted
    * - Missed or extra outputs around a 740 mV pulse
-     - 
+     -
      - 0
      - 0
      - 0 at every corner
@@ -230,13 +232,13 @@ ss_hot_bcs (3.0 V, 85 C, best-case passives). Rows with one corner are set at tt
      - 215.7 (ss_hot)
      - schematic, cfd_delay extracted
    * - Outputs wrong with input noise, LSO
-     - 
+     -
      - 0
      - 0
      - tt only
      - schematic, cfd_delay extracted
    * - Outputs wrong with input noise, BGO
-     - 
+     -
      - 0
      - 0
      - tt only
@@ -255,7 +257,7 @@ ss_hot_bcs (3.0 V, 85 C, best-case passives). Rows with one corner are set at tt
      - model against schematic, cfd_delay extracted
 
 The offset is the largest magnitude of mean plus or minus three sigma over the 30 fixed-seed samples
-(sigma 7.5 mV); over the same samples the arming threshold moves by up to 114 % (fast) and 183 % (slow)
+(sigma 7.5 mV). Over the same samples the arming threshold moves by up to 114 % (fast) and 183 % (slow)
 of its value, against 15 %. Jitter is an estimate from .noise and the CF slope at the crossing (1994 uV
 rms at the comparator's first stage, 35.1 uV/ps), because transient runs are noiseless. The supply
 current excludes the ibias and ithr currents. The stretch rows are missed: the fast-range walk is
@@ -265,8 +267,8 @@ current excludes the ibias and ithr currents. The stretch rows are missed: the f
 Typical curves
 --------------
 
-The curves come from `make plots`, which reads the runs that `make check` leaves, and from the make
-targets named beside them.
+The curves come from `make plots`, which reads the runs that `make check` leaves (here those of the CI
+run of commit 121284c), and from the make targets named beside them.
 
 .. figure:: channel_tt.png
 
@@ -341,7 +343,7 @@ circuit):
      - +1182
 
 In the fast range the shift is the CF offset that the large pulse's tail leaves, divided by the slope
-of the small pulse's crossing (about 30 to 38 ps per mV); the pulse is lost at 30 and 40 ns because it
+of the small pulse's crossing (about 30 to 38 ps per mV), and the pulse is lost at 30 and 40 ns because it
 never arms. In the slow range the 300 ns BGO tail keeps the baseline moving over every separation.
 
 A seeded Poisson train of 180 LSO pulses at 10 Mc/s, amplitudes uniform over 100 to 370 mV (transistors,
@@ -350,10 +352,11 @@ are timed more than 200 ps from their isolated delay, and the rest have an rms e
 +65 ps). Of the pulses within 100 ns of the one before, 2 of 109 are timed within 200 ps.
 
 The model extends the train to 1500 pulses (model_poisson bench, `signoff sim signoff/cfd.toml
-model_poisson --corner tt` on commit 4d1a77a, about 8 minutes with its characterisation):
+model_poisson --corner tt` on commit 4d1a77a, about 8 minutes with its characterisation, and the CI
+run of 121284c with the same figures):
 64.5 % lost, 13.9 % mistimed and an rms error of 88 ps for the rest. The model loses far more pulses
 than the transistors (25.6 %), because its arming comparator shares the CF comparator's decision
-stages and so re-arms differently on a moving baseline; its lost and mistimed shares are therefore not
+stages and so re-arms differently on a moving baseline. Its lost and mistimed shares are therefore not
 a prediction of the circuit's, and only the transistor figures above are. The same bench gives the
 CF baseline at the train's onsets a standard deviation of 54.5 % of a lone 100 mV pulse's CF peak
 (131.5 mV) with amplitudes over the range, and 24.0 % with every pulse at 100 mV, the reference
@@ -362,7 +365,7 @@ design's definition (model figures).
 Both records point at the same cause. The CF restorer settles with a time constant of about 10.9 ns in
 the channel against the 8 ns of its allocation, because its summing nodes carry 0.83 pF a side against
 0.35 pF planned. An estimate from the ratio of the tail that a first-order restorer leaves says that
-8 ns would cut the shifts by a quarter to a third; this has not been simulated.
+8 ns would cut the shifts by a quarter to a third. This has not been simulated.
 
 
 Setting the threshold and the range
@@ -391,7 +394,7 @@ The Verilog-A model in model/ has one module a block, compiled by OpenVAF for ng
 into build/model), and the subcircuit cfd_channel_model (model/cfd_channel_model.spice) with the ports
 of cfd_channel. OpenVAF's OSDI output is continuous in time, so the model uses no events: every state
 is a node with a time derivative, the comparators end in a smooth bistable, and the latch is built from
-smooth bistables. Each differential quantity is one node voltage; currents between blocks are carried
+smooth bistables. Each differential quantity is one node voltage, and currents between blocks are carried
 as voltages of 1 V per mA.
 
 .. list-table::
@@ -403,7 +406,7 @@ as voltages of 1 V per mA.
      - Parameters and where they come from
    * - gibra_gm (gm.va)
      - each copy i = I_lim tanh(g G_m v / I_lim) through two real poles
-     - G_m, the copy ratios and poles from the copies' currents into the chain for a 100 mV pulse; I_lim
+     - G_m, the copy ratios and poles from the copies' currents into the chain for a 100 mV pulse, I_lim
        from a dc sweep of cfd_gm into the channel's rest levels
    * - gibra_delay (delay.va)
      - five stages a side, tau0 di/dt = (i_in - i) sqrt(1 + i / I_b); cf = a P5(d) - u, with an output
@@ -414,7 +417,7 @@ as voltages of 1 V per mA.
      - node C dv/dt = i_cf + I_c tanh(w / I_c) - v / R; dw/dt = -S tanh(G_int x_s / S), x_s the
        first-stage output through two sampling poles
      - R, C, G_int and the poles fitted to the node voltage that the chain's CF current gives when it is
-       injected into the channel's nodes with every loop closed; I_c and S from steps of the sensed
+       injected into the channel's nodes with every loop closed, I_c and S from steps of the sensed
        input of cfd_blr
    * - gibra_cmp (cmp.va)
      - first stage x = a_1 V_l tanh(v / V_l) with one pole; four saturating stages

@@ -233,9 +233,10 @@ does yet.
    * - R29
      - 5.1 us of transistor channel a corner, repeated by the fault, would take CI to about 43 minutes.
      - medium
-     - Trains of 0.9 us (fast) and 2.25 us (slow) with the pulses 250 and 700 ns apart; the
-       characterisation decks run with 20 ps steps or coarser.
-     - CI time in the README.
+     - Trains of 0.66 us (fast) and 1.95 us (slow) with the pulses 180 and 600 ns apart, run beside
+       the characterisation, whose decks run three at a time. No model fault reruns the bench yet.
+       CI still took 36 minutes on commit 0b1ea6f, over its 30-minute aim.
+     - CI time in the README; not met.
    * - R30
      - A linear chain cannot show the chain's large-signal shift, and the OTA's systematic offset
        moves the crossing 6 to 9 ps.

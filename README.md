@@ -36,11 +36,10 @@ bench compares its output times with the transistors'. The datasheet is doc/data
 
 ## Results
 
-The transistor figures below come from the run of `.ci/run` in a fresh clone of commit 0b1ea6f beside
-../shared, with an empty HOME (36 minutes on 8 cores, SIGNOFF OPEN for the channel and SIGNOFF PASS
-for the delay filter). The model rows come from `signoff sim signoff/cfd.toml model --corner
-tt,ss_hot,ss_cold,ff_cold,ss_hot_bcs` and `... model_poisson --corner tt` on commit 4d1a77a, the model and its
-characterisation as they stand. The channel benches simulate
+The figures below come from the run of `.ci/run` in a fresh clone of commit 121284c beside ../shared,
+with an empty HOME (37 minutes on 8 cores, over the 30-minute aim; SIGNOFF OPEN for the channel and
+SIGNOFF PASS for the delay filter). The run of commit 0b1ea6f, whose model still leaked its
+integrator, gave the same transistor figures. The channel benches simulate
 the five cells cfd_bias, cfd_gm, cfd_blr, cfd_cmp and cfd_arm from their schematics and cfd_delay from
 its extracted layout, with the fingers of each device merged; the rows of the delay filter alone run
 on its extraction. Corners are tt (3.3 V, 27 C), ss_hot (3.0 V, 85 C, worst-case passives), ss_cold
@@ -96,7 +95,7 @@ and `make pileup-train` at tt on the transistors) gives a 100 mV LSO pulse +972 
 370 mV one, and loses 25.6 % and mistimes 46.1 % of a 10 Mc/s Poisson train of 180 pulses. The
 datasheet, doc/datasheet.rst, holds the characteristics table, the curves and the model.
 
-The plots below come from the walk benches of the CI run at tt, and the layout picture from
+The plots below come from the walk benches of that CI run at tt, and the layout picture from
 `make layout-picture`.
 
 ![CF, arming node and output for a 100 mV and a 370 mV LSO pulse](doc/channel_tt.png)

@@ -9,18 +9,25 @@ import os
 import sys
 from pathlib import Path
 
+# one thread of linear algebra: repeatable sums, and no cores taken from the other benches
+for _name in ("OPENBLAS_NUM_THREADS", "OMP_NUM_THREADS", "MKL_NUM_THREADS"):
+    os.environ[_name] = "1"
+
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import characterise  # noqa: E402
-from characterise import ModelError, finish_deck, read_columns, run_deck, start_deck  # noqa: E402
+from characterise import ModelError, read_columns, run_deck  # noqa: E402
 import cfdmeas  # noqa: E402
 import pileupmeas  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 from characterise import MODULES  # noqa: E402
 RANGES = {"fast": ("model_fast.pwl", 0, "20p", "100p"), "slow": ("model_slow.pwl", 1, "50p", "200p")}
+# the model's decision is a near step, so its time steps are held short; at 200 ps its output time
+# moved by up to 90 ps with the step history
+MODEL_MAXSTEP = "20p"
 
 CHANNEL = """{title}
 {loads}.include {header}
@@ -68,6 +75,8 @@ def osdi_lines():
 
 def channel_deck(kind, rng, header, netlist, params, vdd):
     stimulus, dsel, step, maxstep = RANGES[rng]
+    if kind != "transistor":
+        step, maxstep = "10p", MODEL_MAXSTEP
     probes = TRANSISTOR_PROBES if kind == "transistor" else MODEL_PROBES
     saves = {"out": "v(out)"} | probes
     nodes = sorted({n for expr in saves.values() for n in __import__("re").findall(r"v\([^)]+\)", expr)})
@@ -131,21 +140,9 @@ def characterised(header, netlist, folder, vdd):
 
 def command_compare(args):
     header, netlist, folder, vdd = environment()
-    # the transistor channel runs, one ngspice thread for each range, while the cells are characterised
-    running = {rng: start_deck(folder / f"transistor_{rng}", "channel",
-                               channel_deck("transistor", rng, header, netlist, None, vdd)) for rng in RANGES}
-    try:
-        params, path = characterised(header, netlist, folder, vdd)
-    finally:
-        texts = {}
-        for rng, process in running.items():
-            try:
-                texts[rng] = finish_deck(process)
-            except ModelError as error:
-                texts[rng] = error
-    for rng, text in texts.items():
-        if isinstance(text, ModelError):
-            raise text
+    params, path = characterised(header, netlist, folder, vdd)
+    for rng in RANGES:
+        run_deck(folder / f"transistor_{rng}", "channel", channel_deck("transistor", rng, header, netlist, None, vdd))
     figures = []
     for rng in ("fast", "slow"):
         stimulus = ROOT / "benches" / "stim" / RANGES[rng][0]
@@ -162,6 +159,17 @@ def command_compare(args):
         figures.append((name + "_ns", params[name] * 1e9))
     figures += [("cmp_fit_ps", params["cmp_fit_ps"]), ("cf_node_fit_pct", 100 * params["cf_fit"]),
                 ("arm_node_fit_pct", 100 * params["arm_fit"])]
+    # ac readings of the nodes and restorers beside the values fitted in the time domain
+    for label in ("cf", "arm"):
+        figures += [(f"{label}_rload_ohm", params[f"{label}_rload"]),
+                    (f"{label}_rload_ac_ohm", params[f"ac_{label}_rload_fast"]),
+                    (f"{label}_cnode_ff", params[f"{label}_cnode"] * 1e15),
+                    (f"{label}_cnode_ac_ff", (params[f"ac_{label}_cnode_fast"] + params[f"ac_{label}_cback_fast"]) * 1e15),
+                    (f"{label}_gint_ma_per_v_us", params[f"{label}_gint"] * 1e-3),
+                    (f"{label}_gint_ac_ma_per_v_us", params[f"ac_{label}_gint_fast"] * 1e-3),
+                    (f"{label}_tau_s_ns", params[f"{label}_tau_s1"] * 1e9),
+                    (f"{label}_tau_s_ac_ns", params[f"ac_{label}_tau_s_fast"] * 1e9),
+                    (f"{label}_ac_fit_pct", 100 * max(params[f"ac_{label}_node_err_{rng}"] for rng in ("fast", "slow")))]
     for name, value in figures:
         print(f"{name} = {value:.6g}")
     return 0

@@ -2,9 +2,9 @@
 // through its sampling poles back into the node, slew-limited by the ota
 `include "disciplines.vams"
 
-module gibra_blr(cf, x, s);
-  inout cf, x, s;
-  electrical cf, x, s;
+module gibra_blr(cf, x, s, dsel);
+  inout cf, x, s, dsel;
+  electrical cf, x, s, dsel;
   electrical xs1, xs2, w;
 
   parameter real rload = 3.6k;     // node resistance a side, ohm
@@ -13,16 +13,22 @@ module gibra_blr(cf, x, s);
   parameter real srate = 1e7;      // largest rate of the correction current, A/s
   parameter real tau_s1 = 0.5n;    // sampling poles
   parameter real tau_s2 = 0.5n;
-  parameter real xref = 0;         // level at which the loop holds x, V
+  parameter real xref = 0;         // level at which the loop holds x, V, dsel low
+  parameter real xref_slow = 0;    // the same, dsel high (the arming threshold is switched with dsel)
+  parameter real vsel = 1.65;      // dsel switching level
   parameter real icmax = 0.18;     // saturated correction current, mA
 
+  real level;
+
   analog begin
+    level = xref + (xref_slow - xref) * 0.5 * (1 + tanh(20 * (V(dsel) - vsel)));
+
     // node: signal and correction currents (mA on their nodes) into R_L || C_N
     I(s) <+ V(s) / rload - 1e-3 * (V(cf) + icmax * tanh(V(w) / icmax));
     I(s) <+ ddt(cnode * V(s));
 
     // sampling poles
-    I(xs1) <+ V(xs1) - (V(x) - xref);
+    I(xs1) <+ V(xs1) - (V(x) - level);
     I(xs1) <+ ddt(tau_s1 * V(xs1));
     I(xs2) <+ V(xs2) - V(xs1);
     I(xs2) <+ ddt(tau_s2 * V(xs2));

@@ -8,9 +8,11 @@
 + ibias_fast={dly_ibias_fast} ibias_slow={dly_ibias_slow}
 + gain={dly_gain} vsel={dly_vsel} tau_out={dly_tau_out} tau_out_slow={dly_tau_out_slow}
 .model gibra_blr_cf gibra_blr rload={cf_rload} cnode={cf_cnode} gint={cf_gint} srate={cf_srate}
-+ tau_s1={cf_tau_s1} tau_s2={cf_tau_s2} xref={cf_xref} icmax={cf_icmax}
++ tau_s1={cf_tau_s1} tau_s2={cf_tau_s2} xref={cf_xref} xref_slow={cf_xref_slow}
++ vsel={dly_vsel} icmax={cf_icmax}
 .model gibra_blr_arm gibra_blr rload={arm_rload} cnode={arm_cnode} gint={arm_gint} srate={arm_srate}
-+ tau_s1={arm_tau_s1} tau_s2={arm_tau_s2} xref={arm_xref} icmax={arm_icmax}
++ tau_s1={arm_tau_s1} tau_s2={arm_tau_s2} xref={arm_xref} xref_slow={arm_xref_slow}
++ vsel={dly_vsel} icmax={arm_icmax}
 .model gibra_cmp_cf gibra_cmp a1={cmp_a1} vlin={cmp_vlin} tau1={cmp_tau1} gain={cmp_gain}
 + swing={cmp_swing} tau2={cmp_tau2} tauq={cmp_tauq} vtrip={cmpcf_vtrip} hyst={cmpcf_hyst}
 .model gibra_cmp_arm gibra_cmp a1={cmp_a1} vlin={cmp_vlin} tau1={cmp_tau1} gain={cmp_gain}
@@ -24,9 +26,9 @@ rithr ithr vss {pin_ithr_r}
 
 ngm inp inn d u a gibra_gm_m
 ndelay d u dsel cf gibra_delay_m
-nblrcf cf x s gibra_blr_cf
+nblrcf cf x s dsel gibra_blr_cf
 ncmpcf s x zc gibra_cmp_cf
-nblrarm a ax sa gibra_blr_arm
+nblrarm a ax sa dsel gibra_blr_arm
 ncmparm sa ax ar gibra_cmp_arm
 narm zc ar vdd out arm gibra_arm_m
 .ends cfd_channel_model

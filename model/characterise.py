@@ -11,12 +11,24 @@ import re
 import subprocess
 from pathlib import Path
 
+# one thread of linear algebra: repeatable sums, and no cores taken from the other benches
+for _name in ("OPENBLAS_NUM_THREADS", "OMP_NUM_THREADS", "MKL_NUM_THREADS"):
+    os.environ[_name] = "1"
+
 import numpy as np
 from scipy.optimize import brentq
 
 ROOT = Path(__file__).resolve().parent.parent
 MODULES = ("gm", "delay", "blr", "cmp", "arm")
 LN2_TWO_POLES = 1.6783
+
+# fit tolerances: worst comparator delay error, worst node waveform error as a share of its peak,
+# worst relative error of the ac fits
+CMP_FIT_PS = 30.0
+# gain, swing (V) and time constant of each decision stage: the range that a stage of the circuit can have
+CMP_BOUNDS = ((2.0, 0.02, 0.05e-9), (60.0, 1.0, 3e-9))
+NODE_FIT_SHARE = 0.05
+AC_FIT_SHARE = 0.10
 
 
 class ModelError(Exception):
@@ -58,12 +70,9 @@ def run_deck(folder, name, text):
     return finish_deck(start_deck(folder, name, text))
 
 
-def run_decks(folder, decks, workers=3):
-    """run several decks, a few at a time, one ngspice thread each; their logs by name"""
-    from concurrent.futures import ThreadPoolExecutor
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = {name: pool.submit(run_deck, folder, name, text) for name, text in decks.items()}
-        return {name: future.result() for name, future in futures.items()}
+def run_decks(folder, decks):
+    """run several decks in turn, one ngspice thread each; their logs by name"""
+    return {name: run_deck(folder, name, text) for name, text in decks.items()}
 
 
 def read_columns(path, count=None):
@@ -173,11 +182,12 @@ def cascade_response(time, x, gain, swing, tau, tau_q, vtrip=0.0, hyst=0.0, vsha
     return out
 
 
-def cascade_fit(time, x, delays_measured, vtrip, guess):
-    """gain, swing and time constants of the decision stages from the delays of several first-stage waveforms
+def cascade_fit(time, x, delays_measured, vtrip, guess, tau_q):
+    """gain, swing and stage time constant of the decision stages from the delays of several first-stage
+    waveforms, with the output time constant tau_q measured apart (from the output's rise time)
 
     time: common time grid; x: one first-stage waveform a row; delays_measured: time of q at half swing
-    for each row. Returns (gain, swing, tau, tau_q).
+    for each row. Returns (gain, swing, tau) and the worst delay error in ps.
     """
     x = np.atleast_2d(x)
     measured = np.asarray(delays_measured, float)
@@ -185,7 +195,7 @@ def cascade_fit(time, x, delays_measured, vtrip, guess):
         raise ModelError("comparator fit: three or more waveforms with their delays are needed")
 
     def residual(theta):
-        gain, swing, tau, tau_q = np.exp(theta)
+        gain, swing, tau = np.exp(theta)
         q = cascade_response(time, x, gain, swing, tau, tau_q, vtrip)
         times = []
         for row in q:
@@ -196,11 +206,27 @@ def cascade_fit(time, x, delays_measured, vtrip, guess):
         return (np.array(times) - measured) * 1e12
 
     from scipy.optimize import least_squares
-    fit = least_squares(residual, np.log(guess), x_scale=1.0, diff_step=0.02, max_nfev=200)
-    if not np.all(np.isfinite(fit.x)):
+    # gain and swing trade off along a shallow valley, so the descent starts from a fixed set of points
+    # and the best end is kept; the same data then give the same parameters
+    lower, upper = np.log(CMP_BOUNDS[0]), np.log(CMP_BOUNDS[1])
+    best = None
+    for scale in ((1, 1, 1), (0.5, 0.5, 1), (2, 1, 0.5), (1, 2, 1)):
+        start = np.clip(np.log(np.asarray(guess) * np.asarray(scale)), lower, upper)
+        fit = least_squares(residual, start, bounds=(lower, upper), diff_step=0.02, max_nfev=100)
+        if np.all(np.isfinite(fit.x)) and (best is None or fit.cost < best.cost):
+            best = fit
+    if best is None:
         raise ModelError("comparator fit: no finite result")
-    # a poor fit is not an error here: the model rows judge the model that it gives
-    return tuple(float(v) for v in np.exp(fit.x)), float(np.max(np.abs(fit.fun)))
+    worst = float(np.max(np.abs(best.fun)))
+    if worst > CMP_FIT_PS:
+        raise ModelError(f"comparator fit: delays off by up to {worst:.1f} ps (tolerance {CMP_FIT_PS:g} ps)")
+    return tuple(float(v) for v in np.exp(best.x)), worst
+
+
+def rise_tau(time, value, low, high, after):
+    """time constant of a one-pole edge from its rise between the levels low and high (10 % and 90 %)"""
+    start = crossing(time, value, low, +1, after=after)
+    return (crossing(time, value, high, +1, after=start) - start) / math.log(9)
 
 
 def chain_response(time, drive, tau0, ibias, stages=5):
@@ -250,12 +276,14 @@ def chain_fit(cases, guess_tau):
     peak = max(np.max(np.abs(large[1])), 1e-6)
     grid = peak * np.array([0.2, 0.3, 0.45, 0.6, 1.0, 2.0, 4.0, 10.0, 100.0])
     values = [error(b) for b in grid]
-    ibias = float(grid[int(np.argmin(np.abs(values)))])
+    if values[-1] > 0:
+        # the chain shifts less than a linear one: linear
+        return float(tau_for(grid[-1])), float(grid[-1])
     for i in range(len(grid) - 1):
         if values[i] * values[i + 1] <= 0:
             ibias = float(brentq(error, grid[i], grid[i + 1], xtol=peak * 1e-3))
-            break
-    return float(tau_for(ibias)), ibias
+            return float(tau_for(ibias)), ibias
+    raise ModelError(f"chain fit: no stage bias gives the measured shift of {target * 1e12:.1f} ps")
 
 
 def pole_pulse_fit(time, source, output):
@@ -342,6 +370,69 @@ def node_pulse_fit(runs, a1, tau1, guess, level=0.0):
     return tuple(values[:4]), (values[4] if marked else None), worst
 
 
+def node_fit(freq, impedance, band=(1e6, 500e6)):
+    """R, C and a capacitance behind a resistance, a side, of a summing node from its differential
+    impedance: Y = 1/R + sC + s Cb / (1 + s Rb Cb) over the band. The start is read off the data (low-band
+    conductance and capacitance, high-band capacitance and the conductance it gains), so the fit is one
+    descent from a fixed point. Returns (R, C, Cb, Rb) and the worst relative impedance error."""
+    from scipy.optimize import least_squares
+    freq, impedance = np.asarray(freq, float), np.asarray(impedance, complex)
+    inside = (freq >= band[0]) & (freq <= band[1])
+    if inside.sum() < 8 or not np.all(np.isfinite(impedance[inside])) or np.any(impedance[inside] == 0):
+        raise ModelError("node fit: too few points in the band")
+    omega = 2 * np.pi * freq[inside]
+    measured = impedance[inside]
+    admittance = 1 / measured
+    low_g, low_c = float(admittance.real[0]), float(admittance.imag[0] / omega[0])
+    high_c = float(admittance.imag[-1] / omega[-1])
+    if low_g <= 0 or low_c <= 0 or high_c <= 0:
+        raise ModelError(f"node fit: not a lossy capacitive node (G {low_g:g}, C {low_c:g} to {high_c:g})")
+    back_c = max(low_c - high_c, 0.02 * low_c)
+    back_r = 1 / max(float(admittance.real[-1]) - low_g, 0.05 * low_g)
+
+    def fitted(theta):
+        g, c, cb, rb = np.exp(theta)
+        return 1 / (g + 1j * omega * c + 1j * omega * cb / (1 + 1j * omega * rb * cb))
+
+    def residual(theta):
+        error = (fitted(theta) - measured) / np.abs(measured)
+        return np.concatenate([error.real, error.imag])
+
+    fit = least_squares(residual, np.log([low_g, high_c, back_c, back_r]))
+    g, c, cb, rb = (float(v) for v in np.exp(fit.x))
+    worst = float(np.max(np.abs(fitted(fit.x) - measured) / np.abs(measured)))
+    return (1 / g, c, cb, rb), worst
+
+
+def integrator_fit(freq, transfer, band=(2e6, 100e6)):
+    """gain and sampling pole of the restorer, transfer = gint / (s (1 + s tau)^2) from sense voltage to
+    correction current (sign removed); returns gint, tau and the worst relative error in the band"""
+    from scipy.optimize import least_squares
+    freq, transfer = np.asarray(freq, float), np.asarray(transfer, complex)
+    inside = (freq >= band[0]) & (freq <= band[1])
+    if inside.sum() < 5 or not np.all(np.isfinite(transfer[inside])):
+        raise ModelError("integrator fit: too few points in the band")
+    omega = 2 * np.pi * freq[inside]
+    scaled = transfer[inside] * 1j * omega
+    lag = -np.angle(scaled)
+    if np.median(np.abs(scaled)) <= 0 or not np.all(lag > -np.pi / 4) or not np.all(lag < 3 * np.pi / 4):
+        raise ModelError("integrator fit: the transfer is not an integrator over the band")
+
+    def model(theta):
+        return math.exp(theta[0]) / (1 + 1j * omega * math.exp(theta[1])) ** 2
+
+    def residual(theta):
+        error = (model(theta) - scaled) / np.abs(scaled)
+        return np.concatenate([error.real, error.imag])
+
+    # start from the low-band gain and the phase lag, both direct readings
+    start_tau = float(np.median(np.tan(np.clip(lag, 1e-4, 1.5) / 2) / omega))
+    start = [math.log(float(np.abs(scaled[0]))), math.log(max(start_tau, 1e-12))]
+    fit = least_squares(residual, start, x_scale=1.0)
+    worst = float(np.max(np.abs(model(fit.x) - scaled) / np.abs(scaled)))
+    return math.exp(fit.x[0]), math.exp(fit.x[1]), worst
+
+
 def slew_fit(gint, steps, slopes):
     """largest rate r of r tanh(gint x / r) from the ramps after a small and a large step of x
 
@@ -394,6 +485,12 @@ echo "result up_rest = $&v(xdut.up)"
 echo "result ap_rest = $&v(xdut.armp)"
 echo "result ibias_pin = $&v(ibias)"
 echo "result ithr_pin = $&v(ithr)"
+alter vdsel dc={vdd}
+op
+let xcf = v(cfpp) - v(cfpn)
+let xarm = v(arpp) - v(arpn)
+echo "result xref_cf_slow = $&xcf"
+echo "result xref_arm_slow = $&xarm"
 .endc
 .end
 """
@@ -413,6 +510,50 @@ let anode = v(xdut.armp) - v(xdut.armn)
 wrdata {name}.dat node anode
 .endc
 .end
+"""
+
+
+# each loop closed at dc and opened for ac at its restorer's sense input: a choke from the first-stage
+# output, the sense input held by a large capacitor through which it can be driven
+NODE_AC = CHANNEL_CORE.replace(
+    "xdut vdd 0 inp inn ibias ithr dsel out arm cfpp cfpn cfpp cfpn arpp arpn arpp arpn cfd_core",
+    "xdut vdd 0 inp inn ibias ithr dsel out arm cfpp cfpn cfxp cfxn arpp arpn arxp arxn cfd_core") + """lcfp cfpp cfxp 1k
+lcfn cfpn cfxn 1k
+larp arpp arxp 1k
+larn arpn arxn 1k
+ccfp cfxp scfp 1
+ccfn cfxn scfn 1
+carp arxp sarp 1
+carn arxn sarn 1
+vscfp scfp 0 dc 0 ac 0
+vscfn scfn 0 dc 0 ac 0 180
+vsarp sarp 0 dc 0 ac 0
+vsarn sarn 0 dc 0 ac 0 180
+icfp 0 xdut.cfp dc 0 ac 0.5
+icfn xdut.cfn 0 dc 0 ac 0.5
+iarp 0 xdut.armp dc 0 ac 0.5
+iarn xdut.armn 0 dc 0 ac 0.5
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+{runs}.endc
+.end
+"""
+
+# one ac run injects current into the nodes, the other drives the sense inputs
+NODE_AC_RUN = """alter icfp acmag={current}
+alter icfn acmag={current}
+alter iarp acmag={current}
+alter iarn acmag={current}
+alter vscfp acmag={drive}
+alter vscfn acmag={drive}
+alter vsarp acmag={drive}
+alter vsarn acmag={drive}
+ac dec 20 100k 1g
+let z = v(xdut.cfp) - v(xdut.cfn)
+let za = v(xdut.armp) - v(xdut.armn)
+wrdata {kind}_{label}.dat real(z) imag(z) real(za) imag(za)
 """
 
 
@@ -535,8 +676,7 @@ x5 vdd 0 q qb aq aqb out arm cfd_arm
 cout out 0 50f
 carm arm 0 50f
 vcm cm 0 {cf}
-.param depth=0.04 slope=1e7
-vdiff d 0 dc -0.02 ac 1 pwl(0 0 1n 0 3n {{-depth}} 8n {{-depth}} {{8n + 2 * depth / slope}} {{depth}})
+vdiff d 0 dc -0.02 ac 1
 einp inp cm d 0 0.5
 einn inn cm d 0 -0.5
 .control
@@ -562,14 +702,23 @@ let x = v(pp) - v(pn)
 let ax = v(app) - v(apn)
 let vd = v(d)
 wrdata cmp_down.dat vd x ax v(q) v(aq)
-{ramps}
 .endc
 .end
 """
 
-CMP_RAMP = """alterparam depth={depth}
-alterparam slope={slope}
-reset
+# the comparator driven by cf node waveforms of the node decks, one source a waveform, one selected a run
+CMP_NODE = CMP[:CMP.index("vdiff d 0")] + """{sources}bdiff d 0 v = {select}
+einp inp cm d 0 0.5
+einn inn cm d 0 -0.5
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+{runs}.endc
+.end
+"""
+
+CMP_NODE_RUN = """{alters}reset
 tran 5p {stop} 0 50p
 let x = v(pp) - v(pn)
 let ax = v(app) - v(apn)
@@ -577,8 +726,25 @@ let vd = v(d)
 wrdata {name}.dat vd x v(q) ax v(aq)
 """
 
-# negative lobe and rising edge of the cf signal at the node: (depth V, slope V/s), small pulses to large
-CMP_EDGES = [(0.015, 3e6), (0.03, 8e6), (0.042, 17e6), (0.09, 35e6), (0.157, 65e6)]
+# node waveforms of the 100 mV pulses scaled to the three amplitudes of the model bench, each from
+# shortly before its negative lobe to well after its crossing
+NODE_EDGE_SCALES = (1.0, 1.9, 3.7)
+NODE_EDGE_LEAD = 1e-9
+NODE_EDGE_SPAN = 24e-9
+
+
+def node_edge(time, voltage):
+    """time from the start and deviation of a cf node waveform, from 1 ns before its negative lobe reaches
+    a fifth of its depth to the end of the span"""
+    time, voltage = np.asarray(time), np.asarray(voltage) - voltage[0]
+    cross = lobe_crossing(time, voltage)
+    before = time < cross
+    depth = float(np.min(voltage[before]))
+    if depth >= 0:
+        raise ModelError("node edge: no negative lobe before the crossing")
+    start = float(time[int(np.argmax(voltage < 0.2 * depth))]) - NODE_EDGE_LEAD
+    grid = np.arange(0, NODE_EDGE_SPAN, 50e-12)
+    return grid, np.interp(grid + start, time, voltage)
 
 
 BLR = BIAS + """vdsel dsel 0 0
@@ -622,6 +788,10 @@ tran 5p 50n 0 20p
 meas tran clock when v(zc)={half} rise=1
 meas tran rise when v(out)={half} rise=1
 meas tran fall when v(out)={half} fall=1
+meas tran armed when v(ar)={half} rise=1
+meas tran armpin when v(arm)={half} rise=1
+echo "result latch_armed = $&armed"
+echo "result latch_armpin = $&armpin"
 echo "result latch_clock = $&clock"
 echo "result latch_rise = $&rise"
 echo "result latch_fall = $&fall"
@@ -644,8 +814,9 @@ def characterise(header, netlist, folder, vdd):
     log = run_deck(folder, "rest", preamble(header, netlist, "rest: operating point of the channel")
                    + REST.format(root=ROOT, vdd=vdd))
     rest = read_results(log, ["cf_rest", "pp_rest", "xref_cf", "xref_arm", "dp_rest", "up_rest", "ap_rest",
-                              "ibias_pin", "ithr_pin"])
+                              "ibias_pin", "ithr_pin", "xref_cf_slow", "xref_arm_slow"])
     p["cf_xref"], p["arm_xref"] = rest["xref_cf"], rest["xref_arm"]
+    p["cf_xref_slow"], p["arm_xref_slow"] = rest["xref_cf_slow"], rest["xref_arm_slow"]
     p["pin_ibias_r"] = rest["ibias_pin"] / 20e-6
     p["pin_ithr_r"] = rest["ithr_pin"] / 30e-6
 
@@ -654,19 +825,21 @@ def characterise(header, netlist, folder, vdd):
     runs = "".join(DELAY_RUN.format(name=f"delay_{rng}_{mv}", vpeak=mv * 1e-3, range=rng, tdecay=f"{tdecay:g}",
                                     tpole=f"{tpole:g}", peakgain=peakgain, stop=f"{stop:g}")
                    for rng, (tdecay, tpole, peakgain, stop) in shapes.items() for mv in (100, 370))
-    ramps = "".join(CMP_RAMP.format(name=f"edge_{i}", depth=depth, slope=f"{slope:g}",
-                                    stop=f"{8e-9 + 2 * depth / slope + 6e-9:g}")
-                    for i, (depth, slope) in enumerate(CMP_EDGES))
     decks = {
         "gm": preamble(header, netlist, "gm: dc transfer of the three copies")
         + GM.format(vdd=vdd, dp=rest["dp_rest"], up=rest["up_rest"], ap=rest["ap_rest"]),
         "delay": preamble(header, netlist, "delay: transconductor and chain, outputs held")
         + DELAY.format(vdd=vdd, cf=rest["cf_rest"], ap=rest["ap_rest"], runs=runs),
         "cmp": preamble(header, netlist, "cmp: comparator transfer, trip points and delay")
-        + CMP.format(vdd=vdd, cf=rest["cf_rest"], ramps=ramps),
+        + CMP.format(vdd=vdd, cf=rest["cf_rest"]),
         "latch": preamble(header, netlist, "latch: clock to output and hold")
         + LATCH.format(vdd=vdd, half=half, cf=rest["cf_rest"]),
     }
+    runs = "".join(f"alter vdsel dc={rng * vdd}\n" + NODE_AC_RUN.format(current=0.5, drive=0, kind="z", label=label)
+                   + NODE_AC_RUN.format(current=0, drive=0.5, kind="y", label=label)
+                   for rng, label in ((0, "fast"), (1, "slow")))
+    decks["node_ac"] = (preamble(header, netlist, "node_ac: summing nodes and restorers, loops opened for ac")
+                        + NODE_AC.format(root=ROOT, vdd=vdd, runs=runs))
     for step in (0.5, 2.0):
         decks[f"blr_{step:g}"] = (preamble(header, netlist, "blr: correction current after a sensed step")
                                   + BLR.format(vdd=vdd, cf=rest["cf_rest"], xcm=rest["pp_rest"], x1=step,
@@ -711,6 +884,8 @@ def characterise(header, netlist, folder, vdd):
             cases.append((grid, np.interp(grid, time, drive), np.interp(grid, time, undelayed), p["dly_gain"], cross))
         p[f"dly_tau_{label}"], p[f"dly_ibias_{label}"] = chain_fit(cases, guess)
     p["dly_vsel"] = half
+    # assumed, not measured: the chain's output capacitance belongs to the node fitted below, and 10 ps
+    # only keeps the model's cf output from being an algebraic node
     p["dly_tau_out"] = 10e-12
 
     # comparator: first-stage gain and pole under the restorer's sense input, swing, trip points, decision stages
@@ -728,18 +903,29 @@ def characterise(header, netlist, folder, vdd):
         x_fall = float(np.interp(fall, down[:, 0][::-1], down[:, col_x][::-1]))
         p[f"cmp{label}_vtrip"] = 0.5 * (x_rise + x_fall)
         p[f"cmp{label}_hyst"] = 0.5 * (x_rise - x_fall)
-    grid = np.arange(0, 8e-9 + 2 * 0.015 / 3e6 + 6e-9, 5e-12)
-    rows, delays = [], []
-    for i in range(len(CMP_EDGES)):
-        data = read_columns(folder / f"edge_{i}.dat", 6)
-        time, x, q = data[:, 0], data[:, 2], data[:, 3]
-        rows.append(np.interp(grid, time, x))
-        delays.append(crossing(time, q, half, +1, after=8e-9))
-    (p["cmp_gain"], p["cmp_swing"], p["cmp_tau2"], p["cmp_tauq"]), p["cmp_fit_ps"] = cascade_fit(
-        grid, np.array(rows), delays, p["cmpcf_vtrip"], (12.0, 0.17, 0.8e-9, 0.15e-9))
 
-    # summing nodes and restorers: the chain's 100 mV cf current and the arming copy injected into the
-    # channel's nodes with every loop closed, in each range's pulse shape
+    # summing nodes and restorers, each loop opened for ac: the node impedance with the sense input held,
+    # and the correction current per volt of sense input
+    guesses = {}
+    for label, column in (("cf", 1), ("arm", 3)):
+        for rng in ("fast", "slow"):
+            z, y = (read_columns(folder / f"{kind}_{rng}.dat", 5) for kind in ("z", "y"))
+            impedance = z[:, column] + 1j * z[:, column + 1]
+            node_voltage = y[:, column] + 1j * y[:, column + 1]
+            values, p[f"ac_{label}_node_err_{rng}"] = node_fit(z[:, 0], impedance)
+            (p[f"ac_{label}_rload_{rng}"], p[f"ac_{label}_cnode_{rng}"], p[f"ac_{label}_cback_{rng}"],
+             p[f"ac_{label}_rback_{rng}"]) = values
+            gint, tau_s, p[f"ac_{label}_int_err_{rng}"] = integrator_fit(z[:, 0], -node_voltage / impedance)
+            p[f"ac_{label}_gint_{rng}"], p[f"ac_{label}_tau_s_{rng}"] = gint, tau_s
+            worst = max(p[f"ac_{label}_node_err_{rng}"], p[f"ac_{label}_int_err_{rng}"])
+            if worst > AC_FIT_SHARE:
+                raise ModelError(f"{label} node, {rng} range: ac fit off by up to {worst:.1%}")
+        guesses[label] = (p[f"ac_{label}_rload_fast"], p[f"ac_{label}_cnode_fast"] + p[f"ac_{label}_cback_fast"],
+                          p[f"ac_{label}_gint_fast"], p[f"ac_{label}_tau_s_fast"])
+
+    # the same nodes and restorers in the time domain: the chain's 100 mV cf current and the arming copy
+    # injected into the channel's nodes with every loop closed, in each range's pulse shape, fitted from
+    # the ac readings as the start
     runs = {}
     for rng, label in ((0, "fast"), (1, "slow")):
         data = read_columns(folder / f"delay_{rng}_100.dat", 6)
@@ -754,8 +940,8 @@ def characterise(header, netlist, folder, vdd):
         runs[label] += (read_columns(folder / f"node_{label}.dat", 3),)
     # the slow range loads the cf node more (its chain's switched capacitance behind the last stage), which
     # the model carries as a current pole of the chain in that range
-    for label, current, column, guess in (("cf", 1, 1, (3.6e3, 0.9e-12, 1.6e4, 0.5e-9)),
-                                           ("arm", 2, 2, (3.7e3, 0.2e-12, 1.6e4, 0.5e-9))):
+    for label, current, column in (("cf", 1, 1), ("arm", 2, 2)):
+        guess = guesses[label]
         fit_runs = []
         for rng, (time, icf, iarm, node) in runs.items():
             voltage = np.interp(time, node[:, 0], node[:, column] - node[0, column])
@@ -763,10 +949,41 @@ def characterise(header, netlist, folder, vdd):
         # the cf comparator times the zero crossing; the arming one the crossing of the threshold
         level = 0.0 if label == "cf" else -p["arm_xref"] / p["cmp_a1"]
         values, extra, p[f"{label}_fit"] = node_pulse_fit(fit_runs, p["cmp_a1"], p["cmp_tau1"], guess, level)
+        if p[f"{label}_fit"] > NODE_FIT_SHARE:
+            raise ModelError(f"{label} node fit: waveform off by up to {p[label + '_fit']:.1%} of its peak")
         p[f"{label}_rload"], p[f"{label}_cnode"], p[f"{label}_gint"], tau_s = values
         p[f"{label}_tau_s1"] = p[f"{label}_tau_s2"] = tau_s
         if extra is not None:
             p["dly_tau_out_slow"] = extra
+
+    # comparator decision stages, timed from q at half swing on the cf node waveforms
+    sources, names = [], []
+    for label in ("fast", "slow"):
+        node = runs[label][3]
+        grid, edge = node_edge(node[:, 0], node[:, 1])
+        for k, scale in enumerate(NODE_EDGE_SCALES):
+            name = f"node_edge_{label}_{k}"
+            sources.append(f"v{name} w{len(names)} 0 pwl({pwl(grid + 1e-9, scale * edge)})\n")
+            names.append(name)
+    select = " + ".join(f"{{gw{i}}} * v(w{i})" for i in range(len(names)))
+    params = ".param " + " ".join(f"gw{i}=0" for i in range(len(names))) + "\n"
+    node_runs = "".join(CMP_NODE_RUN.format(
+        alters="".join(f"alterparam gw{j}={int(i == j)}\n" for j in range(len(names))), name=name,
+        stop=f"{NODE_EDGE_SPAN + 1e-9:g}") for i, name in enumerate(names))
+    run_deck(folder, "cmp_node", preamble(header, netlist, "cmp_node: comparator on cf node waveforms")
+             + CMP_NODE.format(vdd=vdd, cf=rest["cf_rest"], sources=params + "".join(sources),
+                               select=select, runs=node_runs))
+    grid = np.arange(0, NODE_EDGE_SPAN + 1e-9, 5e-12)
+    rows, delays, rises = [], [], []
+    for name in names:
+        data = read_columns(folder / f"{name}.dat", 6)
+        time, x, q = data[:, 0], data[:, 2], data[:, 3]
+        rows.append(np.interp(grid, time, x))
+        delays.append(crossing(time, q, half, +1, after=1e-9))
+        rises.append(rise_tau(time, q, 0.1 * vdd, 0.9 * vdd, 1e-9))
+    p["cmp_tauq"] = float(np.median(rises))
+    (p["cmp_gain"], p["cmp_swing"], p["cmp_tau2"]), p["cmp_fit_ps"] = cascade_fit(
+        grid, np.array(rows), delays, p["cmpcf_vtrip"], (12.0, 0.17, 0.8e-9), p["cmp_tauq"])
 
     # restorer: saturated correction current, and the ramp rate after a small and a large step
     slopes, limits = [], []
@@ -783,12 +1000,14 @@ def characterise(header, netlist, folder, vdd):
     p["cf_srate"] = p["arm_srate"] = slew_fit(p["cf_gint"], (0.5, 2.0), slopes)
 
     # latch: clock to output and the least output width
-    latch = read_results(logs["latch"], ["latch_clock", "latch_rise", "latch_fall"])
+    latch = read_results(logs["latch"], ["latch_clock", "latch_rise", "latch_fall", "latch_armed", "latch_armpin"])
     if not latch["latch_clock"] < latch["latch_rise"] < latch["latch_fall"]:
         raise ModelError("latch: the output edges are out of order")
+    if not latch["latch_armed"] < latch["latch_armpin"]:
+        raise ModelError("latch: the arm pin rose before the arming state")
     p["arm_tau_out"] = (latch["latch_rise"] - latch["latch_clock"]) / LN2_TWO_POLES
     p["arm_thold"] = latch["latch_fall"] - latch["latch_rise"]
-    p["arm_tau_arm"] = 0.1e-9
+    p["arm_tau_arm"] = (latch["latch_armpin"] - latch["latch_armed"]) / LN2_TWO_POLES
 
     return p
 

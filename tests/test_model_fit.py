@@ -120,16 +120,20 @@ def test_chain_response_is_five_poles_when_linear():
     assert ch.crossing(time, slow, 0.5) == pytest.approx(2 * ch.crossing(time, out, 0.5), rel=0.02)
 
 
-def test_chain_fit_recovers_time_constant_and_bias():
+def chain_cases(tau0=0.9e-9, ibias=0.3):
+    """a small and a large pulse through a known chain, as the characterisation gives them"""
     time = np.arange(0, 60e-9, 10e-12)
     shape = np.where(time > 5e-9, np.exp(-(time - 5e-9) / 40e-9) * (1 - np.exp(-(time - 5e-9) / 2.5e-9)) ** 3, 0)
     cases = []
     for peak in (0.1, 0.37):
         drive = peak * shape / shape.max()
-        undelayed = drive / 2
-        cf = 0.99 * ch.chain_response(time, drive, 0.9e-9, 0.3) - undelayed
-        cases.append((time, drive, undelayed, 0.99, ch.lobe_crossing(time, cf)))
-    tau, ibias = ch.chain_fit(cases, 1.0e-9)
+        cf = 0.99 * ch.chain_response(time, drive, tau0, ibias) - drive / 2
+        cases.append((time, drive, drive / 2, 0.99, ch.lobe_crossing(time, cf)))
+    return cases
+
+
+def test_chain_fit_recovers_time_constant_and_bias():
+    tau, ibias = ch.chain_fit(chain_cases(), 1.0e-9)
     assert tau == pytest.approx(0.9e-9, rel=0.01)
     assert ibias == pytest.approx(0.3, rel=0.1)
 
@@ -155,6 +159,42 @@ def test_node_pulse_fit_recovers_the_loop():
     assert extra == pytest.approx(0.4e-9, rel=0.15)
 
 
+def node_impedance(freq, r, c, cb, rb):
+    s = 2j * np.pi * freq
+    return 1 / (1 / r + s * c + s * cb / (1 + s * rb * cb))
+
+
+def test_node_fit_known_answer_and_factor_two():
+    freq = np.logspace(5, 9, 81)
+    values, worst = ch.node_fit(freq, node_impedance(freq, 3.2e3, 0.77e-12, 0.2e-12, 7e3))
+    assert worst < 1e-3
+    assert values == pytest.approx((3.2e3, 0.77e-12, 0.2e-12, 7e3), rel=0.02)
+    doubled, _ = ch.node_fit(freq, node_impedance(freq, 3.2e3, 1.54e-12, 0.2e-12, 7e3))
+    assert doubled[1] == pytest.approx(2 * values[1], rel=0.05)
+
+
+def test_node_fit_refuses_a_node_that_is_not_capacitive():
+    freq = np.logspace(5, 9, 81)
+    with pytest.raises(ModelError):
+        ch.node_fit(freq, -node_impedance(freq, 3.2e3, 0.77e-12, 0.2e-12, 7e3))
+    with pytest.raises(ModelError):
+        ch.node_fit(freq[:3], node_impedance(freq[:3], 3.2e3, 0.77e-12, 0.2e-12, 7e3))
+
+
+def test_integrator_fit_known_answer_and_sign():
+    freq = np.logspace(5, 9, 81)
+    s = 2j * np.pi * freq
+    gint, tau, worst = ch.integrator_fit(freq, 2.2e4 / (s * (1 + s * 0.47e-9) ** 2))
+    assert gint == pytest.approx(2.2e4, rel=1e-3)
+    assert tau == pytest.approx(0.47e-9, rel=1e-3)
+    assert worst < 1e-3
+    slower, _, _ = ch.integrator_fit(freq, 2.2e4 / (s * (1 + s * 0.94e-9) ** 2))
+    assert slower == pytest.approx(gint, rel=1e-3)
+    # positive feedback is not a restorer
+    with pytest.raises(ModelError):
+        ch.integrator_fit(freq, -2.2e4 / (s * (1 + s * 0.47e-9) ** 2))
+
+
 def test_node_pulse_fit_needs_signal():
     time = np.arange(0, 10e-9, 50e-12)
     with pytest.raises(ModelError):
@@ -165,27 +205,55 @@ def test_node_pulse_fit_needs_signal():
 # comparator
 
 def test_cascade_fit_recovers_delays():
-    time = np.arange(0, 30e-9, 5e-12)
+    time = np.arange(0, 20e-9, 10e-12)
     rows = []
     for depth, slope in ((0.03, 8e6), (0.09, 35e6), (0.3, 130e6)):
-        rows.append(np.interp(time, [0, 3e-9, 8e-9, 8e-9 + 2 * depth / slope, 30e-9],
+        rows.append(np.interp(time, [0, 3e-9, 8e-9, 8e-9 + 2 * depth / slope, 20e-9],
                               [0, -depth, -depth, depth, depth]))
     rows = np.array(rows)
     truth = (11.0, 0.15, 0.8e-9, 0.15e-9)
     q = ch.cascade_response(time, rows, *truth)
     delays = [ch.crossing(time, row, 0.5, +1, after=8e-9) for row in q]
-    # started where the characterisation starts
-    fitted, worst = ch.cascade_fit(time, rows, delays, 0.0, (12.0, 0.17, 0.8e-9, 0.15e-9))
+    # started where the characterisation starts, with the output time constant known
+    fitted, worst = ch.cascade_fit(time, rows, delays, 0.0, (12.0, 0.17, 0.8e-9), 0.15e-9)
     assert worst < 10
     # a slower cascade gives later edges, so a factor of two in the time constant is caught
     slow = ch.cascade_response(time, rows, truth[0], truth[1], 2 * truth[2], truth[3])
     assert ch.crossing(time, slow[0], 0.5, +1, after=8e-9) > delays[0] + 1e-9
 
 
+def test_cascade_fit_fails_outside_its_tolerance():
+    time = np.arange(0, 20e-9, 10e-12)
+    rows = np.array([np.interp(time, [0, 3e-9, 8e-9, 8e-9 + 2 * depth / slope, 20e-9], [0, -depth, -depth, depth, depth])
+                     for depth, slope in ((0.03, 8e6), (0.09, 35e6), (0.3, 130e6))])
+    q = ch.cascade_response(time, rows, 11.0, 0.15, 0.8e-9, 0.15e-9)
+    delays = [ch.crossing(time, row, 0.5, +1, after=8e-9) for row in q]
+    # the fastest edge given as the slowest: no cascade times that order
+    with pytest.raises(ModelError):
+        ch.cascade_fit(time, rows, [delays[0], delays[1], delays[0] + 2e-9], 0.0, (12.0, 0.17, 0.8e-9), 0.15e-9)
+
+
+def test_chain_fit_fails_when_no_bias_gives_the_shift():
+    # the large pulse 3 ns later than the small one: far beyond what any stage bias gives
+    small, large = chain_cases()
+    with pytest.raises(ModelError):
+        ch.chain_fit([small, large[:4] + (small[4] + 3e-9,)], 1.0e-9)
+
+
 def test_cascade_fit_needs_three_edges():
     time = np.arange(0, 10e-9, 5e-12)
     with pytest.raises(ModelError):
-        ch.cascade_fit(time, np.zeros((2, len(time))), [1e-9, 2e-9], 0.0, (8.0, 0.2, 0.6e-9, 0.1e-9))
+        ch.cascade_fit(time, np.zeros((2, len(time))), [1e-9, 2e-9], 0.0, (8.0, 0.2, 0.6e-9), 0.1e-9)
+
+
+def test_rise_tau_of_a_one_pole_edge():
+    time = np.arange(0, 5e-9, 1e-12)
+    edge = np.where(time > 1e-9, 3.3 * (1 - np.exp(-(time - 1e-9) / 48e-12)), 0)
+    assert ch.rise_tau(time, edge, 0.33, 2.97, 0.5e-9) == pytest.approx(48e-12, rel=0.01)
+    slower = np.where(time > 1e-9, 3.3 * (1 - np.exp(-(time - 1e-9) / 96e-12)), 0)
+    assert ch.rise_tau(time, slower, 0.33, 2.97, 0.5e-9) == pytest.approx(96e-12, rel=0.01)
+    with pytest.raises(ModelError):
+        ch.rise_tau(time, -edge, 0.33, 2.97, 0.5e-9)
 
 
 # bench figures
@@ -290,3 +358,25 @@ def test_train_timing_counts_lost_and_mistimed():
     assert extra == 0
     # edges fall on a 50 ps grid
     assert summary["rms"] * 1e12 < 30
+
+
+# sensitivity record
+
+def test_perturbed_reader_moves_only_the_named_data(tmp_path):
+    import perturb
+    for name in ("edge_a.dat", "gm.dat"):
+        (tmp_path / name).write_text("time x y\n1e-9 0.5 2.0\n2e-9 0.6 -1.0\n")
+    read = perturb.perturbed_reader(("edge_",), 1e-3, 7)
+    moved, kept = read(tmp_path / "edge_a.dat"), read(tmp_path / "gm.dat")
+    assert np.array_equal(moved[:, 0], kept[:, 0])
+    assert np.array_equal(kept[:, 1:], [[0.5, 2.0], [0.6, -1.0]])
+    change = moved[:, 1:] / kept[:, 1:] - 1
+    assert np.all(np.abs(change) < 5e-3) and np.any(change != 0)
+    with pytest.raises(ModelError):
+        read(tmp_path / "edge_missing.dat")
+
+
+def test_perturb_needs_model_runs(tmp_path):
+    import perturb
+    assert perturb.main([str(tmp_path), str(tmp_path / "record.rst"), "--source", "none"]) == 1
+    assert not (tmp_path / "record.rst").exists()

@@ -37,7 +37,7 @@ write noise.raw
 
 * slope at the crossing
 save v(xdut.cfpp) v(xdut.cfpn) v(xdut.xcore.zc)
-tran 20p 1u 0 50p
+tran 20p 400n 0 50p
 let ppd = v(xdut.cfpp) - v(xdut.cfpn)
 let zc = v(xdut.xcore.zc)
 set wr_singlescale

@@ -29,7 +29,7 @@ carm arm 0 50f
 .control
 set num_threads=1
 save v(out) v(dsel) v(xdut.xcore.cfp) v(xdut.xcore.cfn)
-tran 20p 2.5u 0 100p
+tran 20p 2.4u 0 100p
 let out = v(out)
 let dsel = v(dsel)
 let cf = v(xdut.xcore.cfp) - v(xdut.xcore.cfn)

@@ -28,7 +28,7 @@ carm arm 0 50f
 .control
 set num_threads=1
 save v(out) v(xdut.cfpp) v(xdut.cfpn)
-tran 20p 1.8u 0 100p
+tran 20p 1.2u 0 100p
 let out = v(out)
 let ppd = v(xdut.cfpp) - v(xdut.cfpn)
 set wr_singlescale

@@ -44,7 +44,7 @@ alter vhold dc = $&vint
 alter rhold resistance = 1
 alter vholdarm dc = $&vintarm
 alter rholdarm resistance = 1
-dc vdiff -100m 100m 100u
+dc vdiff -100m 100m 250u
 let cf = v(xdut.xcore.cfp) - v(xdut.xcore.cfn)
 let zc = v(xdut.xcore.zc)
 let ppd = v(xdut.arpp) - v(xdut.arpn)
@@ -69,7 +69,7 @@ alter vhold dc = $&vint
 alter rhold resistance = 1
 alter vholdarm dc = $&vintarm
 alter rholdarm resistance = 1
-dc vdiff -100m 100m 100u
+dc vdiff -100m 100m 250u
 let cf = v(xdut.xcore.cfp) - v(xdut.xcore.cfn)
 let zc = v(xdut.xcore.zc)
 let ppd = v(xdut.arpp) - v(xdut.arpn)

@@ -23,7 +23,7 @@ carm arm 0 50f
 .control
 set num_threads=1
 save v(out) v(xdut.xcore.cfp) v(xdut.xcore.cfn) v(xdut.xcore.armp) v(xdut.xcore.armn)
-tran 20p 1u 0 100p
+tran 20p 0.9u 0 100p
 let out = v(out)
 let cf = v(xdut.xcore.cfp) - v(xdut.xcore.cfn)
 let armd = v(xdut.xcore.armp) - v(xdut.xcore.armn)

@@ -24,7 +24,7 @@ carm arm 0 50f
 .control
 set num_threads=1
 save v(vdd) v(out) v(xdut.xcore.cfp) v(xdut.xcore.cfn) v(xdut.xcore.armp) v(xdut.xcore.armn) v(xdut.xcore.xarm.q)
-tran 20p 2.7u 0 100p uic
+tran 20p 2.3u 0 100p uic
 let vdd = v(vdd)
 let out = v(out)
 let cf = v(xdut.xcore.cfp) - v(xdut.xcore.cfn)

@@ -4,6 +4,8 @@ walk_slow: isolated bgo pulses of 15 to 370 mv, slow range
 .option rshunt=1e12
 * looser absolute tolerances (10 pA, 10 uV) let the slow-range transient step past the pulse corners at ss_hot_bcs
 .option abstol=1e-11 vntol=1e-5 chgtol=1e-15
+* pulses 1.3 us apart: at 1.0 us the tail of each pulse still moved the next one's delay by up to 10 ps
+* (ss_hot_bcs), at 1.3 us by 2 ps
 .include benches/stim/walk_slow.pwl
 
 xdut vdd 0 inp inn ibias ithr dsel out arm cfd_channel
@@ -30,7 +32,7 @@ carm arm 0 50f
 .control
 set num_threads=1
 save v(out) v(arm) v(xdut.xcore.zc) v(xdut.xcore.ar) v(xdut.xcore.cfp) v(xdut.xcore.cfn) v(xdut.xcore.armp) v(xdut.xcore.armn)
-tran 50p 7.8u 0 200p
+tran 50p 6.3u 0 200p
 let out = v(out)
 let armout = v(arm)
 let zc = v(xdut.xcore.zc)

@@ -11,13 +11,13 @@ STIMULI := $(wildcard benches/stim/*.pwl)
 SIMDIR = build/signoff/cfd.sim.$(1)/spec/$(1)/tt
 
 .PHONY: all setup netlist layout extract layout-picture stimuli model sim channel plots test signoff check block clean crossings walk-mismatch settle \
-	pileup pileup-train
+	pileup pileup-train perturb
 
 all: check
 
-# python packages that the benches, tests and plots import
+# python packages that the benches, tests and plots import, at the versions in requirements.txt
 setup:
-	$(PYTHON) -m pip install -q --disable-pip-version-check numpy scipy pytest matplotlib
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
 
 netlist: $(NETLISTS)
 
@@ -87,10 +87,14 @@ signoff: netlist layout extract model
 clean:
 	rm -rf build
 
-# the project's tests: measurement code, then sign-off of every configuration
+# the project's tests: measurement code beside the sign-off of every configuration, both must pass
 check: setup netlist layout extract model
-	$(PYTHON) -m pytest -q tests
-	scripts/signoff_all.sh
+	mkdir -p build
+	$(PYTHON) -m pytest -q tests > build/pytest.log 2>&1 & tests=$$!; \
+	scripts/signoff_all.sh; status=$$?; \
+	wait $$tests; tested=$$?; cat build/pytest.log; \
+	[ $$tested -eq 0 ] || { echo "tests failed" >&2; exit 1; }; \
+	exit $$status
 
 # one leaf cell on its own testbench at tt: make block CELL=cfd_cmp
 CELL ?= cfd_gm
@@ -137,3 +141,11 @@ pileup-train: netlist layout extract
 	$(PYTHON) scripts/pileup_record.py train build/pileup_train/spec doc/pileup.rst \
 	  "make pileup-train on commit $$(git describe --always --dirty)" || exit 1; \
 	exit $$status
+
+# how far the model rows move when the data of each group of block runs moves by a small share, from the
+# model runs that `make check` left (not in CI: about a minute a corner)
+MODEL_RUNS = build/signoff/cfd/spec/model
+perturb: model
+	test -d $(MODEL_RUNS) || { echo "no model runs under $(MODEL_RUNS): run make check first"; exit 1; }
+	$(PYTHON) model/perturb.py $(MODEL_RUNS) doc/model_perturbation.rst \
+	  --source "the model bench runs of make check on commit $$(git describe --always --dirty)"

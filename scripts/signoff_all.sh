@@ -1,13 +1,29 @@
 #!/usr/bin/env bash
 # sign off every configuration in signoff/, print the open items, fail on a failed verdict
 set -uo pipefail
-status=0
+mkdir -p build
+
+# the configurations run side by side, the small ones on two cores, so that the drawn block's checks
+# finish inside the channel's run
+configs=()
+pids=()
 for config in signoff/*.toml; do
   case "$config" in *.limits.toml) continue ;; esac
+  cores=2
+  [ "$config" = signoff/cfd.toml ] && cores=$(nproc)
   log="build/signoff-$(basename "$config" .toml).log"
-  mkdir -p build
-  signoff run "$config" 2>&1 | tee "$log"
-  code=${PIPESTATUS[0]}
+  signoff run "$config" -j "$cores" > "$log" 2>&1 &
+  configs+=("$config")
+  pids+=($!)
+done
+
+status=0
+for i in "${!configs[@]}"; do
+  config=${configs[$i]}
+  wait "${pids[$i]}"
+  code=$?
+  log="build/signoff-$(basename "$config" .toml).log"
+  cat "$log"
   verdict=$(tail -n 1 "$log")
   case "$verdict" in
     "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;;

@@ -382,6 +382,21 @@ Restorer from its loop pieces
    and R, C, the integrator gain and the sampling pole are fitted to the node voltage with the
    crossing weighted apart (node deck of model/characterise.py, 1.8 % of the peak at tt).
 
+Loop pieces read in AC
+   The node and restorer parameters were then taken from runs that isolate them: the channel with
+   both restorer loops closed at dc and opened for ac at the sense inputs (a 1 kH choke from each
+   first-stage output, the sense input held by 1 F), giving the node impedance with every load in
+   place and the correction current per volt of sense input. At ff_cold the CF node reads 3.17 kohm
+   a side with 0.77 pF, and 95 fF behind 12.3 kohm (212 fF behind 7.0 kohm in the slow range),
+   within 3 % from 1 to 500 MHz; the restorer reads 22.6 mA per V and us with two poles of 0.47 ns,
+   within 5 % from 2 to 100 MHz. A model built from these readings alone, with the node's second
+   branch added to the restorer module, put the CF node's crossing 20 to 55 ps (fast) and 51 to
+   89 ps (slow) ahead of the channel's, against +3 to -43 ps with the time-domain fit, and
+   model_slow out of its limit. The time-domain fit stays, now started from the ac readings
+   (total capacitance, integrator gain and sampling pole), and the model bench prints the ac
+   readings beside the fitted values. The gap lies in the large-signal node and restorer, which the
+   ac runs do not see.
+
 First-stage pole without its load
    With the sense input of the restorer opened, the comparator's first stage showed a 0.31 ns pole,
    and the model's x crossed 0.4 ns after the node against 0.72 ns in the channel. The restorer's
@@ -390,9 +405,41 @@ First-stage pole without its load
 
 Comparator delay law
    A linear chain with one tanh gave the same delay for every overdrive, while the circuit's stages
-   saturate on the negative lobe and recover. The decision is now four saturating stages and a
-   regenerative bistable, fitted to five CF-like edges (15 to 157 mV deep, 3 to 65 mV/ns) within
-   18 ps at tt.
+   saturate on the negative lobe and recover. The decision is four saturating stages and a
+   regenerative bistable. It was first fitted to five synthetic edges (a flat negative lobe 15 to
+   157 mV deep, then a ramp of 3 to 65 mV/ns), with all four of its parameters free. Along the
+   valley in which gain and swing trade off, a relative change of 1e-9 in the edge data moved the
+   stage gain from 6.25 to 6.95 at ff_cold, and the fit was accepted at any error (94.8 ps at
+   ss_hot_bcs in one CI run). Held to the same law, the synthetic edges and the real CF waveforms
+   could not be fitted together better than 47 ps at ss_cold. The stages are now fitted to the
+   comparator's response to the CF node waveforms of the node decks, scaled to 100, 190 and 370 mV
+   in both ranges, with gain, swing and time constant bounded to what a circuit stage can have,
+   four fixed starting points and the best end kept. A fit worse than 30 ps stops the bench. The
+   fits came within 10.6 to 13.0 ps at the five corners (RUNREF).
+
+Comparator output edge
+   With the output time constant free, the fit put it at 0.44 to 0.88 ns, while the circuit's
+   output rises in 106 ps (10 to 90 %) at every edge. The model's latch starts to set when its clock
+   input passes about 0.45 of its swing, so a slow model edge set it early, and the model's output
+   left 85 ps ahead of the circuit's at ff_cold (clock to output 540 ps against 625 ps). The output
+   time constant is now measured from the 10 to 90 % rise of the comparator output on the same
+   waveforms (48 ps at ff_cold), and only the decision stages are fitted.
+
+Output time moved with the time step
+   The model's decision is a near step (a tanh 0.2 mV wide), and the model channel decks ran with
+   the transistor decks' largest steps (100 ps fast, 200 ps slow). The output time then followed the
+   step history. At ff_cold, refitting the comparator on its saved block data moved by a relative
+   1e-9 gave model_slow from 64 to 155 ps over five draws, which is the 73.7 and 149.1 ps that two
+   machines printed for the same circuit. The largest step of the model decks is now 20 ps, and the
+   same five draws give 66 to 76 ps. Both the characterisation and the model bench also hold the
+   linear algebra to one thread, so that its sums are made in one order.
+
+Shorter model trains
+   To save CI time the model bench's trains were cut to pulses 150 ns (LSO) and 420 ns (BGO) apart.
+   The pulses then start on the restorers' recovery from the one before, which the model follows less
+   well than an isolated pulse: model_slow rose to 113.5 ps at ss_hot and 96.6 ps at ss_hot_bcs
+   (signoff sim of the model bench at the five corners, working tree of this change). The trains keep
+   180 and 600 ns.
 
 Transconductor pole
    One pole put the copies' leading edge 8 % ahead of the circuit's, and the chain's crossing 89 ps
@@ -436,7 +483,20 @@ Planted fault for the model (open)
    still timed, and the latch deck, then armed only 3 ns ahead, stopped the characterisation (it now
    arms 24 ns ahead); at about a sixth (12 um long for 2 um) the transistors dropped every fast-range
    pulse, but the comparator deck's dc sweep no longer converged, which would leave the row without a
-   figure rather than failing it. No model fault is planted yet.
+   figure rather than failing it. RTP of cfd_bias drawn 0.5 um wide instead of 2 um (its width
+   copied from RV) raises the arming threshold about 2.5 times in both ranges. It failed model_slow by
+   a whole pulse window at tt, ff_cold and ss_hot_bcs, but only because the model took the threshold
+   of the fast range for both ranges (next entry); with each range's threshold the model followed it
+   (50.5 and 50.6 ps at tt). A fault on a model row also reruns the model bench at every corner after
+   the spec stage, on two cores, which the CI time cannot carry. No model fault is planted yet.
+
+Arming threshold of one range
+   The model took the level at which each restorer holds the first-stage output from the channel's
+   operating point with dsel low only. The arming threshold is switched with dsel (32.6 mV fast,
+   20.4 mV slow at the first-stage output at tt), so the model's slow-range threshold sat about 60 %
+   high. No pulse of the model bench is near the threshold, so the rows did not show it; a threshold
+   2.5 times its value did. Both levels are now read from the operating point in each range, and the
+   restorer module switches between them with dsel.
 
 Integrator bound leaked the restorer
    The model's integrator state was held within twice the saturated correction by a tanh bound with
@@ -498,4 +558,7 @@ Power-up output at ff_cold
 
 Offset sweep too narrow
    Seven of 30 mismatch samples did not trip within the +/-20 mV input sweep of the first offset deck,
-   which would have left the row without a figure. The sweep is now +/-100 mV.
+   which would have left the row without a figure. The sweep is now +/-100 mV, in steps of 250 uV
+   since the 2001 points of 100 uV steps took 68 CPU-seconds a sample (34 CPU-minutes of CI for the
+   30 samples). The trip points are interpolated between steps, and on two samples at tt the coarser
+   sweep moved the offset by 0.05 and 0.13 mV and the arming threshold by 0.75 % at most.

@@ -6,6 +6,8 @@ specification and the plan. Each finding below was shown with a failing case, an
 before the schematics were started. A second reading of the plan added the cases R12 to R14. A review
 of the first transistor cut, with runs at a fifth corner and over mismatch samples, added R15 to R21.
 A review of the model's plan against the circuit, before the model was written, added R22 to R30.
+A review of the corners, mismatch and drawn-filter landing, with runs of the offset and jitter benches
+and a gate-by-gate offset sensitivity with the CF loop closed, added R31 to R35.
 The column "covered by" names the bench or test that now holds the finding, and says so where nothing
 does yet.
 
@@ -244,4 +246,52 @@ does yet.
      - Square-law stages with a stage bias fitted to the shift from 100 to 370 mV in each range, and
        each restorer's rest level taken from the channel's operating point.
      - model_fast and model_slow.
-
+   * - R31
+     - The restorer OTA, not the comparator, sets the offset: with the CF loop closed its devices give
+       6.35 mV rms at the comparator input (output mirror 4.3, tails 2.2, fold sources 2.2 and 1.6
+       from their length, input pairs 2.1, fold resistors 2.1) against 3.9 mV from the comparator's
+       second stage. An OTA linear over the whole CF lobe has an offset near its current mismatch
+       times its linear range.
+     - high
+     - Not fixed yet. A nulling loop that senses after the comparator's gain while the channel is
+       quiet, or an OTA linear over the tails only, with the comparator's second pair at 1 um or more.
+     - Not covered: the offset row stays in signoff/pending until the mismatch work that follows.
+   * - R32
+     - The arming threshold is smaller than the arming loop's offset: about 15.5 mV rms at the
+       first-stage output against 33.8 mV (fast) and 21.1 mV (slow), so 1.5 % and 8.7 % of parts sit
+       armed at rest.
+     - high
+     - Not fixed yet. Null the arming path at zero in a quiet window with the threshold off, then
+       apply the threshold after the nulled point.
+     - Not covered: threshold_fast_mismatch, threshold_slow_mismatch and mismatch_walk stay in
+       signoff/pending until the mismatch work that follows.
+   * - R33
+     - Jitter: the shares that the jitter bench prints are of noise power; 14.7 % of the power enters
+       through the single-ended gate reference of MK2 in cfd_blr; the CF node carries 0.83 pF a side
+       against 0.35 pF planned, which leaves 0.74 of the planned slope.
+     - high
+     - Not fixed yet. An RC of about 1 MHz on the MK2 reference, less node capacitance, and the copies
+       and chain biased nearer the 370 mV peak.
+     - Not covered: jitter_fast stays in signoff/pending; the filter on the reference comes with the
+       mismatch work and the rest with the jitter work that follows it.
+   * - R34
+     - overload_recovery cannot be met by an 8 ns first-order restorer: on a 40 ns tail it leaves
+       tau / (40 ns - tau), about 107 ps at tt and 110 ps at ss_hot at exactly 8 ns.
+     - high
+     - Not fixed yet. Cancel the tail ahead of the restorers (a pole-zero in the CF current path,
+       switched with dsel) or use a second-order restorer.
+     - Not covered: overload_recovery stays in signoff/pending, its reason corrected; the tail
+       cancellation comes after the jitter work.
+   * - R35
+     - The model's node and restorer were fitted to the whole core with every loop closed, a poor
+       comparator fit was accepted, and dly_tau_out and arm_tau_arm were typed in.
+     - medium
+     - Each loop is also read in ac with the loop opened at its sense input (node impedance with every
+       load, correction current per volt). A model built from those readings alone missed
+       model_slow, so the time-domain fit stays, started from them, with its waveform error held to
+       5 % and the ac readings printed beside it. The comparator's decision stages are fitted to the
+       CF node waveforms with their output time constant measured apart, and a fit worse than 30 ps
+       stops the bench. arm_tau_arm is measured in the latch deck; dly_tau_out is an assumption
+       (10 ps, numerical), stated in the characterisation.
+     - model_fast, model_slow and the fit tolerances of model/characterise.py; tests in
+       tests/test_model_fit.py; the sensitivity record doc/model_perturbation.rst (make perturb).

@@ -115,7 +115,9 @@ make check      # tests of the measurement code, then sign-off of every configur
 ```
 
 Both install the Python packages that the project imports (numpy, scipy, pytest, matplotlib) with pip
-first. `make sim BENCH=rate CORNER=ss_hot` runs one bench at one corner, `make model` compiles the
+first, at the versions pinned in requirements.txt (numpy 2.4.6, scipy 1.17.1, pytest 9.2.0, matplotlib
+3.11.2), so that every fit of the model's characterisation is made by the same code on every machine.
+`make check` runs the tests beside the sign-off and fails if either fails. `make sim BENCH=rate CORNER=ss_hot` runs one bench at one corner, `make model` compiles the
 Verilog-A modules into build/model with OpenVAF, `make plots` renews the plots in doc/ from the runs
 that `make check` left,
 `make block CELL=cfd_cmp` runs one leaf cell on its own testbench at tt, and `make stimuli` rewrites the
@@ -123,7 +125,9 @@ committed pulse stimuli from the command in their first line. `make layout` draw
 build/layout, `make extract` extracts it and merges the parallel fingers of each device
 (scripts/merge_parallel.py) into the netlist that the channel benches simulate, and `make
 layout-picture` renews doc/cfd_delay_layout.png. `make settle`, after `make check`, reads the walk
-runs and prints the lobes and settling time of the largest pulse through each restorer. Longer
+runs and prints the lobes and settling time of the largest pulse through each restorer, and `make
+perturb`, also after `make check`, moves the data of each group of the model's block runs by a small
+share, fits the model again and writes how far each model row moves (doc/model_perturbation.rst). Longer
 runs are make targets outside CI: `make crossings` runs the restorer loop, overload and threshold
 benches at six supply, temperature and passive combinations that the signed corners leave out
 (results in the design notes, section Corners and mismatch), `make walk-mismatch` runs both

@@ -28,7 +28,7 @@ GROUPS = {
     "transconductor (gm, delay)": ("gm", "delay_dc", "delay_0_100", "delay_1_100"),
     "chain, large pulses (delay)": ("delay_0_370", "delay_1_370"),
     "comparator ac and trip points (cmp)": ("cmp_ac", "cmp_lin", "cmp_up", "cmp_down"),
-    "comparator edges (cmp)": ("edge_",),
+    "comparator on node waveforms (cmp_node)": ("node_edge_",),
     "node and restorer, ac (node_ac)": ("z_", "y_"),
     "node and restorer, transient (node)": ("node_fast", "node_slow"),
     "restorer steps (blr)": ("blr_",),
@@ -72,7 +72,20 @@ def rows(run, params, vdd, out):
     return figures
 
 
+def remembered(fit):
+    """fit with its answers kept by input, so that a group that leaves its data alone does not refit it"""
+    answers = {}
+
+    def call(time, x, delays, *rest):
+        key = (np.asarray(x).tobytes(), np.asarray(delays).tobytes(), rest)
+        if key not in answers:
+            answers[key] = fit(time, x, delays, *rest)
+        return answers[key]
+    return call
+
+
 def corner_table(run, vdd, shares, seed, scratch):
+    characterise.cascade_fit = remembered(characterise.cascade_fit)
     characterise.run_deck = saved_log
     characterise.run_decks = lambda folder, decks: {name: saved_log(folder, name) for name in decks}
     original = characterise.read_columns

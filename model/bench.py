@@ -157,7 +157,8 @@ def command_compare(args):
         figures.append((f"zc_{rng}_ps", largest_difference_ps(delays["model"], delays["transistor"], windows)))
     for name in ("dly_tau_fast", "dly_tau_slow", "cmp_tau2"):
         figures.append((name + "_ns", params[name] * 1e9))
-    figures += [("cmp_fit_ps", params["cmp_fit_ps"]), ("cf_node_fit_pct", 100 * params["cf_fit"]),
+    figures += [("gm_fit_pct", 100 * params["gm_fit"]), ("cmp_fit_ps", params["cmp_fit_ps"]),
+                ("cf_node_fit_pct", 100 * params["cf_fit"]),
                 ("arm_node_fit_pct", 100 * params["arm_fit"])]
     # ac readings of the nodes and restorers beside the values fitted in the time domain
     for label in ("cf", "arm"):

@@ -23,12 +23,13 @@ MODULES = ("gm", "delay", "blr", "cmp", "arm")
 LN2_TWO_POLES = 1.6783
 
 # fit tolerances: worst comparator delay error, worst node waveform error as a share of its peak,
-# worst relative error of the ac fits
+# worst relative error of the ac fits, worst clipping error as a share of the clipping current
 CMP_FIT_PS = 30.0
 # gain, swing (V) and time constant of each decision stage: the range that a stage of the circuit can have
 CMP_BOUNDS = ((2.0, 0.02, 0.05e-9), (60.0, 1.0, 3e-9))
 NODE_FIT_SHARE = 0.05
 AC_FIT_SHARE = 0.10
+TANH_FIT_SHARE = 0.15
 
 
 class ModelError(Exception):
@@ -133,6 +134,15 @@ def tanh_fit(x, y):
     limits = np.abs(slope) * np.max(np.abs(x)) * np.logspace(-1, 2, 200)
     errors = [np.sum((y - y0 - lim * np.sign(slope) * np.tanh(abs(slope) * x / lim)) ** 2) for lim in limits]
     return slope, float(limits[int(np.argmin(errors))])
+
+
+def tanh_error(x, y, slope, limit):
+    """worst distance of y from its fitted L tanh(g x / L) about its value at zero, as a share of L"""
+    x, y = np.asarray(x), np.asarray(y)
+    order = np.argsort(x)
+    y0 = float(np.interp(0.0, x[order], y[order]))
+    fitted = y0 + limit * np.sign(slope) * np.tanh(abs(slope) * x / limit)
+    return float(np.max(np.abs(fitted - y)) / limit)
 
 
 def crossing(time, value, level=0.0, direction=+1, after=None):
@@ -820,7 +830,7 @@ def characterise(header, netlist, folder, vdd):
     p["pin_ibias_r"] = rest["ibias_pin"] / 20e-6
     p["pin_ithr_r"] = rest["ithr_pin"] / 30e-6
 
-    # every deck that needs only the rest levels, a few at a time
+    # every deck that needs only the rest levels, one after another
     shapes = {0: (40e-9, 2.5e-9, 0.76678, 60e-9), 1: (300e-9, 5e-9, 0.54772, 90e-9)}
     runs = "".join(DELAY_RUN.format(name=f"delay_{rng}_{mv}", vpeak=mv * 1e-3, range=rng, tdecay=f"{tdecay:g}",
                                     tpole=f"{tpole:g}", peakgain=peakgain, stop=f"{stop:g}")
@@ -851,6 +861,9 @@ def characterise(header, netlist, folder, vdd):
     gd, ld = tanh_fit(gm[:, 1], gm[:, 2])
     gu, lu = tanh_fit(gm[:, 1], gm[:, 3])
     ga, la = tanh_fit(gm[:, 1], gm[:, 4])
+    p["gm_fit"] = max(tanh_error(gm[:, 1], gm[:, k], g, lim) for k, g, lim in ((2, gd, ld), (3, gu, lu), (4, ga, la)))
+    if p["gm_fit"] > TANH_FIT_SHARE:
+        raise ModelError(f"transconductor clipping fit off by up to {p['gm_fit']:.1%} of its limit")
     if not (gd * gu > 0 and ga * gu > 0):
         raise ModelError(f"transconductor copies of unlike sign: {gd:g} {gu:g} {ga:g}")
     p["gm_ilim_d"], p["gm_ilim_u"], p["gm_ilim_a"] = ld, lu, la

@@ -75,6 +75,16 @@ def test_tanh_fit_known_answer_and_factor_two():
     assert slope2 == pytest.approx(2 * slope, rel=0.05)
 
 
+def test_tanh_error_zero_on_a_tanh_and_large_on_a_line():
+    x = np.linspace(-0.8, 0.8, 161)
+    y = 0.5e-3 * np.tanh(1e-3 * x / 0.5e-3)
+    slope, limit = ch.tanh_fit(x, y)
+    assert ch.tanh_error(x, y, slope, limit) < 0.05
+    # the same transfer judged against half its clipping current, and a line against a clipped tanh
+    assert ch.tanh_error(x, y, slope, 0.5 * limit) > 0.3
+    assert ch.tanh_error(x, 1e-3 * x, 1e-3, 0.4e-3) > 0.5
+
+
 def test_tanh_fit_needs_a_sweep_through_zero():
     with pytest.raises(ModelError):
         ch.tanh_fit(np.linspace(0.1, 0.8, 20), np.linspace(0.1, 0.8, 20))

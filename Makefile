@@ -90,7 +90,7 @@ clean:
 # the project's tests: measurement code beside the sign-off of every configuration, both must pass
 check: setup netlist layout extract model
 	mkdir -p build
-	$(PYTHON) -m pytest -q tests > build/pytest.log 2>&1 & tests=$$!; \
+	OPENBLAS_NUM_THREADS=1 OMP_NUM_THREADS=1 $(PYTHON) -m pytest -q tests > build/pytest.log 2>&1 & tests=$$!; \
 	scripts/signoff_all.sh; status=$$?; \
 	wait $$tests; tested=$$?; cat build/pytest.log; \
 	[ $$tested -eq 0 ] || { echo "tests failed" >&2; exit 1; }; \

@@ -115,7 +115,7 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-The figures come from the run of `.ci/run` on commit 121284c (fresh clone, 8 cores), transistor and
+The figures come from the run of `.ci/run` on commit ee80ebb (fresh clone, 8 cores), transistor and
 model rows alike. The channel benches simulate
 cfd_bias, cfd_gm, cfd_blr, cfd_cmp and cfd_arm from their schematics, with the kit's wire loads, and
 cfd_delay from its extracted layout. Corners are tt (3.3 V, 27 C), ss_hot (3.0 V, 85 C, worst-case
@@ -138,14 +138,14 @@ stand in signoff/pending with their causes, and the design notes hold the attemp
    * - Fast-range walk, 100 to 370 mV LSO
      - ps
      - <= 150
-     - 91.15
-     - 105.1 (ss_hot_bcs)
+     - 91.32
+     - 104.7 (ss_hot_bcs)
      - schematic, cfd_delay extracted
    * - Slow-range walk, 100 to 370 mV BGO
      - ps
      - <= 250
-     - 86.92
-     - 160.1 (ss_hot_bcs)
+     - 88.68
+     - 159.3 (ss_hot_bcs)
      - schematic, cfd_delay extracted
    * - CF baseline shift at 10 Mc/s
      - %
@@ -168,7 +168,7 @@ stand in signoff/pending with their causes, and the design notes hold the attemp
    * - Offset at 3 sigma, 30 samples
      - mV
      - within 6
-     - 24.28
+     - 24.17
      - -
      - schematic, cfd_delay extracted
    * - Fast-range jitter at 100 mV, estimate
@@ -198,8 +198,8 @@ stand in signoff/pending with their causes, and the design notes hold the attemp
    * - Start-up to a timed pulse
      - us
      - <= 2
-     - 1.145
-     - 1.416 (ss_hot)
+     - 1.144
+     - 1.414 (ss_hot)
      - schematic, cfd_delay extracted
    * - Arming errors at 25.5 and 34.5 mV, fast
      -
@@ -228,8 +228,8 @@ stand in signoff/pending with their causes, and the design notes hold the attemp
    * - Delay error 200 ns after a 740 mV pulse
      - ps
      - <= 100
-     - 160.6
-     - 215.7 (ss_hot)
+     - 160.5
+     - 215.8 (ss_hot)
      - schematic, cfd_delay extracted
    * - Outputs wrong with input noise, LSO
      -
@@ -246,23 +246,23 @@ stand in signoff/pending with their causes, and the design notes hold the attemp
    * - Model against transistors, fast range
      - ps
      - <= 100
-     - 39.75
-     - 86.17 (ss_hot)
+     - 52.13
+     - 73.51 (ss_cold)
      - model against schematic, cfd_delay extracted
    * - Model against transistors, slow range
      - ps
      - <= 100
-     - 32.36
-     - 82.44 (ss_hot_bcs)
+     - 51.27
+     - 72.47 (ss_cold)
      - model against schematic, cfd_delay extracted
 
 The offset is the largest magnitude of mean plus or minus three sigma over the 30 fixed-seed samples
-(sigma 7.5 mV). Over the same samples the arming threshold moves by up to 114 % (fast) and 183 % (slow)
+(sigma 7.4 mV). Over the same samples the arming threshold moves by up to 114 % (fast) and 183 % (slow)
 of its value, against 15 %. Jitter is an estimate from .noise and the CF slope at the crossing (1994 uV
 rms at the comparator's first stage, 35.1 uV/ps), because transient runs are noiseless. The supply
 current excludes the ibias and ithr currents. The stretch rows are missed: the fast-range walk is
-91.15 to 105.1 ps against 80 ps, and the CF baseline sigma under Poisson pulses on the model is
-54.5 % against 30 %.
+83.45 to 104.7 ps against 80 ps, and the CF baseline sigma under Poisson pulses on the model is
+54.2 % against 30 %.
 
 Typical curves
 --------------
@@ -351,15 +351,13 @@ A seeded Poisson train of 180 LSO pulses at 10 Mc/s, amplitudes uniform over 100
 are timed more than 200 ps from their isolated delay, and the rest have an rms error of 100 ps (mean
 +65 ps). Of the pulses within 100 ns of the one before, 2 of 109 are timed within 200 ps.
 
-The model extends the train to 1500 pulses (model_poisson bench, `signoff sim signoff/cfd.toml
-model_poisson --corner tt` on commit 4d1a77a, about 8 minutes with its characterisation, and the CI
-run of 121284c with the same figures):
-64.5 % lost, 13.9 % mistimed and an rms error of 88 ps for the rest. The model loses far more pulses
+The model extends the train to 1500 pulses (model_poisson bench in the CI run of commit ee80ebb):
+64.0 % lost, 13.2 % mistimed and an rms error of 78 ps for the rest. The model loses far more pulses
 than the transistors (25.6 %), because its arming comparator shares the CF comparator's decision
 stages and so re-arms differently on a moving baseline. Its lost and mistimed shares are therefore not
 a prediction of the circuit's, and only the transistor figures above are. The same bench gives the
-CF baseline at the train's onsets a standard deviation of 54.5 % of a lone 100 mV pulse's CF peak
-(131.5 mV) with amplitudes over the range, and 24.0 % with every pulse at 100 mV, the reference
+CF baseline at the train's onsets a standard deviation of 54.2 % of a lone 100 mV pulse's CF peak
+(131.5 mV) with amplitudes over the range, and 22.8 % with every pulse at 100 mV, the reference
 design's definition (model figures).
 
 Both records point at the same cause. The CF restorer settles with a time constant of about 10.9 ns in
@@ -417,18 +415,21 @@ as voltages of 1 V per mA.
      - node C dv/dt = i_cf + I_c tanh(w / I_c) - v / R; dw/dt = -S tanh(G_int x_s / S), x_s the
        first-stage output through two sampling poles
      - R, C, G_int and the poles fitted to the node voltage that the chain's CF current gives when it is
-       injected into the channel's nodes with every loop closed, I_c and S from steps of the sensed
-       input of cfd_blr
+       injected into the channel's nodes with every loop closed, started from ac readings of each node
+       and restorer with its loop opened at the sense input; I_c and S from steps of the sensed input
+       of cfd_blr; the held level of each range (the arming threshold) from the channel's operating
+       point with dsel low and high
    * - gibra_cmp (cmp.va)
      - first stage x = a_1 V_l tanh(v / V_l) with one pole; four saturating stages
        y_k = V_s tanh(A y_(k-1) / V_s) with one pole each; a bistable with the trip level and hysteresis
      - a_1 and its pole from an ac run with the restorer's sense input as load; V_l from a dc sweep;
-       trip levels from sweeps up and down; A, V_s and the poles fitted to the delays of five CF-like
-       edges
+       trip levels from sweeps up and down; the output pole from the output's rise time, and A, V_s and
+       the stage pole fitted to the delays on CF node waveforms of 100, 190 and 370 mV pulses in both
+       ranges
    * - gibra_arm (arm.va)
      - primed state follows arming while zc is low; output set by zc when primed, cleared after disarm
        and the hold; two output poles
-     - clock-to-output delay and hold from cfd_arm driven by both comparators
+     - clock-to-output delay, arm-pin delay and hold from cfd_arm driven by both comparators
 
 The model bench (`model` in signoff/cfd.toml, model/bench.py) characterises the cells through the
 corner's models and the netlists that CI simulates, writes model_params.spice in its run folder, and
@@ -440,11 +441,17 @@ decision stages, so it times the arming edge within about 0.4 ns (fast range) an
 at tt, which moves no output while arming leads the zero crossing.
 
 At tt the fitted chain has a stage time constant of 0.894 ns (fast) and 1.513 ns (slow) and a stage
-bias of 0.205 and 0.173 mA a side, the summing node 3.16 kohm and 0.83 pF, and the comparator's
-decision stages a gain of 11.4 and 0.84 ns each. The largest differences of output time between model
-and transistors over 100, 190 and 370 mV are 21 to 86 ps (fast range) and 32 to 82 ps (slow range)
-over the five corners. The model follows the tail of a 370 mV pulse less closely (plot above): its
-undershoot is smaller, so it is not a substitute for the transistors in the pileup records.
+bias of 0.205 and 0.173 mA a side, the summing node 3.16 kohm and 0.83 pF, the arming level -32.4 mV
+(fast) and -20.1 mV (slow) at the first-stage output, and the comparator's decision stages a gain of
+10.3, a swing of 0.20 V and 0.84 ns each, with a 55 ps output edge. The largest differences of output
+time between model and transistors over 100, 190 and 370 mV are 36.6 to 73.5 ps (fast range) and 34.1
+to 72.5 ps (slow range) over the five corners (CI run of commit ee80ebb). Each fit is held to a
+tolerance and its error printed by the model bench: the comparator delays within 10.6 to 13.0 ps
+(30 ps allowed), the node waveforms within 3.0 % of their peak (5 % allowed) and the ac readings of
+each node and restorer within 2.8 % (10 % allowed). doc/model_perturbation.rst records how far the
+model rows move when the data of each group of block runs is moved. The model follows the tail of a
+370 mV pulse less closely (plot above): its undershoot is smaller, so it is not a substitute for the
+transistors in the pileup records.
 
 Not covered
 -----------

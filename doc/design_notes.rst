@@ -415,7 +415,7 @@ Comparator delay law
    comparator's response to the CF node waveforms of the node decks, scaled to 100, 190 and 370 mV
    in both ranges, with gain, swing and time constant bounded to what a circuit stage can have,
    four fixed starting points and the best end kept. A fit worse than 30 ps stops the bench. The
-   fits came within 10.6 to 13.0 ps at the five corners (RUNREF).
+   fits came within 10.6 to 13.0 ps at the five corners (CI run of commit ee80ebb).
 
 Comparator output edge
    With the output time constant free, the fit put it at 0.44 to 0.88 ns, while the circuit's
@@ -440,6 +440,16 @@ Shorter model trains
    well than an isolated pulse: model_slow rose to 113.5 ps at ss_hot and 96.6 ps at ss_hot_bcs
    (signoff sim of the model bench at the five corners, working tree of this change). The trains keep
    180 and 600 ns.
+
+Sensitivity of the model rows
+   `make perturb` on the model runs of the CI run of ee80ebb moved the data of each group of block runs
+   by a relative 1e-9 and 1e-4 and fitted the model again (doc/model_perturbation.rst). At 1e-9 no
+   row moved by 0.05 ps at any corner. At 1e-4 the rows moved by 1.1 ps or less, except at ss_hot,
+   where moving the comparator's ac and trip-point data moved model_slow by -12.1 ps and moving its
+   node-waveform data by -4.6 ps, and at ss_hot_bcs by +4.1 ps. Those moves come from the decision
+   stages' fit, which is refitted when its trip level moves. The record's last column ranks
+   parameters by relative move, so it names the trip levels and the hysteresis, which sit within
+   nanovolts of zero, although their absolute moves are of nanovolts.
 
 Transconductor pole
    One pole put the copies' leading edge 8 % ahead of the circuit's, and the chain's crossing 89 ps
@@ -512,6 +522,19 @@ Latch fired twice
    high for 10 to 15 ns after disarm, so the set term fired again (review R22). The clear now also
    clears the primed state and wins over the set, and the hold node resets only once the output has
    fallen below a fifth.
+
+CI time
+   CI took 63 minutes on a fresh clone of 021a401 on an 8-core machine: the model bench ran two or
+   three decks at once inside each corner while the sign-off ran other benches, so up to 21 ngspice
+   processes shared the cores. Command benches now run their decks in turn, the walk, threshold,
+   noise, mode, start-up, overload and jitter stimuli are shortened where the restorers have settled
+   (pulses 300 ns apart for LSO and 1300 ns for BGO, the first at 100 ns), the offset bench sweeps in
+   250 uV steps, the delay filter is signed off beside the channel, and the tests run beside the
+   sign-off. The CI run of ee80ebb took 36 min 23 s (spec stage 32 min, faults 3.4 min), still over
+   the 30-minute aim. Its longest runs were the rate bench (10.7 min), the model bench (9.2 to
+   9.9 min a corner), walk_slow (6.6 to 9.3 min a corner), model_poisson (6.6 min) and walk_fast
+   (6.3 to 6.6 min a corner), all with eight runs sharing the cores. The model bench's trains could
+   not be shortened (Shorter model trains, above).
 
 Measurement code
 ----------------

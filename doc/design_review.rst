@@ -229,15 +229,17 @@ does yet.
      - Both planned faults would be carried into the model by the fit or fail other rows first.
      - high
      - Two slips in cfd_cmp that the characterisation carried were followed by the model within
-       100 ps, and a slip that the model does not follow stopped the characterisation (design notes,
-       Model). No model fault is planted yet.
+       100 ps, and a slip that the model does not follow stopped the characterisation. A threshold
+       resistor drawn narrow was caught only while the model took one threshold for both ranges, and
+       is followed since each range's threshold is measured (design notes, Model). No model fault is
+       planted yet.
      - Not covered: listed in signoff/pending as model_fault.
    * - R29
      - 5.1 us of transistor channel a corner, repeated by the fault, would take CI to about 43 minutes.
      - medium
-     - Trains of 0.66 us (fast) and 1.95 us (slow) with the pulses 180 and 600 ns apart, run beside
-       the characterisation, whose decks run three at a time. No model fault reruns the bench yet.
-       CI still took 36 minutes on commit 0b1ea6f, over its 30-minute aim.
+     - Trains of 0.66 us (fast) and 1.95 us (slow) with the pulses 180 and 600 ns apart. The decks of
+       the bench, the transistor trains included, now run one after another. No model fault reruns
+       the bench. CI took 36 min 23 s on a fresh clone of ee80ebb, over its 30-minute aim.
      - CI time in the README; not met.
    * - R30
      - A linear chain cannot show the chain's large-signal shift, and the OTA's systematic offset

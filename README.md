@@ -36,67 +36,76 @@ bench compares its output times with the transistors'. The datasheet is doc/data
 
 ## Results
 
-The figures below come from the run of `.ci/run` in a fresh clone of commit 121284c beside ../shared,
-with an empty HOME (37 minutes on 8 cores, over the 30-minute aim; SIGNOFF OPEN for the channel and
-SIGNOFF PASS for the delay filter). The run of commit 0b1ea6f, whose model still leaked its
-integrator, gave the same transistor figures. The channel benches simulate
+The figures below come from the run of `.ci/run` in a fresh clone of commit ee80ebb beside ../shared,
+with an empty HOME: exit 0, SIGNOFF OPEN for the channel and SIGNOFF PASS for the delay filter, in
+36 min 23 s on 8 cores, over the 30-minute aim (the spec stage took 32 min and the planted faults
+3.4 min). The channel benches simulate
 the five cells cfd_bias, cfd_gm, cfd_blr, cfd_cmp and cfd_arm from their schematics and cfd_delay from
 its extracted layout, with the fingers of each device merged; the rows of the delay filter alone run
-on its extraction. Corners are tt (3.3 V, 27 C), ss_hot (3.0 V, 85 C, worst-case passives), ss_cold
+on its extraction. The model rows compare the Verilog-A model, fitted at each corner, with the same
+transistor netlists. Corners are tt (3.3 V, 27 C), ss_hot (3.0 V, 85 C, worst-case passives), ss_cold
 (3.0 V, 0 C, worst-case passives), ff_cold (3.6 V, 0 C, best-case passives) and ss_hot_bcs (3.0 V,
 85 C, ss devices with best-case passives).
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | ss_hot_bcs | State |
 |---|---|---|---|---|---|---|---|
-| Fast-range walk, 100 to 370 mV LSO (ps) | at most 150 | 91.15 | 82.75 | 93.27 | 89.28 | 105.1 | met |
-| Slow-range walk, 100 to 370 mV BGO (ps) | at most 250 | 86.92 | 83.14 | 87.36 | 85.25 | 160.1 | met |
+| Fast-range walk, 100 to 370 mV LSO (ps) | at most 150 | 91.32 | 83.45 | 93.61 | 89.46 | 104.7 | met |
+| Slow-range walk, 100 to 370 mV BGO (ps) | at most 250 | 88.68 | 83.88 | 88.03 | 87.22 | 159.3 | met |
 | CF baseline shift at 10 Mc/s (%) | at most 8 | 6.042 | - | - | - | - | met |
 | Phase margin, CF restorer (deg) | at least 50 | 56.49 | 58.58 | 57.52 | 55.95 | 60.91 | met |
 | Phase margin, arming restorer (deg) | at least 50 | 73.13 | 74.26 | 73.48 | 72.25 | 74.1 | met |
-| Offset at 3 sigma (mV) | within 6 | 24.3 (30 samples) | - | - | - | - | open |
+| Offset at 3 sigma (mV) | within 6 | 24.17 (30 samples) | - | - | - | - | open |
 | Fast-range jitter at 100 mV, estimated (ps) | at most 30 | 56.79 | - | - | - | - | open |
 | Supply current at 10 Mc/s (mA) | at most 5 | 4.965 | - | - | - | - | met |
 | Function at 10 Mc/s, missed or extra outputs | 0 | 0 | - | - | - | - | met |
 | Function, isolated pulses, missed or extra | 0 | 0 | 0 | 0 | 0 | 0 | met |
-| Start-up to a timed pulse (us) | at most 2 | 1.145 | 1.416 | 1.283 | 0.954 | 1.274 | met |
+| Start-up to a timed pulse (us) | at most 2 | 1.144 | 1.414 | 1.281 | 0.9536 | 1.273 | met |
 | Arming threshold, fast range, errors | 0 | 0 | 0 | 0 | 0 | 0 | met |
 | Arming threshold, slow range, errors | 0 | 0 | 0 | 0 | 0 | 0 | met |
-| Arming threshold under mismatch, fast (%) | within 15 | up to 114; 7 of 30 within | - | - | - | - | open |
-| Arming threshold under mismatch, slow (%) | within 15 | up to 183; 6 of 30 within | - | - | - | - | open |
+| Arming threshold under mismatch, fast (%) | within 15 | up to 114.2; 7 of 30 within | - | - | - | - | open |
+| Arming threshold under mismatch, slow (%) | within 15 | up to 183.4; 6 of 30 within | - | - | - | - | open |
 | Range switch, pulses wrong | 0 | 0 | 0 | 0 | 0 | 0 | met |
 | Overload, missed or extra outputs | 0 | 0 | 0 | 0 | 0 | 0 | met |
-| Delay after a 740 mV pulse against isolated (ps) | at most 100 | 160.6 | 215.7 | 178.3 | 135.6 | 172.5 | open |
+| Delay after a 740 mV pulse against isolated (ps) | at most 100 | 160.5 | 215.8 | 178.3 | 135.2 | 172.2 | open |
 | Noisy LSO pulses, outputs wrong | 0 | 0 | - | - | - | - | met |
 | Noisy BGO pulses, outputs wrong | 0 | 0 | - | - | - | - | met |
-| Model against transistors, fast (ps) | at most 100 | 39.75 | 86.17 | 26.24 | 21.18 | 76.68 | met |
-| Model against transistors, slow (ps) | at most 100 | 32.36 | 44.4 | 56.43 | 73.69 | 82.44 | met |
-| Stretch: fast-range walk at low rate (ps) | at most 80 | 91.15 | 82.75 | 93.27 | 89.28 | 105.1 | missed at tt, ss_hot, ss_cold, ff_cold, ss_hot_bcs |
-| Stretch: CF baseline sigma, Poisson, model (%) | at most 30 | 54.51 | - | - | - | - | missed |
+| Model against transistors, fast (ps) | at most 100 | 52.13 | 70.09 | 73.51 | 36.62 | 45.56 | met |
+| Model against transistors, slow (ps) | at most 100 | 51.27 | 69.66 | 72.47 | 41.16 | 34.05 | met |
+| Stretch: fast-range walk at low rate (ps) | at most 80 | 91.32 | 83.45 | 93.61 | 89.46 | 104.7 | missed at every corner |
+| Stretch: CF baseline sigma, Poisson, model (%) | at most 30 | 54.23 | - | - | - | - | missed |
 
 A dash marks a corner at which the row is not run; the offset and mismatch rows run at tt over their 30 samples.
 
+The model figures of the CI run equal, within 0.01 ps, those of `signoff sim` runs of the model bench
+on the working tree before the commit (all five corners, and tt and ss_cold again after the threshold
+of each range was added), and `make perturb` on the CI run's model runs records how far they move when
+the data of each group of block runs is moved (doc/model_perturbation.rst). The
+planted fault that a model row must catch is not planted (signoff/pending), because a fault on a model
+row reruns the model bench at every corner after the spec stage.
+
 The transient benches are noiseless, so jitter is an estimate from .noise at the comparator's first
-stage: 1994 uV rms there against a slope of 35.11 uV/ps, with 42 % of the noise from the CF restorer,
-31 % from the delay filter and 17 % from the transconductor. The offset row has all 30 samples
-with a sigma of 7.5 mV. The redrawn schematics write their devices in another order, so the fixed
-seeds draw other samples than before (19.9 mV at 3 sigma on the earlier drawing). Over the same samples
-the arming threshold moves by up to 114 % (fast) and 183 % (slow) of its value, which the two mismatch
-threshold rows show. The supply current excludes the ibias and ithr currents, which come from outside
+stage: 1994 uV rms there against a slope of 35.11 uV/ps, with 42 % of the noise power from the CF
+restorer, 31 % from the delay filter and 17 % from the transconductor. The offset row has all 30
+samples, with a mean of 1.9 mV and a sigma of 7.4 mV, swept in 250 uV steps (24.3 mV at 3 sigma with
+100 uV steps in earlier runs). Over the same samples the arming threshold moves by up to 114 % (fast)
+and 183 % (slow) of its value, which the two mismatch threshold rows show. The supply current excludes the ibias and ithr currents, which come from outside
 the channel (the rate bench feeds them from a separate supply). The start-up bench accepts an output
 while the supply rises, as ff_cold gives one, and times the test pulse 1.5 us after the supply reaches
 90 %.
 
 The largest pulse (370 mV) settles through each restorer without ringing at every corner: `make
 settle` on the same run reads three CF lobes and two arming lobes beyond 1 % of the peak (the pulse
-shape gives those), settling in 160 to 176 ns (LSO) and 550 to 657 ns (BGO).
+shape gives those), settling in 159 to 175 ns (LSO) and 544 to 649 ns (BGO). The walk benches space
+their pulses 300 ns (LSO) and 1300 ns (BGO) apart, where the tail of each pulse moves the next one's
+delay by 2 ps at most (runs at tt and ss_hot_bcs with 1000 ns gave up to 9.6 ps).
 
 Pulses on the tail of a large one are timed late: the pileup record (doc/pileup.rst, `make pileup`
 and `make pileup-train` at tt on the transistors) gives a 100 mV LSO pulse +972 ps 100 ns after a
 370 mV one, and loses 25.6 % and mistimes 46.1 % of a 10 Mc/s Poisson train of 180 pulses. The
 datasheet, doc/datasheet.rst, holds the characteristics table, the curves and the model.
 
-The plots below come from the walk benches of that CI run at tt, and the layout picture from
-`make layout-picture`.
+The plots below come from the walk benches of the CI run of commit 121284c at tt, whose pulses were
+600 ns apart, and the layout picture from `make layout-picture`.
 
 ![CF, arming node and output for a 100 mV and a 370 mV LSO pulse](doc/channel_tt.png)
 
@@ -105,7 +114,7 @@ The plots below come from the walk benches of that CI run at tt, and the layout 
 ![cfd_delay as drawn by layout/cfd_delay.tcl, 1.88e5 um2 of cell area in the same run](doc/cfd_delay_layout.png)
 
 Rows marked open stand in signoff/pending with their reason, and so does the planted fault that a
-model row must catch, which is not planted yet.
+model row must catch, which is not planted.
 
 ## Commands
 

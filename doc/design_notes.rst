@@ -444,7 +444,7 @@ Shorter model trains
 Sensitivity of the model rows
    `make perturb` on the model runs of the CI run of ee80ebb moved the data of each group of block runs
    by a relative 1e-9 and 1e-4 and fitted the model again (doc/model_perturbation.rst). At 1e-9 no
-   row moved by 0.05 ps at any corner. At 1e-4 the rows moved by 1.1 ps or less, except at ss_hot,
+   row moved by 0.05 ps at any corner. At 1e-4 the rows moved by 1.2 ps or less, except at ss_hot,
    where moving the comparator's ac and trip-point data moved model_slow by -12.1 ps and moving its
    node-waveform data by -4.6 ps, and at ss_hot_bcs by +4.1 ps. Those moves come from the decision
    stages' fit, which is refitted when its trip level moves. The record's last column ranks

@@ -9,10 +9,11 @@ configs=()
 pids=()
 for config in signoff/*.toml; do
   case "$config" in *.limits.toml) continue ;; esac
-  cores=2
-  [ "$config" = signoff/cfd.toml ] && cores=$(nproc)
+  # the channel takes every core (signoff's default); nproc would follow OMP_NUM_THREADS
+  cores=(-j 2)
+  [ "$config" = signoff/cfd.toml ] && cores=()
   log="build/signoff-$(basename "$config" .toml).log"
-  signoff run "$config" -j "$cores" > "$log" 2>&1 &
+  signoff run "$config" "${cores[@]}" > "$log" 2>&1 &
   configs+=("$config")
   pids+=($!)
 done

@@ -352,7 +352,10 @@ are timed more than 200 ps from their isolated delay, and the rest have an rms e
 +65 ps). Of the pulses within 100 ns of the one before, 2 of 109 are timed within 200 ps.
 
 The model extends the train to 1500 pulses (model_poisson bench in the CI run of commit ee80ebb):
-64.0 % lost, 13.2 % mistimed and an rms error of 78 ps for the rest. The model loses far more pulses
+64.0 % lost, 13.2 % mistimed and an rms error of 78 ps for the rest. That record steps at up to
+200 ps, at which the model's output time can move by up to about 90 ps with the step history (design
+notes, Output time moved with the time step), so its timing figures are coarse; the baseline figures
+below are read at the onsets and do not depend on the comparator. The model loses far more pulses
 than the transistors (25.6 %), because its arming comparator shares the CF comparator's decision
 stages and so re-arms differently on a moving baseline. Its lost and mistimed shares are therefore not
 a prediction of the circuit's, and only the transistor figures above are. The same bench gives the

@@ -536,6 +536,11 @@ CI time
    (6.3 to 6.6 min a corner), all with eight runs sharing the cores. The model bench's trains could
    not be shortened (Shorter model trains, above).
 
+Sign-off on one core
+   With OMP_NUM_THREADS=1 exported by the CI script, nproc printed 1, and the channel's sign-off was
+   started with -j 1: after ten minutes only the first walk runs had finished. The channel's
+   sign-off now takes signoff's own count of the cores, and only the delay filter's is given two.
+
 Measurement code
 ----------------
 

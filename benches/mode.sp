@@ -12,9 +12,9 @@ vbias bsup 0 {vdd}
 iibias bsup ibias 20u
 iithr bsup ithr 30u
 
-* slow range from 500 ns to 1600 ns, each switch 500 ns ahead of a pulse
+* slow range from 300 ns to 1400 ns, each switch 500 ns ahead of a pulse
 * dsel driven through the output resistance of a cmos driver
-vdsel dseldrv 0 pwl(0 0 500n 0 501n {vdd} 1600n {vdd} 1601n 0)
+vdsel dseldrv 0 pwl(0 0 300n 0 301n {vdd} 1400n {vdd} 1401n 0)
 rdsel dseldrv dsel 1k
 
 * source and common mode through 50 ohm
@@ -29,7 +29,7 @@ carm arm 0 50f
 .control
 set num_threads=1
 save v(out) v(dsel) v(xdut.xcore.cfp) v(xdut.xcore.cfn)
-tran 20p 2.4u 0 100p
+tran 20p 2.2u 0 100p
 let out = v(out)
 let dsel = v(dsel)
 let cf = v(xdut.xcore.cfp) - v(xdut.xcore.cfn)

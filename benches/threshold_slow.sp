@@ -30,7 +30,7 @@ carm arm 0 50f
 .control
 set num_threads=1
 save v(out) v(arm) v(xdut.xcore.zc) v(xdut.xcore.ar) v(xdut.xcore.cfp) v(xdut.xcore.cfn) v(xdut.xcore.armp) v(xdut.xcore.armn)
-tran 50p 2.1u 0 200p
+tran 50p 1.7u 0 200p
 let out = v(out)
 let armout = v(arm)
 let zc = v(xdut.xcore.zc)

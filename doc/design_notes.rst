@@ -483,7 +483,7 @@ Stage bias fitted in the channel
    from the held outputs alone times both ranges within 100 ps at every corner, and the
    characterisation runs two channel decks fewer.
 
-Planted fault for the model (open)
+Planted fault for the model
    Two slips in cfd_cmp were tried as the fault that a model row must catch, each on `signoff sim ...
    model --corner tt` in a patched copy: the regenerative stage's input pair at 1.2 um for 12 um, and
    the output stage's pull-down at 4.5 um long for 0.45 um. The characterisation carried both into
@@ -497,8 +497,23 @@ Planted fault for the model (open)
    copied from RV) raises the arming threshold about 2.5 times in both ranges. It failed model_slow by
    a whole pulse window at tt, ff_cold and ss_hot_bcs, but only because the model took the threshold
    of the fast range for both ranges (next entry); with each range's threshold the model followed it
-   (50.5 and 50.6 ps at tt). A fault on a model row also reruns the model bench at every corner after
-   the spec stage, on two cores, which the CI time cannot carry. No model fault is planted yet.
+   (50.5 and 50.6 ps at tt). model_fast and model_slow compare the model with the transistors, so a
+   slip that the characterisation carries faithfully leaves them met, and a fault on either reruns the
+   model bench at every corner after the spec stage, on two cores (about 28 minutes).
+
+   The fault now moves a figure of the model itself. The Poisson bench also runs the record's four
+   isolated LSO pulses (100, 150, 220 and 370 mV) on the model at its 20 ps steps and prints their
+   walk, the model's own fast-range walk at tt, which the project's row model_walk_fast holds to the
+   specification's 150 ps: 98.8 ps (signoff sim of model_poisson at tt on the working tree; the same
+   pulses inside the 200 ps record gave 127.8 ps, the step history of the near-step decision, see
+   Output time moved with the time step). The planted slip draws the transconductor's degeneration
+   resistor at half its length (tests/faults/degeneration_half_length.patch). On the transistors at
+   tt the CF peak of a 100 mV LSO pulse rises from 134 to 205 mV and the fast-range walk from 91 to
+   244 ps (signoff sim of walk_fast on a patched copy); the characterisation carries the change into
+   the model, whose walk rises to 385 ps (model_poisson on the same copy), so model_walk_fast fails. Of three
+   slips tried this way the arming threshold resistor above gave 208 ps and a quarter of the
+   comparator's first-stage tail (M3 of cfd_cmp at m = 7) 111 ps, both read on the 200 ps record
+   (127.8 ps without a slip). The fault's rerun is the Poisson bench at tt alone.
 
 Arming threshold of one range
    The model took the level at which each restorer holds the first-stage output from the channel's

@@ -231,9 +231,12 @@ does yet.
      - Two slips in cfd_cmp that the characterisation carried were followed by the model within
        100 ps, and a slip that the model does not follow stopped the characterisation. A threshold
        resistor drawn narrow was caught only while the model took one threshold for both ranges, and
-       is followed since each range's threshold is measured (design notes, Model). No model fault is
-       planted yet.
-     - Not covered: listed in signoff/pending as model_fault.
+       is followed since each range's threshold is measured (design notes, Model). The planted fault
+       now fails a figure of the model itself: the transconductor's degeneration resistor at half its
+       length raises the model's own fast-range walk at tt from 98.8 to 385 ps, over the
+       specification's 150 ps.
+     - model_walk_fast (the model's isolated pulses in model_poisson) and its planted fault
+       degeneration_half_length in signoff/cfd.toml.
    * - R29
      - 5.1 us of transistor channel a corner, repeated by the fault, would take CI to about 43 minutes.
      - medium

@@ -198,7 +198,7 @@ rcm cm inn 50
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 50p {stop} 0 200p
+tran 50p {stop} 0 {maxstep}
 linearize v(xdut.s) v(out)
 let cf = v(xdut.s)
 let out = v(out)
@@ -253,6 +253,15 @@ def baseline_sigma_pct(time, cf, isolated, train, skip=50):
     return 100 * float(np.std(samples)) / peak, peak
 
 
+def isolated_walk_ps(time, out, onsets, amplitudes, stop, vdd):
+    """peak-to-peak delay spread of isolated pulses, each of which must give exactly one output"""
+    errors, delays = cfdmeas.count_errors(time, out, onsets, amplitudes, stop, vdd / 2, cfdmeas.THRESHOLD_MV)
+    walk = cfdmeas.walk_ps(delays, amplitudes, errors, cfdmeas.THRESHOLD_MV)
+    if walk is None:
+        raise ModelError(f"isolated pulses: {errors} missed, extra or short outputs")
+    return walk
+
+
 def train_timing(time, out, onsets, amplitudes, vdd):
     """lost and mistimed shares and the rms error of the rest, as the transistor train is judged
     (benches/pileupmeas.py), against the isolated delays of the record's leading pulses"""
@@ -275,11 +284,22 @@ def command_poisson(args):
     _, path = characterised(header, netlist, folder, vdd)
     figures = []
     count = len(ISOLATED_MV)
+    # the record's isolated pulses again at the model's short steps: the model's own fast-range walk
+    onsets, amplitudes = poisson_record(31, 0)
+    stop = onsets[-1] + 300e-9
+    run = folder / "isolated"
+    deck = POISSON.format(loads=osdi_lines(), header=header, params=path, root=ROOT, vdd=f"{vdd:g}",
+                          steps=charges(onsets, amplitudes), stop=f"{stop:g}", maxstep=MODEL_MAXSTEP)
+    run_deck(run, "poisson", deck)
+    data = read_columns(run / "poisson.dat", 3)
+    figures.append(("isolated_walk_ps", isolated_walk_ps(data[:, 0], data[:, 2], onsets, amplitudes, stop, vdd)))
+    # the records run at 200 ps steps, as long records must; their isolated pulses time the train
     for label, fixed, seed in (("", None, 31), ("_fixed", 0.1, 32)):
         onsets, amplitudes = poisson_record(seed, POISSON_PULSES, fixed)
         run = folder / f"poisson{label}"
         deck = POISSON.format(loads=osdi_lines(), header=header, params=path, root=ROOT, vdd=f"{vdd:g}",
-                              steps=charges(onsets, amplitudes), stop=f"{onsets[-1] + 300e-9:g}")
+                              steps=charges(onsets, amplitudes), stop=f"{onsets[-1] + 300e-9:g}",
+                              maxstep="200p")
         run_deck(run, "poisson", deck)
         data = read_columns(run / "poisson.dat", 3)
         sigma, peak = baseline_sigma_pct(data[:, 0], data[:, 1], onsets[0], onsets[count:])

@@ -168,9 +168,11 @@ def lobe_crossing(time, value, level=0.0):
 
 
 def cascade_response(time, x, gain, swing, tau, tau_q, vtrip=0.0, hyst=0.0, vsharp=0.2e-3, stages=4):
-    """q (0 to 1) of the model comparator's decision (cmp.va) for first-stage outputs x, one row a waveform"""
+    """q (0 to 1) of the model comparator's decision (cmp.va) for first-stage outputs x, one row a waveform;
+    gain, swing and tau may also be given one value a row"""
     time = np.asarray(time)
     x = np.atleast_2d(x)
+    gain, swing, tau = (v if np.ndim(v) == 0 else np.asarray(v, float) for v in (gain, swing, tau))
     y = np.zeros((stages, x.shape[0]))
     q = np.zeros(x.shape[0])
     out = np.empty_like(x)
@@ -179,13 +181,26 @@ def cascade_response(time, x, gain, swing, tau, tau_q, vtrip=0.0, hyst=0.0, vsha
         y[k] = swing * np.tanh(gain * (y0 if k == 0 else y[k - 1]) / swing)
     q[:] = 0.5 * (1 + np.tanh((y[-1] - hyst) / vsharp)) > 0.5
     out[:, 0] = q
+    # the same arithmetic as written out in the comments, in place: the loop's cost is numpy's call overhead
+    drive = np.ascontiguousarray((x - vtrip).T)
+    steps = np.diff(time)
+    buf = np.empty(x.shape[0])
     for n in range(1, len(time)):
-        h = time[n] - time[n - 1]
-        y0 = x[:, n] - vtrip - hyst * (1 - 2 * q)
-        # backward euler keeps the stiff regeneration stable at picosecond steps
+        h = steps[n - 1]
+        y0 = drive[n] if hyst == 0 else drive[n] - hyst * (1 - 2 * q)
+        ratio = h / tau
+        denom = 1 + ratio
+        # backward euler keeps the stiff regeneration stable at picosecond steps:
+        # y[k] = (y[k] + h / tau * swing * tanh(gain * y[k - 1] / swing)) / (1 + h / tau)
         for k in range(stages):
-            target = swing * np.tanh(gain * (y0 if k == 0 else y[k - 1]) / swing)
-            y[k] = (y[k] + h / tau * target) / (1 + h / tau)
+            np.multiply(gain, y0 if k == 0 else y[k - 1], out=buf)
+            np.divide(buf, swing, out=buf)
+            np.tanh(buf, out=buf)
+            np.multiply(swing, buf, out=buf)
+            np.multiply(ratio, buf, out=buf)
+            np.add(y[k], buf, out=y[k])
+            np.divide(y[k], denom, out=y[k])
+        # q = (q + h / tau_q * (0.5 * (1 + tanh(y[-1] / vsharp)))) / (1 + h / tau_q)
         target = 0.5 * (1 + np.tanh(y[-1] / vsharp))
         q = (q + h / tau_q * target) / (1 + h / tau_q)
         out[:, n] = q
@@ -204,16 +219,27 @@ def cascade_fit(time, x, delays_measured, vtrip, guess, tau_q):
     if x.shape[0] != len(measured) or x.shape[0] < 3:
         raise ModelError("comparator fit: three or more waveforms with their delays are needed")
 
-    def residual(theta):
-        gain, swing, tau = np.exp(theta)
-        q = cascade_response(time, x, gain, swing, tau, tau_q, vtrip)
+    rows = x.shape[0]
+
+    def residuals(thetas):
+        # several parameter sets in one pass of the waveforms: the time loop costs the same for more rows
+        values = np.exp(np.asarray(thetas, float))
+        per_row = [np.repeat(values[:, i], rows) for i in range(3)]
+        q = cascade_response(time, np.tile(x, (len(values), 1)), *per_row, tau_q, vtrip)
         times = []
         for row in q:
             try:
                 times.append(crossing(time, row, 0.5, +1))
             except ModelError:
                 times.append(time[-1] + 1e-9)
-        return (np.array(times) - measured) * 1e12
+        return list(((np.array(times) - np.tile(measured, len(values))) * 1e12).reshape(len(values), rows))
+
+    def residual(theta):
+        return residuals([theta])[0]
+
+    def batch(_, points):
+        # the finite-difference points of the jacobian, evaluated together (least_squares' map-like workers)
+        return residuals(list(points))
 
     from scipy.optimize import least_squares
     # gain and swing trade off along a shallow valley, so the descent starts from a fixed set of points
@@ -222,7 +248,7 @@ def cascade_fit(time, x, delays_measured, vtrip, guess, tau_q):
     best = None
     for scale in ((1, 1, 1), (0.5, 0.5, 1), (2, 1, 0.5), (1, 2, 1)):
         start = np.clip(np.log(np.asarray(guess) * np.asarray(scale)), lower, upper)
-        fit = least_squares(residual, start, bounds=(lower, upper), diff_step=0.02, max_nfev=100)
+        fit = least_squares(residual, start, bounds=(lower, upper), diff_step=0.02, max_nfev=100, workers=batch)
         if np.all(np.isfinite(fit.x)) and (best is None or fit.cost < best.cost):
             best = fit
     if best is None:
@@ -241,8 +267,11 @@ def rise_tau(time, value, low, high, after):
 
 def chain_response(time, drive, tau0, ibias, stages=5):
     """differential output of the model's delay chain (mA) for a differential drive (mA), as delay.va"""
-    time, drive = np.asarray(time), np.asarray(drive)
-    side = np.zeros((2, stages))
+    # plain floats: ten states, for which numpy's call overhead costs more than the arithmetic
+    time, drive = [float(t) for t in time], [float(d) for d in drive]
+    tau0, ibias = float(tau0), float(ibias)
+    sqrt = math.sqrt
+    upper, lower = [0.0] * stages, [0.0] * stages
     out = np.empty(len(time))
     out[0] = 0.0
     for k in range(1, len(time)):
@@ -250,10 +279,11 @@ def chain_response(time, drive, tau0, ibias, stages=5):
         steps = max(1, int(math.ceil(dt / (tau0 / 40))))
         h = dt / steps
         for _ in range(steps):
-            source = np.concatenate(([[0.5 * drive[k]], [-0.5 * drive[k]]], side[:, :-1]), axis=1)
-            rate = (source - side) * np.sqrt(np.clip(1 + side / ibias, 0.05, None)) / tau0
-            side = side + h * rate
-        out[k] = side[0, -1] - side[1, -1]
+            # every stage from the values before the step, the first from the drive
+            sources = ([0.5 * drive[k]] + upper[:-1], [-0.5 * drive[k]] + lower[:-1])
+            upper, lower = ([v + h * ((src - v) * sqrt(max(1 + v / ibias, 0.05)) / tau0)
+                             for src, v in zip(source, side)] for source, side in zip(sources, (upper, lower)))
+        out[k] = upper[-1] - lower[-1]
     return out
 
 

@@ -370,6 +370,39 @@ def test_train_timing_counts_lost_and_mistimed():
     assert summary["rms"] * 1e12 < 30
 
 
+def isolated_run(late, step=0.01e-9, missing=None):
+    onsets = 200e-9 + 300e-9 * np.arange(4)
+    amplitudes = np.array([0.1, 0.15, 0.22, 0.37])
+    time = np.arange(0, onsets[-1] + 300e-9, step)
+    out = np.zeros_like(time)
+    for i, onset in enumerate(onsets):
+        if i != missing:
+            edge = onset + 16.8e-9 + (150e-12 if i == late else 0.0)
+            out[(time >= edge) & (time < edge + 10e-9)] = 3.3
+    return time, out, onsets, amplitudes, onsets[-1] + 300e-9
+
+
+@pytest.mark.parametrize("late", [0, 3])
+def test_isolated_walk_either_pulse_late(late):
+    # the smallest or the largest pulse 150 ps late: 150 ps of walk either way
+    assert bench.isolated_walk_ps(*isolated_run(late), 3.3) == pytest.approx(150, abs=12)
+
+
+def test_isolated_walk_none_late():
+    assert bench.isolated_walk_ps(*isolated_run(None), 3.3) == pytest.approx(0, abs=12)
+
+
+def test_isolated_walk_fails_on_a_missed_output():
+    with pytest.raises(bench.ModelError):
+        bench.isolated_walk_ps(*isolated_run(None, missing=1), 3.3)
+
+
+def test_poisson_record_with_no_train_is_the_isolated_pulses():
+    onsets, amplitudes = bench.poisson_record(31, 0)
+    assert np.allclose(onsets, 200e-9 + 300e-9 * np.arange(4))
+    assert np.allclose(amplitudes, [0.1, 0.15, 0.22, 0.37])
+
+
 # sensitivity record
 
 def test_perturbed_reader_moves_only_the_named_data(tmp_path):

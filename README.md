@@ -154,8 +154,9 @@ open items. The last line of a `signoff run` is its verdict, and only `SIGNOFF P
 `SIGNOFF FAIL` or `SIGNOFF ERROR`.
 
 signoff/cfd.limits.toml is an equal copy of the locked limits, and signoff/cfd.toml adds the cells,
-benches, the project's own rows (threshold, mode change, overload, input noise) and two planted
-circuit faults; the fault that must fail a model row is not planted yet (signoff/pending). signoff/cfd_delay.toml signs off the drawn delay filter alone (DRC, LVS, extraction, its
+benches, the project's own rows (threshold, mode change, overload, input noise, the model's own walk)
+and three planted circuit faults, one of which the characterisation carries into the model so that the
+model's walk fails. signoff/cfd_delay.toml signs off the drawn delay filter alone (DRC, LVS, extraction, its
 stack margin, switch drive, subtraction and delay at five corners) with one planted layout fault.
 
 ## Layout of the project

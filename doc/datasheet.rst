@@ -115,8 +115,8 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-The figures come from the run of `.ci/run` on commit ee80ebb (fresh clone, 8 cores), transistor and
-model rows alike. The channel benches simulate
+The figures come from the run of `.ci/run` on commit dd5cbfa (fresh clone, 8 cores), transistor and
+model rows alike; the CI run of ee80ebb gave each of them to the same digit. The channel benches simulate
 cfd_bias, cfd_gm, cfd_blr, cfd_cmp and cfd_arm from their schematics, with the kit's wire loads, and
 cfd_delay from its extracted layout. Corners are tt (3.3 V, 27 C), ss_hot (3.0 V, 85 C, worst-case
 passives), ss_cold (3.0 V, 0 C, worst-case passives), ff_cold (3.6 V, 0 C, best-case passives) and
@@ -255,6 +255,12 @@ stand in signoff/pending with their causes, and the design notes hold the attemp
      - 51.27
      - 72.47 (ss_cold)
      - model against schematic, cfd_delay extracted
+   * - Model's own fast-range walk, 100 to 370 mV
+     - ps
+     - <= 150
+     - 98.78
+     - tt only
+     - model, fitted to schematic, cfd_delay extracted
 
 The offset is the largest magnitude of mean plus or minus three sigma over the 30 fixed-seed samples
 (sigma 7.4 mV). Over the same samples the arming threshold moves by up to 114 % (fast) and 183 % (slow)
@@ -455,6 +461,13 @@ each node and restorer within 2.8 % (10 % allowed). doc/model_perturbation.rst r
 model rows move when the data of each group of block runs is moved. The model follows the tail of a
 370 mV pulse less closely (plot above): its undershoot is smaller, so it is not a substitute for the
 transistors in the pileup records.
+
+The Poisson bench also times the record's four isolated LSO pulses (100, 150, 220 and 370 mV) on the
+model at its 20 ps steps. Their spread, the model's own fast-range walk, is 98.78 ps at tt (CI run of
+commit dd5cbfa) against 91.32 ps on the transistors, and a project row holds it to the specification's
+150 ps, so that a slip in a cell that the characterisation carries into the model shows in a figure of
+the model: the planted fault that draws the transconductor's degeneration resistor at half its length
+gives 385.4 ps there.
 
 Not covered
 -----------

@@ -551,6 +551,22 @@ CI time
    (6.3 to 6.6 min a corner), all with eight runs sharing the cores. The model bench's trains could
    not be shortened (Shorter model trains, above).
 
+   The planted model fault is a third fault, so each fault now reruns on two cores instead of four
+   (the two overload faults in three rounds of their five corners) while the third reruns the
+   Poisson bench at tt. To pay for it the characterisation's fits were rewritten to give the same
+   parameters to the last bit in about half the time (the chain's stages stepped in plain floats, the
+   comparator's decision stages computed in place with the jacobian's points in one pass: 63 to 32 s
+   of fitting on the saved block runs of a tt run, all 88 parameters equal), the model trains end
+   120 ns (LSO) and 300 ns (BGO) after their last pulse instead of 180 and 600 ns, the mode bench
+   starts 200 ns sooner and the slow threshold bench ends 600 ns after its second pulse. The model
+   bench at ss_cold and the mode and slow threshold benches at ss_hot_bcs gave the same figures as
+   before (signoff sim on the working tree). The CI run of dd5cbfa took 27 min 43 s on a fresh clone
+   (spec stage 21.5 min, faults 5.7 min) and repeated every row figure of the run of ee80ebb. Its
+   spec runs took 9928 CPU-seconds against 12560 in the run of da88c67 on the same machine, which
+   took 32 min 18 s. The changes account for about 600 of those 2600 CPU-seconds (the mode bench
+   alone took 32 % less CPU for 8 % less simulated time), so most of the difference is the machine's
+   load at the time, and the margin under 30 minutes is smaller than the two runs suggest.
+
 Sign-off on one core
    With OMP_NUM_THREADS=1 exported by the CI script, nproc printed 1, and the channel's sign-off was
    started with -j 1: after ten minutes only the first walk runs had finished. The channel's

@@ -240,10 +240,11 @@ does yet.
    * - R29
      - 5.1 us of transistor channel a corner, repeated by the fault, would take CI to about 43 minutes.
      - medium
-     - Trains of 0.66 us (fast) and 1.95 us (slow) with the pulses 180 and 600 ns apart. The decks of
-       the bench, the transistor trains included, now run one after another. No model fault reruns
-       the bench. CI took 36 min 23 s on a fresh clone of ee80ebb, over its 30-minute aim.
-     - CI time in the README; not met.
+     - Trains of 0.60 us (fast) and 1.65 us (slow) with the pulses 180 and 600 ns apart. The decks of
+       the bench, the transistor trains included, run one after another. No fault reruns the bench:
+       the model's fault fails the model's own walk, which the Poisson bench makes at tt alone. CI
+       took 27 min 43 s on a fresh clone of dd5cbfa with the three faults.
+     - CI time in the README and the design notes (CI time).
    * - R30
      - A linear chain cannot show the chain's large-signal shift, and the OTA's systematic offset
        moves the crossing 6 to 9 ps.

@@ -36,10 +36,14 @@ bench compares its output times with the transistors'. The datasheet is doc/data
 
 ## Results
 
-The figures below come from the run of `.ci/run` in a fresh clone of commit ee80ebb beside ../shared,
+The figures below come from the run of `.ci/run` in a fresh clone of commit dd5cbfa beside ../shared,
 with an empty HOME: exit 0, SIGNOFF OPEN for the channel and SIGNOFF PASS for the delay filter, in
-36 min 23 s on 8 cores, over the 30-minute aim (the spec stage took 32 min and the planted faults
-3.4 min). The channel benches simulate
+27 min 43 s on 8 cores (the spec stage took 21.5 min and the three planted faults 5.7 min). Every row
+figure that the CI run of ee80ebb also printed is the same to the printed digit, and so is every figure
+of the model bench; the mode bench, whose pulses now start 200 ns sooner, moved its delay changes by
+0.2 ps at most. The run of da88c67 on the same machine took 32 min 18 s for the same
+figures: the CPU time of the same benches moved by about a fifth with the machine's load (design
+notes, CI time), so the margin under the 30-minute aim is small. The channel benches simulate
 the five cells cfd_bias, cfd_gm, cfd_blr, cfd_cmp and cfd_arm from their schematics and cfd_delay from
 its extracted layout, with the fingers of each device merged; the rows of the delay filter alone run
 on its extraction. The model rows compare the Verilog-A model, fitted at each corner, with the same
@@ -71,17 +75,18 @@ transistor netlists. Corners are tt (3.3 V, 27 C), ss_hot (3.0 V, 85 C, worst-ca
 | Noisy BGO pulses, outputs wrong | 0 | 0 | - | - | - | - | met |
 | Model against transistors, fast (ps) | at most 100 | 52.13 | 70.09 | 73.51 | 36.62 | 45.56 | met |
 | Model against transistors, slow (ps) | at most 100 | 51.27 | 69.66 | 72.47 | 41.16 | 34.05 | met |
+| Model's own fast-range walk, 100 to 370 mV LSO (ps) | at most 150 | 98.78 | - | - | - | - | met |
 | Stretch: fast-range walk at low rate (ps) | at most 80 | 91.32 | 83.45 | 93.61 | 89.46 | 104.7 | missed at every corner |
 | Stretch: CF baseline sigma, Poisson, model (%) | at most 30 | 54.23 | - | - | - | - | missed |
 
 A dash marks a corner at which the row is not run; the offset and mismatch rows run at tt over their 30 samples.
 
-The model figures of the CI run equal, within 0.01 ps, those of `signoff sim` runs of the model bench
-on the working tree before the commit (all five corners, and tt and ss_cold again after the threshold
-of each range was added), and `make perturb` on the CI run's model runs records how far they move when
-the data of each group of block runs is moved (doc/model_perturbation.rst). The
-planted fault that a model row must catch is not planted (signoff/pending), because a fault on a model
-row reruns the model bench at every corner after the spec stage.
+`make perturb` on the model runs of the CI run of ee80ebb, whose model figures this run repeats,
+records how far the model rows move when the data of each group of block runs is moved
+(doc/model_perturbation.rst). The model's own walk comes from the Poisson bench's four isolated pulses,
+run on the model at 20 ps steps, and a project row holds it to the specification's walk limit. The
+planted fault degeneration_half_length (the transconductor's degeneration resistor at half its
+length) moves it to 385.4 ps, and the faults check of the run caught it there.
 
 The transient benches are noiseless, so jitter is an estimate from .noise at the comparator's first
 stage: 1994 uV rms there against a slope of 35.11 uV/ps, with 42 % of the noise power from the CF
@@ -113,8 +118,7 @@ The plots below come from the walk benches of the CI run of commit 121284c at tt
 
 ![cfd_delay as drawn by layout/cfd_delay.tcl, 1.88e5 um2 of cell area in the same run](doc/cfd_delay_layout.png)
 
-Rows marked open stand in signoff/pending with their reason, and so does the planted fault that a
-model row must catch, which is not planted.
+Rows marked open stand in signoff/pending with their reason.
 
 ## Commands
 

@@ -216,14 +216,19 @@ POISSON_FIRST = 1.5e-6
 ISOLATED_MV = (100, 150, 220, 370)
 
 
+def isolated_record():
+    """onsets (s) and amplitudes (V) of isolated pulses of 100, 150, 220 and 370 mV, 300 ns apart from 200 ns"""
+    return 200e-9 + 300e-9 * np.arange(len(ISOLATED_MV)), np.array(ISOLATED_MV) * 1e-3
+
+
 def poisson_record(seed, count, fixed=None):
-    """onsets (s) and amplitudes (V): isolated pulses of 100, 150, 220 and 370 mV 300 ns apart from
-    200 ns, then a Poisson train from 1.5 us, uniform over 100 to 370 mV unless one amplitude is fixed"""
+    """onsets (s) and amplitudes (V): the isolated pulses, then a Poisson train from 1.5 us, uniform over
+    100 to 370 mV unless one amplitude is fixed"""
     rng = np.random.default_rng(seed)
     onsets = POISSON_FIRST + np.cumsum(rng.exponential(1 / POISSON_RATE, count))
     amplitudes = np.full(count, fixed) if fixed else rng.uniform(0.1, 0.37, count)
-    isolated = 200e-9 + 300e-9 * np.arange(len(ISOLATED_MV))
-    return np.concatenate((isolated, onsets)), np.concatenate((np.array(ISOLATED_MV) * 1e-3, amplitudes))
+    isolated, levels = isolated_record()
+    return np.concatenate((isolated, onsets)), np.concatenate((levels, amplitudes))
 
 
 def charges(onsets, amplitudes, width=100e-12, capacitance=40e-12):
@@ -285,7 +290,7 @@ def command_poisson(args):
     figures = []
     count = len(ISOLATED_MV)
     # the record's isolated pulses again at the model's short steps: the model's own fast-range walk
-    onsets, amplitudes = poisson_record(31, 0)
+    onsets, amplitudes = isolated_record()
     stop = onsets[-1] + 300e-9
     run = folder / "isolated"
     deck = POISSON.format(loads=osdi_lines(), header=header, params=path, root=ROOT, vdd=f"{vdd:g}",

@@ -271,6 +271,11 @@ def chain_response(time, drive, tau0, ibias, stages=5):
     time, drive = [float(t) for t in time], [float(d) for d in drive]
     tau0, ibias = float(tau0), float(ibias)
     sqrt = math.sqrt
+
+    def step(h, source, side):
+        # one forward euler step of every stage of one side, each from the values before the step
+        return [v + h * ((src - v) * sqrt(max(1 + v / ibias, 0.05)) / tau0) for src, v in zip(source, side)]
+
     upper, lower = [0.0] * stages, [0.0] * stages
     out = np.empty(len(time))
     out[0] = 0.0
@@ -279,10 +284,9 @@ def chain_response(time, drive, tau0, ibias, stages=5):
         steps = max(1, int(math.ceil(dt / (tau0 / 40))))
         h = dt / steps
         for _ in range(steps):
-            # every stage from the values before the step, the first from the drive
-            sources = ([0.5 * drive[k]] + upper[:-1], [-0.5 * drive[k]] + lower[:-1])
-            upper, lower = ([v + h * ((src - v) * sqrt(max(1 + v / ibias, 0.05)) / tau0)
-                             for src, v in zip(source, side)] for source, side in zip(sources, (upper, lower)))
+            # the first stage follows the drive, each later one the stage before it
+            upper, lower = (step(h, [0.5 * drive[k]] + upper[:-1], upper),
+                            step(h, [-0.5 * drive[k]] + lower[:-1], lower))
         out[k] = upper[-1] - lower[-1]
     return out
 
@@ -497,6 +501,15 @@ iibias bsup ibias 20u
 iithr bsup ithr 30u
 """
 
+# the control part of a deck that makes a list of runs, each writing its own data file
+RUNS = """.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+{runs}.endc
+.end
+"""
+
 CHANNEL_CORE = """.include {root}/spice/cfd_channel.spice
 xdut vdd 0 inp inn ibias ithr dsel out arm cfpp cfpn cfpp cfpn arpp arpn arpp arpn cfd_core
 vdd vdd 0 {vdd}
@@ -573,13 +586,7 @@ icfp 0 xdut.cfp dc 0 ac 0.5
 icfn xdut.cfn 0 dc 0 ac 0.5
 iarp 0 xdut.armp dc 0 ac 0.5
 iarn xdut.armn 0 dc 0 ac 0.5
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-{runs}.endc
-.end
-"""
+""" + RUNS
 
 # one ac run injects current into the nodes, the other drives the sense inputs
 NODE_AC_RUN = """alter icfp acmag={current}
@@ -750,13 +757,7 @@ wrdata cmp_down.dat vd x ax v(q) v(aq)
 CMP_NODE = CMP[:CMP.index("vdiff d 0")] + """{sources}bdiff d 0 v = {select}
 einp inp cm d 0 0.5
 einn inn cm d 0 -0.5
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-{runs}.endc
-.end
-"""
+""" + RUNS
 
 CMP_NODE_RUN = """{alters}reset
 tran 5p {stop} 0 50p

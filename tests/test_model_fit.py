@@ -397,10 +397,12 @@ def test_isolated_walk_fails_on_a_missed_output():
         bench.isolated_walk_ps(*isolated_run(None, missing=1), 3.3)
 
 
-def test_poisson_record_with_no_train_is_the_isolated_pulses():
-    onsets, amplitudes = bench.poisson_record(31, 0)
+def test_isolated_record_leads_the_poisson_record():
+    onsets, amplitudes = bench.isolated_record()
     assert np.allclose(onsets, 200e-9 + 300e-9 * np.arange(4))
     assert np.allclose(amplitudes, [0.1, 0.15, 0.22, 0.37])
+    record, levels = bench.poisson_record(31, 20)
+    assert np.array_equal(record[:4], onsets) and np.array_equal(levels[:4], amplitudes)
 
 
 # sensitivity record

@@ -47,7 +47,7 @@ notes, CI time), so the margin under the 30-minute aim is small. The channel ben
 the five cells cfd_bias, cfd_gm, cfd_blr, cfd_cmp and cfd_arm from their schematics and cfd_delay from
 its extracted layout, with the fingers of each device merged; the rows of the delay filter alone run
 on its extraction. The model rows compare the Verilog-A model, fitted at each corner, with the same
-transistor netlists. Corners are tt (3.3 V, 27 C), ss_hot (3.0 V, 85 C, worst-case passives), ss_cold
+transistor netlists; the model's own walk is a figure of the model alone, fitted to those netlists. Corners are tt (3.3 V, 27 C), ss_hot (3.0 V, 85 C, worst-case passives), ss_cold
 (3.0 V, 0 C, worst-case passives), ff_cold (3.6 V, 0 C, best-case passives) and ss_hot_bcs (3.0 V,
 85 C, ss devices with best-case passives).
 
@@ -75,7 +75,7 @@ transistor netlists. Corners are tt (3.3 V, 27 C), ss_hot (3.0 V, 85 C, worst-ca
 | Noisy BGO pulses, outputs wrong | 0 | 0 | - | - | - | - | met |
 | Model against transistors, fast (ps) | at most 100 | 52.13 | 70.09 | 73.51 | 36.62 | 45.56 | met |
 | Model against transistors, slow (ps) | at most 100 | 51.27 | 69.66 | 72.47 | 41.16 | 34.05 | met |
-| Model's own fast-range walk, 100 to 370 mV LSO (ps) | at most 150 | 98.78 | - | - | - | - | met |
+| Model alone: fast-range walk, 100 to 370 mV LSO (ps) | at most 150 | 98.78 | - | - | - | - | met |
 | Stretch: fast-range walk at low rate (ps) | at most 80 | 91.32 | 83.45 | 93.61 | 89.46 | 104.7 | missed at every corner |
 | Stretch: CF baseline sigma, Poisson, model (%) | at most 30 | 54.23 | - | - | - | - | missed |
 
@@ -118,7 +118,7 @@ The plots below come from the walk benches of the CI run of commit 121284c at tt
 
 ![cfd_delay as drawn by layout/cfd_delay.tcl, 1.88e5 um2 of cell area in the same run](doc/cfd_delay_layout.png)
 
-Rows marked open stand in signoff/pending with their reason.
+Rows marked open stand in signoff/pending with their reason, and so do the two missed stretch rows.
 
 ## Commands
 

@@ -109,3 +109,52 @@ def test_train_fails_on_a_short_or_garbled_pulse_table(tmp_path, csv):
     record.write_text(RECORD)
     assert pileup_record.main(["x", "train", str(tmp_path), str(record), "label"]) == 1
     assert record.read_text() == RECORD
+
+
+def make_null_run(root, bench, run, first_after, minutes=20.0):
+    folder = root / bench / run
+    folder.mkdir(parents=True)
+    (folder / "run.sp").write_text("deck\n")
+    (folder / "nullrate.dat").write_text("time out\n")
+    figures = {"reference_delay_ns": 16.8, "first_after_ps": first_after, "steady_against_reference_ps": -2.0,
+               "hold_cf_drift_mv": 4.5, "hold_cf_after_mv": 0.2, "hold_arm_drift_mv": 0.01, "hold_arm_after_mv": 0.0}
+    (folder / "post.log").write_text("".join("%s = %s\n" % item for item in figures.items()))
+    start = os.path.getmtime(folder / "run.sp")
+    os.utime(folder / "nullrate.dat", (start + 60.0 * minutes, start + 60.0 * minutes))
+
+
+def test_null_table(tmp_path):
+    for bench, values in (("null_rate_fast", (3.0, -12.5)), ("null_rate_slow", (1.0, 40.0))):
+        for run, value in zip(("tt", "tt_sample_1"), values):
+            make_null_run(tmp_path, bench, run, value, minutes=31.0 if value == 40.0 else 12.0)
+    for run, value in (("tt", 1.41), ("tt_sample_1", 1.62)):
+        folder = tmp_path / "startup" / run
+        folder.mkdir(parents=True)
+        (folder / "post.log").write_text("errors = 0\nsettle_us = %s\n" % value)
+    record = tmp_path / "pileup.rst"
+    record.write_text(RECORD + "\n.. begin null\n\n.. end null\n")
+    assert pileup_record.main(["x", "null", str(tmp_path), str(record), "make null-rate on commit abc"]) == 0
+    text = record.read_text()
+    assert "took 31 min" in text
+    row = text.split("First isolated pulse against the last (ps)")[1].split("* -")[0]
+    assert [line.strip()[2:] for line in row.strip().splitlines()] == ["+3.0", "-12.5", "+1.0", "+40.0"]
+    assert "1.410 us on the nominal die and in 1.620 us on the mismatch draw" in text
+
+
+def test_null_table_fails_on_a_missing_run(tmp_path):
+    make_null_run(tmp_path, "null_rate_fast", "tt", 3.0)
+    record = tmp_path / "pileup.rst"
+    record.write_text(RECORD + "\n.. begin null\n\n.. end null\n")
+    assert pileup_record.main(["x", "null", str(tmp_path), str(record), "label"]) == 1
+    assert ".. begin null\n\n.. end null" in record.read_text()
+
+
+def test_worst_seed_picks_the_largest_correction_in_either_sign(tmp_path, capsys):
+    for seed, value in ((1, 3.0), (2, -7.5), (3, 6.0)):
+        folder = tmp_path / ("seed%d" % seed) / "spec" / "offset" / "tt_sample_1"
+        folder.mkdir(parents=True)
+        (folder / "post.log").write_text("offset_mv = 0.1\nnull_cf_mv = %s\n" % value)
+    assert pileup_record.main(["x", "seed", str(tmp_path)]) == 0
+    assert capsys.readouterr().out.strip() == "2"
+    (tmp_path / "seed3" / "spec" / "offset" / "tt_sample_1" / "post.log").write_text("offset_mv = 0.1\n")
+    assert pileup_record.main(["x", "seed", str(tmp_path)]) == 1

@@ -208,3 +208,43 @@ def test_train_command_fails_on_missing_or_garbled_input(tmp_path, capsys):
     (tmp_path / "pileup.dat").write_text("time out\n0 0\n1e-9 nan\n")
     assert pileupmeas.main(["--dir", str(tmp_path), "train", "--references", "4", case("pileup_train.pwl")]) == 1
     assert capsys.readouterr().out == ""
+
+
+# null holds under a train
+
+def null_case(tmp_path, delays, drop=None):
+    onsets, _, _ = cfdmeas.read_stimulus(case("null_rate.pwl"))
+    isolated = [0, 4, 5, 6, 7]
+    rises = [onsets[i] + d for i, d in zip(isolated, delays) if i != drop] + [onsets[i] + 11e-9 for i in (1, 2, 3)]
+    time = np.arange(0.0, 4.4e-6, 50e-12)
+    out = square_pulses(time, sorted(rises))
+    # the cf hold steps by -3 mV during the train and comes back to within +0.5 mV; the arming hold ramps by 1 mV
+    holdcf = 1.6 - 3e-3 * ((time > 750e-9) & (time < 1100e-9)) + 0.5e-3 * (time >= 1100e-9)
+    holdarm = 1.7 + 1e-3 * np.clip((time - 700e-9) / 500e-9, 0, 1)
+    write_table(tmp_path / "nullrate.dat", ["time", "out", "holdcf", "holdarm"], [time, out, holdcf, holdarm])
+
+
+def test_null_command_known_answer(tmp_path, capsys):
+    null_case(tmp_path, [10e-9, 10.05e-9, 10.02e-9, 10.01e-9, 10.01e-9])
+    assert pileupmeas.main(["--dir", str(tmp_path), "null", case("null_rate.pwl")]) == 0
+    figures = printed(capsys)
+    assert figures["reference_delay_ns"] == pytest.approx(10.0, abs=1e-3)
+    assert figures["first_after_ps"] == pytest.approx(40.0, abs=1.0)
+    assert figures["steady_against_reference_ps"] == pytest.approx(10.0, abs=1.0)
+    assert figures["hold_cf_drift_mv"] == pytest.approx(3.0, abs=0.01)
+    assert figures["hold_cf_after_mv"] == pytest.approx(0.5, abs=0.01)
+    assert figures["hold_arm_drift_mv"] == pytest.approx(1.0, abs=0.01)
+    # an early first pulse gives a negative figure
+    null_case(tmp_path, [10e-9, 9.95e-9, 10.02e-9, 10.01e-9, 10.01e-9])
+    assert pileupmeas.main(["--dir", str(tmp_path), "null", case("null_rate.pwl")]) == 0
+    assert printed(capsys)["first_after_ps"] == pytest.approx(-60.0, abs=1.0)
+
+
+def test_null_command_fails_on_a_lost_pulse_or_missing_data(tmp_path, capsys):
+    null_case(tmp_path, [10e-9] * 5, drop=4)
+    assert pileupmeas.main(["--dir", str(tmp_path), "null", case("null_rate.pwl")]) == 1
+    (tmp_path / "nullrate.dat").unlink()
+    assert pileupmeas.main(["--dir", str(tmp_path), "null", case("null_rate.pwl")]) == 1
+    null_case(tmp_path, [10e-9] * 5)
+    assert pileupmeas.main(["--dir", str(tmp_path), "null", "--after", "7", case("null_rate.pwl")]) == 1
+    assert capsys.readouterr().out == ""

@@ -219,6 +219,19 @@ Hold drift (open)
    that long: BGO at 10 Mc/s. About 17 pF, or a hold kept in a counter, would meet 0.5 mV a minute;
    neither is built.
 
+Model against the nulled channel (open)
+   In the CI run of 1a1e161 (the first commit of the nulls) every transistor row that ran was met,
+   but the model rows missed: model_fast 102.8 ps at ss_cold and 107.8 ps at ss_hot, model_slow
+   105.9 ps at ss_hot_bcs, against 100 ps (73.2 and 61.4 ps at tt, 52.1 and 51.3 ps before the
+   nulls). The model times every pulse about 60 ps late at tt. Running the model decks on the
+   block data of that run (fits repeated without new block runs) put the model's CF node crossing 6
+   to 16 ps late and its first-stage output (pp/pn) crossing 42 to 46 ps late, so about 30 ps arise
+   between the node and the first-stage output, whose block run is a clean 1.15 ns pole at tt, and the
+   rest in the decision stages and the latch. Setting the model's trip level to the restored level,
+   as the null leaves it, moved the rows by 2 ps only. The hold capacitance does not enter: the row
+   read 73.2 ps at tt with 5.0 pF and with 3.15 pF. The cause is not found. Because a row once met
+   may not be missed, the nulls were taken back out of main until the model follows them.
+
 Common-mode current into vref
    The first restorer drove 12 uA a side of common-mode current into the loads, because unequal finger
    widths and V_DS separated the PMOS returns from the correction sinks. All sources now use 4 um
@@ -645,6 +658,11 @@ CI time
    took 32 min 18 s. The changes account for about 600 of those 2600 CPU-seconds (the mode bench
    alone took 32 % less CPU for 8 % less simulated time), so most of the difference is the machine's
    load at the time, and the margin under 30 minutes is smaller than the two runs suggest.
+
+   The CI run of 1a1e161, with the nulls, took about 85 minutes on a fresh clone, far over the
+   30-minute aim: the cells carry the null sections and the window logic, the rate bench took about
+   24 min, walk_slow more than 17 min at ss_cold, the window bench about 11 min a corner and the
+   offset bench 30 samples of about 3.5 min each.
 
 Sign-off on one core
    With OMP_NUM_THREADS=1 exported by the CI script, nproc printed 1, and the channel's sign-off was

@@ -11,7 +11,7 @@ STIMULI := $(wildcard benches/stim/*.pwl)
 SIMDIR = build/signoff/cfd.sim.$(1)/spec/$(1)/tt
 
 .PHONY: all setup netlist layout extract layout-picture stimuli model sim channel plots test signoff check block clean crossings walk-mismatch settle \
-	pileup pileup-train perturb null-rate offset-sensitivity hold-leak
+	pileup pileup-train perturb
 
 all: check
 
@@ -103,12 +103,6 @@ block: build/netlist/$(CELL).spice
 	cp build/netlist/$(CELL).spice $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/block/$(CELL)/
 	cd build/block/$(CELL) && PDK=ihp-sg13g2 ngspice -b $(CURDIR)/benches/block/tb_$(CELL).sp
 
-# the null hold's junction leakage and drift at ss, 3.0 v, 85 c (not in CI)
-hold-leak: build/netlist/cfd_blr.spice
-	mkdir -p build/block/cfd_blr
-	cp build/netlist/cfd_blr.spice $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/block/cfd_blr/
-	cd build/block/cfd_blr && PDK=ihp-sg13g2 ngspice -b $(CURDIR)/benches/block/tb_cfd_blr_hold.sp
-
 # short benches at the supply, temperature and passive corners that the signed corners leave out (not in CI)
 CROSSINGS := ss_cold_high,ff_hot_low,tt_bcs_hot,tt_bcs_cold,tt_wcs_hot,tt_wcs_cold
 crossings: netlist layout extract
@@ -121,30 +115,6 @@ walk-mismatch: netlist layout extract
 	$(PYTHON) scripts/walk_mismatch_table.py build/walk_mismatch/spec doc/walk_mismatch.rst \
 	  "make walk-mismatch on commit $$(git describe --always --dirty)" || exit 1; \
 	exit $$status
-
-# the nulls under rate (not in CI): the offset bench on 16 single-sample draws finds the draw whose cf null
-# corrects most, and both rate decks and the start-up deck run on it and on the nominal die
-NULL_SEEDS = 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
-null-rate: netlist layout extract
-	rm -rf build/null_rate && mkdir -p build/null_rate
-	for s in $(NULL_SEEDS); do echo $$s; done | xargs -P 8 -I{} sh -c \
-	  'signoff sim signoff/cfd.toml offset --corner tt --samples 1 --seed {} -j 1 --out build/null_rate/seed{} > build/null_rate/seed{}.log 2>&1'
-	seed=$$($(PYTHON) scripts/pileup_record.py seed build/null_rate) || exit 1; \
-	signoff sim benches/sweeps/null_rate.toml null_rate_fast null_rate_slow startup --corner tt --samples 1 --seed $$seed \
-	  -j 4 --out build/null_rate/run; \
-	status=$$?; \
-	$(PYTHON) scripts/pileup_record.py null build/null_rate/run/spec doc/pileup.rst \
-	  "make null-rate on commit $$(git describe --always --dirty), mismatch draw of seed $$seed" || exit 1; \
-	exit $$status
-
-# each transistor's threshold mismatch at the cf comparator input, one device at a time, at tt (not in CI);
-# the schematic cells with the extracted filter, the nulls held at their operating point
-offset-sensitivity: netlist layout extract
-	mkdir -p build/sensitivity
-	cat $(filter-out build/netlist/cfd_delay.spice,$(NETLISTS)) build/merged/cfd_delay.spice > build/sensitivity/cells.spice
-	$(PYTHON) scripts/offset_sensitivity.py build/sensitivity/cells.spice spice/cfd_channel.spice \
-	  doc/offset_sensitivity.rst "make offset-sensitivity on commit $$(git describe --always --dirty)" \
-	  --hold xdut.xcore.xblrcf.vnul --hold xdut.xcore.xblrarm.vnul --force xdut.xcore.win=0
 
 # lobes and settling of the largest pulse through each restorer, from the walk runs that `make check` left
 SETTLE_RUNS = $(wildcard build/signoff/cfd/spec/walk_fast/*/walk.dat build/signoff/cfd/spec/walk_slow/*/walk.dat)

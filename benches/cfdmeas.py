@@ -23,9 +23,8 @@ class MeasureError(Exception):
 
 # reading
 
-def read_table(path, columns, rising=True):
-    """ngspice wrdata with wr_singlescale and wr_vecnames: a header line, then time (or the swept value,
-    which may fall when rising is false) and the vectors"""
+def read_table(path, columns):
+    """ngspice wrdata with wr_singlescale and wr_vecnames: a header line, then time and the vectors"""
     if not os.path.isfile(path):
         raise MeasureError("missing data file %s" % path)
     with open(path) as handle:
@@ -43,7 +42,7 @@ def read_table(path, columns, rising=True):
     if missing:
         raise MeasureError("%s lacks %s" % (path, ", ".join(missing)))
     time = data[:, 0]
-    if rising and np.any(np.diff(time) < 0):
+    if np.any(np.diff(time) < 0):
         raise MeasureError("%s: time runs backwards" % path)
     return table
 
@@ -373,34 +372,6 @@ def command_threshold(args):
     return 0
 
 
-def window_ran(time, win, level, latest, shortest):
-    """a window (win high) that starts by latest and lasts at least shortest"""
-    rises = crossings(time, win, level, +1)
-    if len(rises) == 0 or rises[0] > latest:
-        return False
-    falls = crossings(time, win, level, -1)
-    after = falls[falls > rises[0]]
-    end = after[0] if len(after) else time[-1]
-    return end - rises[0] >= shortest
-
-
-def command_window(args):
-    """each run starts with the arming hold at one end of its range: a window must run at once, and the
-    threshold after it must hold pulses 15 % either side of it"""
-    onsets, amplitudes, stop = read_stimulus(args.stimulus)
-    errors = 0
-    for name in args.runs.split(","):
-        table = read_table(os.path.join(args.dir, "window_%s.dat" % name), ["time", "armout", "win"])
-        time = table["time"]
-        if not window_ran(time, table["win"], args.vdd / 2.0, args.latest_ns * 1e-9, args.shortest_ns * 1e-9):
-            errors += 1
-        missed, _ = count_errors(time, table["armout"], onsets, amplitudes, stop, args.vdd / 2.0,
-                                 args.threshold, min_width=0.0)
-        errors += missed
-    emit("errors", errors, "%d")
-    return 0
-
-
 def command_rate(args):
     table = read_table(os.path.join(args.dir, "rate.dat"), ["time", "out", "cf", "idd"])
     onsets, amplitudes, stop = read_stimulus(args.stimulus)
@@ -474,33 +445,19 @@ def arm_threshold_pct(sweep, ppd, ar, threshold, level):
     return 100.0 * (step / threshold - 1.0)
 
 
-def joined_sweep(down, up):
-    """one rising sweep from two that start together at zero, one falling and one rising"""
-    for table, sign in ((down, -1), (up, +1)):
-        steps = np.diff(table["sweep"])
-        if len(steps) < 2 or np.any(sign * steps <= 0) or abs(table["sweep"][0]) > 1e-9:
-            raise MeasureError("each half of the sweep must start at zero and run %s" % ("down", "up")[sign > 0])
-    return {key: np.concatenate([down[key][:0:-1], up[key]]) for key in up}
-
-
 def command_offset(args):
     figures = []
-    columns = ["sweep", "cf", "zc", "ppd", "ar"]
     for name in ("fast", "slow"):
-        table = joined_sweep(*(read_table(os.path.join(args.dir, "offset_%s_%s.dat" % (name, half)), columns,
-                                          rising=half == "up") for half in ("down", "up")))
+        table = read_table(os.path.join(args.dir, "offset_%s.dat" % name), ["sweep", "cf", "zc", "ppd", "ar"])
         base_file = os.path.join(args.dir, "offset_base_%s.txt" % name)
         sweep = table["sweep"]
         if name == "fast":
             trip = trip_point(sweep, table["zc"], args.vdd / 2.0)
             cf_trip = float(np.interp(trip, sweep, table["cf"]))
             offset = (cf_trip - read_scalar(base_file, "cf_base")) * 1e3
-            null = read_scalar(base_file, "null_cf") * 1e3
         threshold = read_scalar(base_file, "threshold")
         figures.append(("arm_threshold_%s_pct" % name,
                         arm_threshold_pct(sweep, table["ppd"], table["ar"], threshold, args.vdd / 2.0)))
-    # the cf null's hold from its zero-correction point, which picks the sample for the rate record
-    figures.append(("null_cf_mv", null))
     for name, value in [("offset_mv", offset)] + figures:
         emit(name, value)
     return 0
@@ -636,16 +593,12 @@ def main(argv=None):
     parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "3.3")))
     parser.add_argument("--threshold", type=float, default=THRESHOLD_MV, help="pulses above this (mV) are due an output")
     sub = parser.add_subparsers(dest="command", required=True)
-    for name in ("walk", "threshold", "rate", "startup", "jitter", "overload", "noise", "mode", "settle", "window"):
+    for name in ("walk", "threshold", "rate", "startup", "jitter", "overload", "noise", "mode", "settle"):
         p = sub.add_parser(name)
         p.add_argument("stimulus")
         if name == "startup":
             p.add_argument("--tolerance-mv", type=float, default=2.0)
             p.add_argument("--delay-tolerance-ps", type=float, default=100.0)
-        if name == "window":
-            p.add_argument("--runs", default="low,high", help="comma list of the runs' names")
-            p.add_argument("--latest-ns", type=float, default=100.0, help="a window must start by then")
-            p.add_argument("--shortest-ns", type=float, default=200.0, help="and last at least this long")
         if name == "mode":
             p.add_argument("--switches-ns", required=True, help="comma list of the times dsel changes")
             p.add_argument("--delay-tolerance-ps", type=float, default=100.0)
@@ -655,7 +608,7 @@ def main(argv=None):
     sub.add_parser("offset")
     args = parser.parse_args(argv)
     handler = {"walk": command_walk, "threshold": command_threshold, "rate": command_rate, "loop": command_loop, "startup": command_startup,
-               "offset": command_offset, "jitter": command_jitter, "mode": command_mode, "window": command_window,
+               "offset": command_offset, "jitter": command_jitter, "mode": command_mode,
                "overload": command_overload, "noise": command_noise, "settle": command_settle}[args.command]
     try:
         return handler(args)

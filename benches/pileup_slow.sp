@@ -2,9 +2,6 @@ pileup_slow: 100 mv bgo pulses 30 to 300 ns after 370 mv ones, against an isolat
 .include spice/cfd_channel.spice
 * 1 Tohm from every node to ground (3 pA at the supply) so that the operating point of the nested loops solves
 .option rshunt=1e12
-* operating point solved with win held high, as at the end of an arming null window, so that the
-* arming null starts at its equilibrium; win is released at the start of the transient
-.ic v(xdut.xcore.win)={vdd}
 * looser absolute tolerances (10 pA, 10 uV) let the slow-range transient step past the pulse corners at ss_hot_bcs
 .option abstol=1e-11 vntol=1e-5 chgtol=1e-15
 .include benches/stim/pileup_slow.pwl

@@ -2,9 +2,6 @@ pileup_train: seeded poisson train of 180 lso pulses at 10 mc/s, 100 to 370 mv u
 .include spice/cfd_channel.spice
 * 1 Tohm from every node to ground (3 pA at the supply) so that the operating point of the nested loops solves
 .option rshunt=1e12
-* operating point solved with win held high, as at the end of an arming null window, so that the
-* arming null starts at its equilibrium; win is released at the start of the transient
-.ic v(xdut.xcore.win)={vdd}
 * looser absolute tolerances (10 pA, 10 uV) and dsel through 1 kohm, as in the slow-range decks: with an
 * ideal dsel source and the default tolerances the train stopped on a time step too small at 15.06 us
 .option abstol=1e-11 vntol=1e-5 chgtol=1e-15

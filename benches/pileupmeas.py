@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Pileup measurements of the Gibra channel: small pulses after large ones, Poisson trains, and the null holds.
+"""Pileup measurements of the Gibra channel: small pulses after large ones, and Poisson trains.
 
 Each subcommand reads the run folder and prints figures as `name = value`, or ends with a non-zero
 exit and no figure when an input is missing or garbled.
@@ -211,45 +211,6 @@ def command_train(args):
     return 0
 
 
-def hold_figures(time, hold, start, end, after):
-    """largest move of a hold node from its value at start over [start, end], and its move from start to after"""
-    before = float(np.interp(start, time, hold))
-    inside = (time >= start) & (time <= end)
-    if np.count_nonzero(inside) < 2:
-        raise MeasureError("no hold samples over the train")
-    return float(np.max(np.abs(hold[inside] - before))), float(np.interp(after, time, hold)) - before
-
-
-def command_null(args):
-    """a reference pulse, a train, and isolated pulses after a quiet gap: the drift of each null hold over
-    the train, and the first isolated pulse against the last (its steady state) and against the reference"""
-    table = cfdmeas.read_table(os.path.join(args.dir, "nullrate.dat"), ["time", "out", "holdcf", "holdarm"])
-    onsets, amplitudes, stop = cfdmeas.read_stimulus(args.stimulus)
-    count = args.after
-    if count < 2 or len(onsets) < count + 3:
-        raise MeasureError("need a reference pulse, a train and two or more isolated pulses after it")
-    time, out, level = table["time"], table["out"], args.vdd / 2.0
-    isolated = [0] + list(range(len(onsets) - count, len(onsets)))
-    rises = cfdmeas.crossings(time, out, level, +1)
-    delays = []
-    for i in isolated:
-        end = onsets[i + 1] if i + 1 < len(onsets) else stop
-        inside = rises[(rises >= onsets[i]) & (rises < end)]
-        if len(inside) != 1:
-            raise MeasureError("isolated pulse %d at %.1f ns gave %d outputs" % (i, onsets[i] * 1e9, len(inside)))
-        delays.append(float(inside[0] - onsets[i]))
-    train_start, train_end = onsets[1], onsets[len(onsets) - count - 1] + args.tail_ns * 1e-9
-    figures = [("reference_delay_ns", delays[0] * 1e9, "%.4f"),
-               ("first_after_ps", (delays[1] - delays[-1]) * 1e12, "%.1f"),
-               ("steady_against_reference_ps", (delays[-1] - delays[0]) * 1e12, "%.1f")]
-    for name in ("cf", "arm"):
-        drift, left = hold_figures(time, table["hold" + name], train_start, train_end, onsets[-count])
-        figures += [("hold_%s_drift_mv" % name, drift * 1e3, "%.3f"), ("hold_%s_after_mv" % name, left * 1e3, "%.3f")]
-    for name, value, fmt in figures:
-        cfdmeas.emit(name, value, fmt)
-    return 0
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
@@ -262,12 +223,8 @@ def main(argv=None):
     train.add_argument("stimulus")
     train.add_argument("--references", type=int, required=True, help="isolated pulses that lead the train")
     train.add_argument("--table", default="pulses.csv", help="per-pulse table, in the run folder unless absolute")
-    null = sub.add_parser("null")
-    null.add_argument("stimulus")
-    null.add_argument("--after", type=int, default=4, help="isolated pulses after the train")
-    null.add_argument("--tail-ns", type=float, default=300.0, help="the train ends this long after its last onset")
     args = parser.parse_args(argv)
-    handler = {"pairs": command_pairs, "train": command_train, "null": command_null}[args.command]
+    handler = {"pairs": command_pairs, "train": command_train}[args.command]
     try:
         return handler(args)
     except MeasureError as error:

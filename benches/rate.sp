@@ -1,11 +1,7 @@
 rate: 10 mc/s periodic lso pulses of 100 mv, fast range
 .include spice/cfd_channel.spice
-* 10 Gohm from every node to ground (0.33 nA at the supply) and up to 1000 iterations, so that the
-* operating point of the nested loops and the nulls solves (with 1 Tohm and 100 it failed on some decks)
-.option rshunt=1e10 itl1=1000
-* operating point solved with win held high, as at the end of an arming null window, so that the
-* arming null starts at its equilibrium; win is released at the start of the transient
-.ic v(xdut.xcore.win)={vdd}
+* 1 Tohm from every node to ground (3 pA at the supply) so that the operating point of the nested loops solves
+.option rshunt=1e12
 .include benches/stim/rate.pwl
 
 xdut vdd 0 inp inn ibias ithr dsel out arm cfd_channel

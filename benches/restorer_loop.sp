@@ -1,8 +1,7 @@
 restorer_loop: loop gain of both restorers by tian's double injection at the first-stage outputs
 .include spice/cfd_channel.spice
-* 10 Gohm from every node to ground (0.33 nA at the supply) and up to 1000 iterations, so that the
-* operating point of the nested loops and the nulls solves (with 1 Tohm and 100 it failed on some decks)
-.option rshunt=1e10 itl1=1000
+* 1 Tohm from every node to ground (3 pA at the supply) so that the operating point of the nested loops solves
+.option rshunt=1e12
 
 xdut vdd 0 inp inn ibias ithr dsel out arm cfpp cfpn cfxp cfxn arpp arpn arxp arxn cfd_core
 vdd vdd 0 {vdd}
@@ -16,15 +15,6 @@ rsrc cm inp 50
 rcm cm inn 50
 cout out 0 50f
 carm arm 0 50f
-
-* both nulls solved with win held high, then held at their equilibria with win held low: the restorers'
-* loops are measured as they run through a pulse, with the nulls holding
-vwin winset 0 {vdd}
-rwin winset xdut.win 1
-vnul nulset 0 0
-rnul nulset xdut.xblrarm.vnul 1e12
-vnulcf nulcfset 0 0
-rnulcf nulcfset xdut.xblrcf.vnul 1e12
 
 * differential series voltage and shunt current at each break
 vtcfp cfxp cfpp dc 0 ac 0.5
@@ -40,15 +30,6 @@ itarn arxn 0 dc 0 ac 0
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-
-op
-let vnul = v(xdut.xblrarm.vnul)
-let vnulcf = v(xdut.xblrcf.vnul)
-alter vnul dc = $&vnul
-alter vnulcf dc = $&vnulcf
-alter rnul resistance = 1
-alter rnulcf resistance = 1
-alter vwin dc = 0
 
 * cf loop, voltage then current
 ac dec 40 10k 10g

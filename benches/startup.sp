@@ -1,4 +1,4 @@
-startup: supply ramp, then a 100 mv lso pulse at the 2 us limit and a later reference pulse, fast range
+startup: supply ramp, then a 100 mv lso pulse and a later reference pulse, fast range
 .include spice/cfd_channel.spice
 * 1 Tohm from every node to ground (3 pA at the supply) so that the operating point of the nested loops solves
 .option rshunt=1e12
@@ -24,7 +24,7 @@ carm arm 0 50f
 .control
 set num_threads=1
 save v(vdd) v(out) v(xdut.xcore.cfp) v(xdut.xcore.cfn) v(xdut.xcore.armp) v(xdut.xcore.armn) v(xdut.xcore.xarm.q)
-tran 20p 2.75u 0 100p uic
+tran 20p 2.3u 0 100p uic
 let vdd = v(vdd)
 let out = v(out)
 let cf = v(xdut.xcore.cfp) - v(xdut.xcore.cfn)

@@ -118,7 +118,6 @@ def main(argv=None):
     parser.add_argument("--uniform-mv", help="low,high: amplitudes of the Poisson train, uniform between the two")
     parser.add_argument("--train-first-ns", type=float, help="first onset of the Poisson train")
     parser.add_argument("--train-count", type=int, help="pulses in the Poisson train")
-    parser.add_argument("--after-ns", help="comma list of onsets after the Poisson train, amplitudes continuing the list")
     parser.add_argument("--min-step-ps", type=float, default=0.0,
                         help="drop sample points closer than this to the one before (dense trains)")
     parser.add_argument("--seed", type=int, required=True)
@@ -156,15 +155,8 @@ def main(argv=None):
             parser.error("the Poisson train must start after the listed onsets and end before --stop-ns")
         onsets = np.concatenate([onsets, extra_onsets])
         amplitudes = np.concatenate([amplitudes, extra_amplitudes])
-        if args.after_ns:
-            later = np.array([float(x) for x in args.after_ns.split(",")]) * 1e-9
-            if np.any(np.diff(later) <= 0) or later[0] <= extra_onsets[-1] or later[-1] >= args.stop_ns * 1e-9:
-                parser.error("--after-ns needs rising onsets after the Poisson train and before --stop-ns")
-            later_amplitudes = np.array([levels[(count + i) % len(levels)] for i in range(len(later))]) * 1e-3
-            onsets = np.concatenate([onsets, dithered(later, args.seed + 1, args.dither_ns * 1e-9)])
-            amplitudes = np.concatenate([amplitudes, later_amplitudes])
-    elif args.uniform_mv or args.train_first_ns or args.train_count or args.after_ns:
-        parser.error("--uniform-mv, --train-first-ns, --train-count and --after-ns belong to --poisson-mhz")
+    elif args.uniform_mv or args.train_first_ns or args.train_count:
+        parser.error("--uniform-mv, --train-first-ns and --train-count belong to --poisson-mhz")
     stop = (args.stop_ns * 1e-9) if args.stop_ns else onsets[-1] + args.spacing_ns * 1e-9
     times, values = train(onsets, amplitudes, args.shape, stop, args.min_step_ps * 1e-12)
 

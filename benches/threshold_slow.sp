@@ -1,11 +1,7 @@
 threshold_slow: bgo pulses 15 % below and above the 30 mv threshold
 .include spice/cfd_channel.spice
-* 10 Gohm from every node to ground (0.33 nA at the supply) and up to 1000 iterations, so that the
-* operating point of the nested loops and the nulls solves (with 1 Tohm and 100 it failed on some decks)
-.option rshunt=1e10 itl1=1000
-* operating point solved with win held high, as at the end of an arming null window, so that the
-* arming null starts at its equilibrium; win is released at the start of the transient
-.ic v(xdut.xcore.win)={vdd}
+* 1 Tohm from every node to ground (3 pA at the supply) so that the operating point of the nested loops solves
+.option rshunt=1e12
 * looser absolute tolerances (10 pA, 10 uV) let the slow-range transient step past the pulse corners at ss_hot_bcs
 .option abstol=1e-11 vntol=1e-5 chgtol=1e-15
 .include benches/stim/threshold_slow.pwl

@@ -40,29 +40,6 @@ that stage's offset with its own. The arming restorer holds its node at minus th
 comparators detect a zero crossing. The latch gives an edge on the rising CF zero crossing only if the
 arming comparator tripped first, and holds it for the later of disarm and its hold time.
 
-Offset nulls
-~~~~~~~~~~~~
-
-The restorer OTAs and the comparators' second stages leave several millivolts of offset at the
-comparator inputs, more than the offset row and the arming threshold allow. Each restorer therefore
-carries a null loop that senses ea - eb, the first-stage output of its comparator amplified 41 times,
-integrates it on a 3.15 pF hold and feeds a correction current into the OTA's fold nodes. No trim is
-stored: the loops null by themselves in operation.
-
-- The CF null runs whenever the channel is quiet: cfd_arm's activity detector has seen no edge on the
-  highpassed CF comparator output for 300 ns (fast range) or 1.5 us (slow range). It holds through
-  every pulse, including pulses below the threshold.
-- The arming null runs in a window: once the channel has been quiet and 100 us have passed since the
-  last window, the threshold currents are steered away, the arming restorer settles at zero, the null
-  runs, and after about 340 ns at tt (274 to 420 ns over the corners) the threshold comes back above
-  the nulled point. The arming data and the arm pin are blocked during the window and for about
-  60 ns after it, so a pulse that arrives then is lost; a pulse also ends the window.
-- At power-up both holds start at their zero-correction point (vdd / 3). The first window starts
-  about 150 ns after the channel has settled, and the start-up row includes it.
-- At 85 C the hold's switch junction leaks about 2 fA, which moves the offset at the comparator input
-  by 2.5 to 3.1 mV a minute while the hold is not refreshed (make hold-leak, ss, 3.0 V). This matters
-  only where the channel is never quiet for the refresh time, as with BGO at 10 Mc/s.
-
 Pins
 ----
 

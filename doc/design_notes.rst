@@ -67,15 +67,11 @@ Arming hysteresis (open)
    34.5 mV pulse no longer armed. The arming instance runs at half current with its pairs at 1.25
    times the diode, which gives 0.25 mV of hysteresis against the few millivolts wanted.
 
-Offset behind the first stage
+Offset behind the first stage (open)
    Thirty mismatch samples of cfd_cmp alone gave 5.3 mV sigma at pp/pn with a 12/0.6 second
    pair, and the 8/0.45 pair kept in the cell is estimated worse. The kit's 7 mV um for hv NMOS needs
    about 100 um2 per device for 3 mV at 3 sigma, which would move the first-stage pole, so the
-   offset has to be nulled by a loop that senses after the second stage. The null loops (see Offset
-   nulls) now do this. The second pair is 20/1, where 3 nm of length mismatch is small; the first
-   build of the nulls loaded ea/eb directly with the null amplifier and the activity detector, which
-   slowed the fourth stage and took walk_fast at tt from 91 to 141 ps, and source followers now drive
-   the two ports (walk_fast 101 ps at tt, 112 ps at ss_hot_bcs).
+   offset has to be nulled by a loop that senses after the second stage.
 
 Resting state of the output
    With a plain two-mirror output, q rested at mid-rail at zero input because the single-ended node
@@ -92,7 +88,7 @@ First-stage gain
 Restorer
 --------
 
-OTA offset and noise
+OTA offset and noise (open)
    The OTA is degenerated for a linear range of about 1.2 V at its input, which leaves its Gm near
    11.8 uS a side, so a current error of 0.1 uA in any source that feeds its output moves the held
    baseline by 8.5 mV at pp/pn. Mismatch samples of the first OTA alone in a fixture that closes its
@@ -144,93 +140,21 @@ OTA offset and noise
    runs (signoff sim) of the schematic with the extracted filter, on commit 76bbc38 or the working
    copy before it; the README gives those of the CI run.
 
-   A run of scripts/offset_sensitivity.py on the channel of 31fcad8 (each device's threshold moved
-   by its own one-sigma mismatch in turn, every loop closed, gain 41 from the comparator input to
-   ea - eb) puts 5.71 mV rms at the comparator input on the restorer and 2.72 mV on the comparator
-   (threshold mismatch only): the output mirror MM1/MM2 3.03 mV each, the comparator's second pair
-   1.77 mV each, the fold sources 1.55 mV each and the tails 1.10 mV each. Width, length and
-   resistor mismatch add the rest of the 7.4 mV sigma of the offset row. `make offset-sensitivity`
-   writes the same table for the present channel, with the nulls held, to doc/offset_sensitivity.rst.
-
-Offset nulls
-   Sizing could not bring the restorer OTA near the offset row (its offset is its current mismatch
-   times a linear range wide enough for the CF lobe), so each path has a null loop, as the reviewed
-   plan asks. The restorer's null section senses ea - eb of its comparator, after four stages and a
-   gain of 41, through source followers, integrates on 3.15 pF of cap_cmim split between vdd and vss
-   (it powers up at vdd / 3, its zero-correction point vnref) and steers a degenerated PMOS pair's
-   current, at most about 1 uA, into the OTA's fold nodes. A hold of 1 mV moves the offset at the
-   comparator input by 0.075 mV. With nul low an NMOS T-switch, its middle held at the hold voltage
-   by a follower, disconnects the amplifier. The CF null runs while quiet is high, which cfd_arm
-   raises once the highpassed ea - eb of the CF comparator has been within about 0.3 V for 300 ns
-   (fast range) or 1.5 us (slow range), so it holds through every pulse, including those below the
-   threshold. The arming null runs only in a window: while quiet is high and 100 us after the last
-   window, win steers the threshold currents away in cfd_bias, the arming restorer settles to a zero
-   baseline, nularm rises 60 ns later, and win falls after about 340 ns at tt. The latch's arming
-   data and the arm pin are blocked until 60 ns after win falls. The arming comparator's trip point
-   is then nulled at zero and the threshold comes back as thp - thn above it. A pulse during a window
-   ends it through quiet. Both nulls are integrators, so their equilibria are DC solutions: the
-   offset bench solves the operating point with win held high, holds the arming null, holds win low
-   and solves again, and every transient bench starts from an operating point with win held high by a
-   .ic line.
-
-   A signoff sim of the offset bench on the working copy gave, over the 30 samples at tt, offsets of
-   -0.67 to 0.59 mV at pp/pn (3 sigma 1.02 mV, of which much is the sweep's 50 uV step at the input,
-   about 0.45 mV at pp/pn), and arming thresholds of -4.6 to 3.7 % (fast) and -7.3 to 5.8 % (slow)
-   of thp - thn. The CF null's hold sat -147 to 189 mV from vnref, 11 to 14 mV at the comparator
-   input. A sweep from -100 mV upward found no operating point at 16 mV on one sample, where the
-   arming logic changes state, so the bench sweeps from zero up and from zero down; and with 1 Tohm
-   from every node and 100 iterations the operating points of 4 of 30 samples did not solve, so the
-   channel benches now use 10 Gohm and up to 1000 iterations. The restorer loops keep 54.6 deg or
-   more (CF) and 68.5 deg or more (arming) at the five corners, with the nulls held, as they are
-   through a pulse. The vcref reference of MK2 now sits behind an rppd and cap_cmim pole near 1 MHz.
-
-First window at power-up
-   The first start-up run of the nulls at tt gave errors = 1: the test pulse at 1.7 us fell into the
-   first window, which ran from 1.45 to 1.76 us. The channel settles slowly after the supply ramp (vref
-   falls to 0.28 V at 550 ns while the delay chain's gate levels charge, and comes back by about
-   1.2 us), and the activity detector saw that settling until 1.16 us, so quiet rose 300 ns later. The
-   CF null had also run from 750 to 866 ns, while the channel was still moving, and held a hold 76 mV
-   off (about 5.7 mV at the comparator input) until the window corrected it. With the test pulse moved
-   to 2.15 us, at the 2 us limit of the start-up row, tt passed and ss_hot missed: its window ran from
-   1.72 to 2.14 us and its blocking tail covered the pulse. Until the first window has started, five
-   more units (MQ6 through MQ7, gated by started) now charge the quiet ramp, so the first quiet takes
-   about 150 ns; after it, quiet keeps its 300 ns against pulse tails. Start-up then read 1.483 us at
-   tt and 1.868 us at ss_hot (signoff sim of the working copy). A pulse tail in the first 150 ns before
-   the first window can leave the arming null off until the next window, 100 us later.
-
-Window acquisition at ss_hot_bcs
-   A nominal channel started with its arming hold 0.3 V off (about 22 mV at the arming comparator
-   input, three sigma of the arming path's offset) runs its first window at once. At ss_hot_bcs the
-   window is 288 ns long, and with 5.0 pF of hold the null, slewing at its output current, ended the
-   two sides 21 mV of hold apart (about 1.6 mV at the comparator input); from the high side a 34.5 mV
-   pulse then did not arm (window bench, errors 1). At the other corners both sides ended within
-   13 mV. The hold is now 3.15 pF (CH1 37.4 x 37.4, CH2 26.5 x 26.5, the same vdd / 3 split), and
-   at ss_hot_bcs the two sides end 0.8 mV of hold apart with no error (signoff sim of the window
-   bench on the working copy).
-
-Hold drift (open)
-   make hold-leak reads the hold node's leakage at ss, 3.0 V, 85 C from the operating point: the drain
-   junction of the 0.3/0.45 NMOS switch MW2 loses 1.7 to 2.1 fA (bottom 0.24 fA, STI edge 1.42 fA,
-   gate edge 0.26 fA at 1.0 V), the gates on the node carry none in the kit's model, and the hold
-   falls 33 to 41 mV a minute on 3.15 pF, 2.5 to 3.1 mV a minute at the comparator input, against
-   the 0.5 mV a minute that the reviewed plan asked for (5.0 pF would give 1.6 to 2.0). The CF null
-   is refreshed by every 300 ns of quiet in the fast range and 1.5 us in the slow range, and the
-   arming null by every completed window, so the drift matters only where the channel is never quiet
-   that long: BGO at 10 Mc/s. About 17 pF, or a hold kept in a counter, would meet 0.5 mV a minute;
-   neither is built.
-
-Model against the nulled channel (open)
-   In the CI run of 1a1e161 (the first commit of the nulls) every transistor row that ran was met,
-   but the model rows missed: model_fast 102.8 ps at ss_cold and 107.8 ps at ss_hot, model_slow
-   105.9 ps at ss_hot_bcs, against 100 ps (73.2 and 61.4 ps at tt, 52.1 and 51.3 ps before the
-   nulls). The model times every pulse about 60 ps late at tt. Running the model decks on the
-   block data of that run (fits repeated without new block runs) put the model's CF node crossing 6
-   to 16 ps late and its first-stage output (pp/pn) crossing 42 to 46 ps late, so about 30 ps arise
-   between the node and the first-stage output, whose block run is a clean 1.15 ns pole at tt, and the
-   rest in the decision stages and the latch. Setting the model's trip level to the restored level,
-   as the null leaves it, moved the rows by 2 ps only. The hold capacitance does not enter: the row
-   read 73.2 ps at tt with 5.0 pF and with 3.15 pF. The cause is not found. Because a row once met
-   may not be missed, the nulls were taken back out of main until the model follows them.
+Offset nulls (built, taken back out)
+   Commit 1a1e161 built a gated null loop on each restorer: it senses ea - eb of its comparator,
+   integrates on a held cap_cmim and corrects through the OTA's fold nodes, the CF path whenever the
+   channel is quiet and the arming path at zero threshold in a window, after which the threshold
+   comes back; c1c63ea records it. Its CI run on a fresh clone met the offset (1.02 mV at 3 sigma over
+   the 30 samples), both arming threshold rows under mismatch (-4.6 to 3.7 % fast, -7.3 to 5.8 %
+   slow), start-up (1.27 to 1.87 us with the test pulse at the 2 us limit), supply current (4.99 mA)
+   and every other transistor row that had finished, and the jitter estimate fell to 51.7 ps. The
+   model rows missed: model_fast 102.8 ps at ss_cold and 107.8 ps at ss_hot, model_slow 105.9 ps at
+   ss_hot_bcs, against 100 ps, with the model about 60 ps late on every pulse; the cause is not
+   found (the notes of c1c63ea, Model against the nulled channel, give what was ruled out). CI took
+   about 85 minutes. A row once met may not be missed, so main keeps the channel without the nulls,
+   and the offset and threshold rows stay in signoff/pending, until the model follows the nulls and
+   CI time is paid for. The drift of the held correction, 2.5 to 3.1 mV a minute at the comparator
+   input at 85 C from the switch's junction (make hold-leak on c1c63ea), is also open there.
 
 Common-mode current into vref
    The first restorer drove 12 uA a side of common-mode current into the loads, because unequal finger
@@ -658,11 +582,6 @@ CI time
    took 32 min 18 s. The changes account for about 600 of those 2600 CPU-seconds (the mode bench
    alone took 32 % less CPU for 8 % less simulated time), so most of the difference is the machine's
    load at the time, and the margin under 30 minutes is smaller than the two runs suggest.
-
-   The CI run of 1a1e161, with the nulls, took about 85 minutes on a fresh clone, far over the
-   30-minute aim: the cells carry the null sections and the window logic, the rate bench took about
-   24 min, walk_slow more than 17 min at ss_cold, the window bench about 11 min a corner and the
-   offset bench 30 samples of about 3.5 min each.
 
 Sign-off on one core
    With OMP_NUM_THREADS=1 exported by the CI script, nproc printed 1, and the channel's sign-off was

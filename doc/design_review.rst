@@ -7,10 +7,7 @@ before the schematics were started. A second reading of the plan added the cases
 of the first transistor cut, with runs at a fifth corner and over mismatch samples, added R15 to R21.
 A review of the model's plan against the circuit, before the model was written, added R22 to R30.
 A review of the corners, mismatch and drawn-filter landing, with runs of the offset and jitter benches
-and a gate-by-gate offset sensitivity with the CF loop closed, added R31 to R35, and transient runs of
-that landing on cases its benches did not cover added R36 and R37. The plan of the offset nulls was
-reviewed before it was built, by a reviewer who saw only the specification and the changed plan, and
-added R38 to R46.
+and a gate-by-gate offset sensitivity with the CF loop closed, added R31 to R35.
 The column "covered by" names the bench or test that now holds the finding, and says so where nothing
 does yet.
 
@@ -262,31 +259,27 @@ does yet.
        second stage. An OTA linear over the whole CF lobe has an offset near its current mismatch
        times its linear range.
      - high
-     - A null loop per path senses ea - eb of its comparator (gain 41 from the comparator input)
-       while the channel is quiet, holds on 3.15 pF and corrects through a current into the
-       restorer OTA's fold nodes. The comparator's second pair is 20/1. The sensitivity table is in
-       the design notes (OTA offset and noise) from a run of scripts/offset_sensitivity.py.
-     - offset row (30 samples, the null's equilibrium solved as an operating point); make
-       offset-sensitivity.
+     - Not fixed yet. A nulling loop that senses after the comparator's gain while the channel is
+       quiet, or an OTA linear over the tails only, with the comparator's second pair at 1 um or more.
+     - Not covered: the offset row stays in signoff/pending until the mismatch work that follows.
    * - R32
      - The arming threshold is smaller than the arming loop's offset: about 15.5 mV rms at the
        first-stage output against 33.8 mV (fast) and 21.1 mV (slow), so 1.5 % and 8.7 % of parts sit
        armed at rest.
      - high
-     - The arming path is nulled at zero threshold in a window (threshold currents steered away in
-       cfd_bias, latch blocked) and the threshold, still the restorer's reference, comes back after
-       the nulled point.
-     - threshold_fast_mismatch and threshold_slow_mismatch (30 samples); arm_window at every corner;
-       walk over the mismatch samples is not yet recorded on this design (mismatch_walk in
-       signoff/pending).
+     - Not fixed yet. Null the arming path at zero in a quiet window with the threshold off, then
+       apply the threshold after the nulled point.
+     - Not covered: threshold_fast_mismatch, threshold_slow_mismatch and mismatch_walk stay in
+       signoff/pending until the mismatch work that follows.
    * - R33
      - Jitter: the shares that the jitter bench prints are of noise power; 14.7 % of the power enters
        through the single-ended gate reference of MK2 in cfd_blr; the CF node carries 0.83 pF a side
        against 0.35 pF planned, which leaves 0.74 of the planned slope.
      - high
-     - The MK2 reference is filtered by an rppd and cap_cmim pole near 1 MHz; pending and the notes
-       say power. Node capacitance and the bias of the copies and chain are left to the jitter work.
-     - jitter_fast (still in signoff/pending).
+     - Not fixed yet. An RC of about 1 MHz on the MK2 reference, less node capacitance, and the copies
+       and chain biased nearer the 370 mV peak.
+     - Not covered: jitter_fast stays in signoff/pending; the filter on the reference comes with the
+       mismatch work and the rest with the jitter work that follows it.
    * - R34
      - overload_recovery cannot be met by an 8 ns first-order restorer: on a 40 ns tail it leaves
        tau / (40 ns - tau), about 107 ps at tt and 110 ps at ss_hot at exactly 8 ns.
@@ -308,77 +301,3 @@ does yet.
        (10 ps, numerical), stated in the characterisation.
      - model_fast, model_slow and the fit tolerances of model/characterise.py; tests in
        tests/test_model_fit.py; the sensitivity record doc/model_perturbation.rst (make perturb).
-   * - R36
-     - The CF restorer winds up after an over-range pulse: a 100 mV LSO pulse 100 ns after a 740 mV
-       one came 7.4 ns late at tt.
-     - high
-     - Not fixed yet: the tail cancellation ahead of the restorers, and a clamp on the integrator.
-     - Not covered: an overload row at 100 ns comes with the pileup work.
-   * - R37
-     - The slow range is blind at BGO rates: 10 MHz periodic trains of 247 and 370 mV gave three
-       outputs and then none, the CF integrator pinned at 2.94 V.
-     - high
-     - Not fixed yet: a pole-zero in the transconductor's degeneration, or the rate limit stated.
-     - Not covered: a 10 Mc/s BGO bench comes with the pileup work.
-   * - R38
-     - A window that ends when ar stays high for 5 ns ends at once on a die whose offset lies on the
-       armed side, and on noise alone at the nulled trip point, so the arming null gets a few ns per
-       window.
-     - high
-     - Pulses are seen by an activity detector on the highpassed ea - eb of the CF comparator, which
-       ignores any static offset and noise, never by ar.
-     - arm_window (a window runs from a hold three sigma off either way).
-   * - R39
-     - A 300 ns window against a 0.3 us null time constant leaves 43 % of the error.
-     - high
-     - nularm rises 60 ns into a window of about 340 ns. With 5.0 pF of hold a window of 288 ns at
-       ss_hot_bcs left a hold three sigma high 1.6 mV off at the comparator input; the hold is now
-       3.15 pF, and the two sides end 0.8 mV of hold apart there.
-     - arm_window at every corner.
-   * - R40
-     - In the slow range quiet rises 1.5 us after settling, so the first window and the CF null come
-       after the 2 us of the start-up row.
-     - high
-     - Until the first window has started, quiet uses the fast units whatever dsel is, and five more
-       (MQ6, MQ7), so the first quiet takes about 150 ns; the start-up bench times its test pulse at
-       the 2 us limit, after the first window.
-     - startup (fast range) at every corner; the slow range at power-up is not run by a bench.
-   * - R41
-     - The offset bench holding the integrators at their zero-threshold values cannot see the
-       threshold, and no bench runs a window in transient.
-     - high
-     - The bench holds the arming null and holds win low, then solves the operating point again
-       before it freezes the loops; the window bench runs a window in transient at every corner.
-     - offset, threshold_fast_mismatch, threshold_slow_mismatch, arm_window.
-   * - R42
-     - The hold drifts with no limit on the hold time; an hv PMOS switch in a well at vdd leaks 65 to
-       210 mV/s on 2 pF at 85 C.
-     - medium
-     - NMOS-only T-switch with its middle held at the hold voltage, 3.15 pF, and windows every 100 us in
-       a quiet channel. The switch's drain junction still loses about 2 fA at 85 C, 2.5 to 3.1 mV a
-       minute at the comparator input against the 0.5 mV planned; open (design notes, Hold drift).
-     - make hold-leak (ss, 3.0 V, 85 C, from the operating point); no row.
-   * - R43
-     - With a 1 mV residual the slow threshold budget is short, and below 17 uA of ithr 15 % is lost.
-     - medium
-     - The residual is the null amplifier's offset over 41, well under 0.1 mV; the samples show 5 % or
-       less. ithr below 30 uA is not run by a bench.
-     - threshold_fast_mismatch and threshold_slow_mismatch at ithr = 30 uA only.
-   * - R44
-     - Every window begins with the baseline at minus the threshold, so a null running from its
-       start moves the wrong way until the restorer settles, and aborted windows ratchet.
-     - medium
-     - nularm rises 60 ns after win, once the arming restorer has settled at zero threshold.
-     - arm_window.
-   * - R45
-     - Pulses below the threshold never raise ar, so a CF null gated by ar alone takes their clipped
-       lobes, 0.44 to 1.0 mV at the comparator input.
-     - low
-     - quiet falls on activity, not on ar, so the CF null holds through any pulse the detector sees
-       (about 7 mV at the comparator input and above).
-     - Not covered by a bench.
-   * - R46
-     - A 300 ns quiet time cuts off fixed-rate pulsers when windows are frequent.
-     - low
-     - Windows come at most every 100 us; 420 ns blocked in 100 us is 0.4 % of pulses.
-     - Not covered by a bench.

@@ -274,26 +274,3 @@ as many as were lost, and the pulses timed within 200 ps still sit 65 ps late on
 whose two successors followed within 14 ns and moved its crossing by 1.46 ns. Beyond 20 ns, where
 close pulses merge into one output, the losses and late outputs follow the pair results, so the
 shorter restorer time constant named under the pairs would lower them too.
-
-Null holds under rate
----------------------
-
-Both offset nulls run only while the channel is quiet and hold their correction through pulses, so a
-long stretch at rate leaves each hold to its leakage and to what the quiet gaps within the train
-feed it. Each deck (benches/null_rate_fast.sp with dsel low and LSO pulses, benches/null_rate_slow.sp
-with dsel high and BGO pulses) starts with an isolated 100 mV pulse, then runs a seeded Poisson train
-at 10 Mc/s with amplitudes uniform over 100 to 370 mV (60 LSO or 30 BGO pulses, stimuli
-null_rate_fast.pwl and null_rate_slow.pwl, seeds 43 and 44), and after a quiet gap of about 2 us (LSO)
-or 3.7 us (BGO) four isolated 100 mV pulses 600 ns (LSO) or 2 us (BGO) apart. The table gives the
-first isolated pulse's delay against the last one, which has had the longest time to settle, and the
-largest move of each hold node over the train (from the first train pulse to 300 ns or 1.5 us after
-the last). The decks run on the nominal die and on one mismatch draw, the one whose CF null held the
-largest correction among 16 single-sample draws of the offset bench.
-
-Run by ``make null-rate``, which searches the draws, calls
-``signoff sim benches/sweeps/null_rate.toml null_rate_fast null_rate_slow --corner tt --samples 1``
-with the chosen seed, and writes the table with scripts/pileup_record.py.
-
-.. begin null
-
-.. end null

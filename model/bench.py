@@ -29,12 +29,10 @@ RANGES = {"fast": ("model_fast.pwl", 0, "20p", "100p"), "slow": ("model_slow.pwl
 # moved by up to 90 ps with the step history
 MODEL_MAXSTEP = "20p"
 
-# 10 Gohm from every node and up to 1000 iterations: with 1 Tohm and 100 the transistors' slow-range
-# operating point with the nulls found no solution at tt
 CHANNEL = """{title}
 {loads}.include {header}
-{cells}.option method=gear reltol=1e-4 rshunt=1e10 itl1=1000{options}
-{ic}.include {stimulus}
+{cells}.option method=gear reltol=1e-4 rshunt=1e12{options}
+.include {stimulus}
 xdut vdd 0 inp inn ibias ithr dsel out arm {subckt}
 vdd vdd 0 {vdd}
 vbsup bsup 0 {vdd}
@@ -91,10 +89,8 @@ def channel_deck(kind, rng, header, netlist, params, vdd):
         loads, subckt = osdi_lines(), "cfd_channel_model"
     # the slow-range transient steps past the stimulus corners only with looser absolute tolerances
     options = "\n.option abstol=1e-11 vntol=1e-5 chgtol=1e-15" if rng == "slow" else ""
-    # the transistors' operating point is solved with win held high, as in the channel benches
-    ic = f".ic v(xdut.xcore.win)={vdd:g}\n" if kind == "transistor" else ""
     return CHANNEL.format(title=f"model bench: {kind} channel, {rng} range", loads=loads, header=header,
-                          cells=cells, options=options, ic=ic, stimulus=ROOT / "benches" / "stim" / stimulus,
+                          cells=cells, options=options, stimulus=ROOT / "benches" / "stim" / stimulus,
                           subckt=subckt, vdd=f"{vdd:g}", dsel=f"{dsel * vdd:g}", saves=" ".join(nodes),
                           step=step, stop=f"{cfdmeas.read_stimulus(ROOT / 'benches' / 'stim' / stimulus)[2]:g}",
                           maxstep=maxstep, lets=lets)

@@ -489,14 +489,12 @@ def slew_fit(gint, steps, slopes):
     return float(brentq(lambda r: r * math.tanh(linear / r) - slopes[1], slopes[1] * 1.0001, 100 * linear))
 
 
-# 10 Gohm from every node and up to 1000 iterations, as in the channel benches: the channel decks'
-# operating points with the nulls failed to solve on some corners with 1 Tohm and 100
 def preamble(header, netlist, title):
     return (f"{title}\n.include {header}\n.include {netlist}\n"
-            ".option method=gear reltol=1e-4 rshunt=1e10 itl1=1000\n")
+            ".option method=gear reltol=1e-4 rshunt=1e12\n")
 
 
-BIAS = """xbias vdd 0 ibias ithr dsel ib_gm ib_dly ib_rcf ib_rarm ib_czc ib_carm vref thp thn ig_czc ig_carm 0 cfd_bias
+BIAS = """xbias vdd 0 ibias ithr dsel ib_gm ib_dly ib_rcf ib_rarm ib_czc ib_carm vref thp thn ig_czc ig_carm cfd_bias
 vdd vdd 0 {vdd}
 vbsup bsup 0 {vdd}
 iibias bsup ibias 20u
@@ -524,41 +522,13 @@ rsrc cm inp 50
 rcm cm inn 50
 cout out 0 50f
 carm arm 0 50f
-* the arming null at its equilibrium: a transient's operating point is solved with win held high, and
-* the ac and dc runs hold both nulls where an operating point with win held high put them, then hold win
-* low (a channel at rest with win free has no dc state, its windows repeat)
-.ic v(xdut.win)={vdd}
-vwin winset 0 {vdd}
-rwin winset xdut.win 1e12
-vnulcf nulcfset 0 0
-rnulcf nulcfset xdut.xblrcf.vnul 1e12
-vnularm nularmset 0 0
-rnularm nularmset xdut.xblrarm.vnul 1e12
 """
 
-# both nulls solved with win held high, then held, and win held low
-NULL_HOLD = """alter rnulcf resistance=1e12
-alter rnularm resistance=1e12
-alter vwin dc={vdd}
-alter rwin resistance=1
-op
-let vnulcf = v(xdut.xblrcf.vnul)
-let vnularm = v(xdut.xblrarm.vnul)
-alter vnulcf dc=$&vnulcf
-alter vnularm dc=$&vnularm
-alter rnulcf resistance=1
-alter rnularm resistance=1
-alter vwin dc=0
-"""
-
-# the rest levels of the nulled channel: the cf null stays free, since quiet is high at rest
 REST = CHANNEL_CORE + """.control
 set num_threads=1
-""" + NULL_HOLD + """alter rnulcf resistance=1e12
 op
 echo "result cf_rest = $&v(xdut.cfp)"
 echo "result pp_rest = $&v(cfpp)"
-echo "result ea_rest = $&v(xdut.cfea)"
 let xcf = v(cfpp) - v(cfpn)
 let xarm = v(arpp) - v(arpn)
 echo "result xref_cf = $&xcf"
@@ -569,7 +539,6 @@ echo "result ap_rest = $&v(xdut.armp)"
 echo "result ibias_pin = $&v(ibias)"
 echo "result ithr_pin = $&v(ithr)"
 alter vdsel dc={vdd}
-""" + NULL_HOLD + """alter rnulcf resistance=1e12
 op
 let xcf = v(cfpp) - v(cfpn)
 let xarm = v(arpp) - v(arpn)
@@ -580,9 +549,7 @@ echo "result xref_arm_slow = $&xarm"
 """
 
 # half of each differential current into the p node and out of the n node
-# both nulls held and win held low, so that no window ends during the run and moves the arming baseline
-# by the threshold
-NODE = CHANNEL_CORE.replace("vdsel dsel 0 0", "vdsel dsel 0 {dsel}").replace(".ic v(xdut.win)={vdd}\n", "") + """icfp 0 xdut.cfp pwl({cf})
+NODE = CHANNEL_CORE.replace("vdsel dsel 0 0", "vdsel dsel 0 {dsel}") + """icfp 0 xdut.cfp pwl({cf})
 icfn xdut.cfn 0 pwl({cf})
 iarp 0 xdut.armp pwl({arm})
 iarn xdut.armn 0 pwl({arm})
@@ -590,7 +557,7 @@ iarn xdut.armn 0 pwl({arm})
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-""" + NULL_HOLD + """tran 50p {stop} 0 200p
+tran 50p {stop} 0 200p
 let node = v(xdut.cfp) - v(xdut.cfn)
 let anode = v(xdut.armp) - v(xdut.armn)
 wrdata {name}.dat node anode
@@ -742,20 +709,17 @@ wrdata {name}.dat vin drive undelayed iarm icf
 """
 
 CMP = BIAS + """vdsel dsel 0 0
-x1 vdd 0 ib_czc ig_czc vdd inp inn pp pn q qb cea ceb cfd_cmp
-x2 vdd 0 ib_carm ig_carm 0 inp inn app apn aq aqb aea aeb cfd_cmp
+x1 vdd 0 ib_czc ig_czc vdd inp inn pp pn q qb cfd_cmp
+x2 vdd 0 ib_carm ig_carm 0 inp inn app apn aq aqb cfd_cmp
 * the sense inputs of the restorers load the first-stage outputs in the channel
-x3 vdd 0 ib_rcf vref sp sn pp pn vref vref cea ceb 0 cfd_blr
-x4 vdd 0 ib_rarm vref asp asn app apn thn thp aea aeb 0 cfd_blr
+x3 vdd 0 ib_rcf vref sp sn pp pn vref vref cfd_blr
+x4 vdd 0 ib_rarm vref asp asn app apn thn thp cfd_blr
 vsp sp 0 {cf}
 vsn sn 0 {cf}
 vasp asp 0 {cf}
 vasn asn 0 {cf}
 * the latch loads both comparators as in the channel
-x5 vdd 0 q qb aq aqb out arm dsel cea ceb nulcf nularm win cfd_arm
-* win held low: the control at rest with win free has no dc state (its windows repeat)
-vwinlow winlow 0 0
-rwinlow winlow win 1
+x5 vdd 0 q qb aq aqb out arm cfd_arm
 cout out 0 50f
 carm arm 0 50f
 vcm cm 0 {cf}
@@ -825,10 +789,7 @@ def node_edge(time, voltage):
 
 
 BLR = BIAS + """vdsel dsel 0 0
-x1 vdd 0 ib_rcf vref sp sn xp xn vref vref eq eq 0 cfd_blr
-* null held at zero correction, its sense inputs equal
-rnul x1.vnul x1.vnref 1
-veq eq 0 {eq}
+x1 vdd 0 ib_rcf vref sp sn xp xn vref vref cfd_blr
 vsp sp 0 {cf}
 vsn sn 0 {cf}
 vxc xc 0 {xcm}
@@ -850,12 +811,9 @@ wrdata {name}.dat icorr
 LATCH = BIAS + """vdsel dsel 0 0
 * the latch clocked by the cf comparator and armed by the arming comparator, as in the channel: armed at
 * 1 ns, the cf input through zero at 25 ns at a 100 mV pulse's slope, disarmed at 27 ns
-x1 vdd 0 ib_czc ig_czc vdd cp cn pp pn zc zcb cea ceb cfd_cmp
-x2 vdd 0 ib_carm ig_carm 0 ap an app apn ar arb aea aeb cfd_cmp
-x3 vdd 0 zc zcb ar arb out arm dsel cea ceb nulcf nularm win cfd_arm
-* win held low: the control at rest with win free has no dc state (its windows repeat)
-vwinlow winlow 0 0
-rwinlow winlow win 1
+x1 vdd 0 ib_czc ig_czc vdd cp cn pp pn zc zcb cfd_cmp
+x2 vdd 0 ib_carm ig_carm 0 ap an app apn ar arb cfd_cmp
+x3 vdd 0 zc zcb ar arb out arm cfd_arm
 cout out 0 50f
 carm arm 0 50f
 vcm cm 0 {cf}
@@ -896,7 +854,7 @@ def characterise(header, netlist, folder, vdd):
     # rest levels of the channel
     log = run_deck(folder, "rest", preamble(header, netlist, "rest: operating point of the channel")
                    + REST.format(root=ROOT, vdd=vdd))
-    rest = read_results(log, ["cf_rest", "pp_rest", "ea_rest", "xref_cf", "xref_arm", "dp_rest", "up_rest", "ap_rest",
+    rest = read_results(log, ["cf_rest", "pp_rest", "xref_cf", "xref_arm", "dp_rest", "up_rest", "ap_rest",
                               "ibias_pin", "ithr_pin", "xref_cf_slow", "xref_arm_slow"])
     p["cf_xref"], p["arm_xref"] = rest["xref_cf"], rest["xref_arm"]
     p["cf_xref_slow"], p["arm_xref_slow"] = rest["xref_cf_slow"], rest["xref_arm_slow"]
@@ -918,14 +876,14 @@ def characterise(header, netlist, folder, vdd):
         "latch": preamble(header, netlist, "latch: clock to output and hold")
         + LATCH.format(vdd=vdd, half=half, cf=rest["cf_rest"]),
     }
-    runs = "".join(f"alter vdsel dc={rng * vdd}\n" + NULL_HOLD.format(vdd=vdd) + NODE_AC_RUN.format(current=0.5, drive=0, kind="z", label=label)
+    runs = "".join(f"alter vdsel dc={rng * vdd}\n" + NODE_AC_RUN.format(current=0.5, drive=0, kind="z", label=label)
                    + NODE_AC_RUN.format(current=0, drive=0.5, kind="y", label=label)
                    for rng, label in ((0, "fast"), (1, "slow")))
     decks["node_ac"] = (preamble(header, netlist, "node_ac: summing nodes and restorers, loops opened for ac")
                         + NODE_AC.format(root=ROOT, vdd=vdd, runs=runs))
     for step in (0.5, 2.0):
         decks[f"blr_{step:g}"] = (preamble(header, netlist, "blr: correction current after a sensed step")
-                                  + BLR.format(vdd=vdd, cf=rest["cf_rest"], xcm=rest["pp_rest"], x1=step, eq=rest["ea_rest"],
+                                  + BLR.format(vdd=vdd, cf=rest["cf_rest"], xcm=rest["pp_rest"], x1=step,
                                                name=f"blr_{step:g}"))
     logs = run_decks(folder, decks)
 

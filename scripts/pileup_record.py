@@ -1,15 +1,10 @@
 #!/usr/bin/env python3
-"""Tables and plot of the pileup record, from the run folders that `make pileup`, `make pileup-train` and
-`make null-rate` leave.
+"""Tables and plot of the pileup record, from the run folders that `make pileup` and `make pileup-train` leave.
 
 usage: pileup_record.py pairs SPEC_DIR RECORD_RST PLOT_PNG RUN_LABEL
        pileup_record.py train SPEC_DIR RECORD_RST RUN_LABEL
-       pileup_record.py seed SEARCH_DIR
-       pileup_record.py null SPEC_DIR RECORD_RST RUN_LABEL
 
-SPEC_DIR holds pileup_fast/tt and pileup_slow/tt (pairs), pileup_train/tt (train), or null_rate_fast,
-null_rate_slow and startup, each with tt and tt_sample_1 (null). SEARCH_DIR holds seedN/spec/offset/tt_sample_1
-for each searched seed N; seed prints the N whose cf null corrects most. The generated
+SPEC_DIR holds pileup_fast/tt and pileup_slow/tt (pairs) or pileup_train/tt (train). The generated
 text replaces what stands between the record's `.. begin NAME` and `.. end NAME` comments. A
 missing folder or figure, or a garbled one, ends the script with a non-zero exit and the record
 unchanged.
@@ -219,73 +214,14 @@ def train(spec_dir, record, label):
     write(record, replaced(record, "train", lines))
 
 
-def worst_seed(search_dir):
-    """the searched seed whose cf null holds the largest correction"""
-    found = {}
-    for name in os.listdir(search_dir):
-        match = re.match(r"seed(\d+)$", name)
-        if match:
-            folder = os.path.join(search_dir, name, "spec", "offset", "tt_sample_1")
-            found[int(match.group(1))] = abs(read_figures(folder, "null_cf_mv")["null_cf_mv"])
-    if not found:
-        raise RecordError("no seed folders in %s" % search_dir)
-    return max(sorted(found), key=lambda seed: found[seed])
-
-
-NULL_FIGURES = ("reference_delay_ns", "first_after_ps", "steady_against_reference_ps", "hold_cf_drift_mv",
-                "hold_cf_after_mv", "hold_arm_drift_mv", "hold_arm_after_mv")
-
-
-def null(spec_dir, record, label):
-    runs = {}
-    for bench in ("null_rate_fast", "null_rate_slow"):
-        for run in ("tt", "tt_sample_1"):
-            folder = os.path.join(spec_dir, bench, run)
-            figures = read_figures(folder, "first_after_ps")
-            missing = [n for n in NULL_FIGURES if n not in figures]
-            if missing:
-                raise RecordError("%s lacks %s" % (folder, ", ".join(missing)))
-            runs[bench, run] = (figures, run_minutes(folder, "nullrate.dat"))
-    minutes = max(m for _, m in runs.values())
-    lines = ["Run: %s, at tt (3.3 V, 27 C), the nominal die and the mismatch sample. The longest deck took"
-             " %.0f min of one core." % (label, minutes), "",
-             ".. list-table::", "   :header-rows: 1", "",
-             "   * - Figure", "     - Fast, nominal", "     - Fast, sample", "     - Slow, nominal", "     - Slow, sample"]
-    rows = [("Reference pulse delay (ns)", "reference_delay_ns", "%.3f"),
-            ("First isolated pulse against the last (ps)", "first_after_ps", "%+.1f"),
-            ("Last isolated pulse against the reference (ps)", "steady_against_reference_ps", "%+.1f"),
-            ("CF hold, largest move over the train (mV)", "hold_cf_drift_mv", "%.2f"),
-            ("CF hold at the first isolated pulse, against before the train (mV)", "hold_cf_after_mv", "%+.2f"),
-            ("Arming hold, largest move over the train (mV)", "hold_arm_drift_mv", "%.2f"),
-            ("Arming hold at the first isolated pulse, against before the train (mV)", "hold_arm_after_mv", "%+.2f")]
-    for title, name, spec in rows:
-        lines += ["   * - %s" % title]
-        for bench in ("null_rate_fast", "null_rate_slow"):
-            for run in ("tt", "tt_sample_1"):
-                lines += ["     - %s" % (spec % runs[bench, run][0][name])]
-    settle = []
-    for run in ("tt", "tt_sample_1"):
-        folder = os.path.join(spec_dir, "startup", run)
-        settle.append(read_figures(folder, "settle_us")["settle_us"])
-    lines += ["", "Start-up in the fast range (benches/startup.sp, the start-up row's bench) settles in %.3f us on the"
-              " nominal die and in %.3f us on the mismatch draw, both nulls acquired." % tuple(settle)]
-    write(record, replaced(record, "null", lines))
-
-
 def main(argv):
     try:
         if len(argv) == 6 and argv[1] == "pairs":
             pairs(*argv[2:])
         elif len(argv) == 5 and argv[1] == "train":
             train(*argv[2:])
-        elif len(argv) == 3 and argv[1] == "seed":
-            print(worst_seed(argv[2]))
-        elif len(argv) == 5 and argv[1] == "null":
-            null(*argv[2:])
         else:
-            lines = __doc__.strip().splitlines()
-            start = next(i for i, line in enumerate(lines) if line.startswith("usage"))
-            print("\n".join(lines[start:start + 4]), file=sys.stderr)
+            print(__doc__.strip().splitlines()[2], file=sys.stderr)
             return 2
     except (RecordError, OSError) as error:
         print("pileup_record: %s" % error, file=sys.stderr)

@@ -5,7 +5,7 @@
 .subckt cfd_core vdd vss inp inn ibias ithr dsel out arm cfpp cfpn cfxp cfxn arpp arpn arxp arxn
 
 * bias, vref and threshold
-xbias vdd vss ibias ithr dsel ib_gm ib_dly ib_rcf ib_rarm ib_czc ib_carm vref thp thn ig_czc ig_carm win cfd_bias
+xbias vdd vss ibias ithr dsel ib_gm ib_dly ib_rcf ib_rarm ib_czc ib_carm vref thp thn ig_czc ig_carm cfd_bias
 
 * transconductor copies
 xgm vdd vss inp inn ib_gm dp dn up un armp armn cfd_gm
@@ -13,16 +13,16 @@ xgm vdd vss inp inn ib_gm dp dn up un armp armn cfd_gm
 * delay and subtraction
 xdelay vdd vss dsel ib_dly dp dn up un cfp cfn cfd_delay
 
-* cf path, nulled while the channel is quiet
-xblrcf vdd vss ib_rcf vref cfp cfn cfxp cfxn vref vref cfea cfeb nulcf cfd_blr
-xcmpcf vdd vss ib_czc ig_czc vdd cfp cfn cfpp cfpn zc zcb cfea cfeb cfd_cmp
+* cf path
+xblrcf vdd vss ib_rcf vref cfp cfn cfxp cfxn vref vref cfd_blr
+xcmpcf vdd vss ib_czc ig_czc vdd cfp cfn cfpp cfpn zc zcb cfd_cmp
 
-* arming path, baseline held at minus the threshold, nulled at zero threshold while win is high
-xblrarm vdd vss ib_rarm vref armp armn arxp arxn thn thp area areb nularm cfd_blr
-xcmparm vdd vss ib_carm ig_carm vss armp armn arpp arpn ar arb area areb cfd_cmp
+* arming path, baseline held at minus the threshold
+xblrarm vdd vss ib_rarm vref armp armn arxp arxn thn thp cfd_blr
+xcmparm vdd vss ib_carm ig_carm vss armp armn arpp arpn ar arb cfd_cmp
 
-* arming latch, activity detector and null control
-xarm vdd vss zc zcb ar arb out arm dsel cfea cfeb nulcf nularm win cfd_arm
+* arming latch
+xarm vdd vss zc zcb ar arb out arm cfd_arm
 .ends cfd_core
 
 .subckt cfd_channel vdd vss inp inn ibias ithr dsel out arm

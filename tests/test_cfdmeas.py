@@ -290,41 +290,6 @@ def test_threshold_command_counts_arm_outputs(tmp_path, capsys):
     assert capsys.readouterr().out.strip() == "errors = 2"
 
 
-def window_case(tmp_path, window_start, window_width, arm_rises):
-    stim = tmp_path / "s.pwl"
-    stim.write_text("* onsets_ns 600 900\n* amplitudes_mv 25.5 34.5\n* stop_ns 1200\n")
-    t = np.arange(0.0, 1.2e-6, 50e-12)
-    win = square_pulses(t, [window_start], [window_width])
-    armout = square_pulses(t, arm_rises, [3e-9] * len(arm_rises))
-    for name in ("low", "high"):
-        write_table(tmp_path / ("window_%s.dat" % name), ["time", "armout", "win"], [t, armout, win])
-    return stim
-
-
-def test_window_command_needs_a_window_and_the_threshold_after_it(tmp_path, capsys):
-    stim = window_case(tmp_path, 5e-9, 360e-9, [910e-9])
-    assert cfdmeas.main(["--dir", str(tmp_path), "window", str(stim)]) == 0
-    assert capsys.readouterr().out.strip() == "errors = 0"
-    # the low pulse arms and the high one does not, in both runs
-    stim = window_case(tmp_path, 5e-9, 360e-9, [610e-9])
-    assert cfdmeas.main(["--dir", str(tmp_path), "window", str(stim)]) == 0
-    assert capsys.readouterr().out.strip() == "errors = 4"
-    # a window that starts late or ends early is an error of each run
-    stim = window_case(tmp_path, 150e-9, 360e-9, [910e-9])
-    assert cfdmeas.main(["--dir", str(tmp_path), "window", str(stim)]) == 0
-    assert capsys.readouterr().out.strip() == "errors = 2"
-    stim = window_case(tmp_path, 5e-9, 100e-9, [910e-9])
-    assert cfdmeas.main(["--dir", str(tmp_path), "window", str(stim)]) == 0
-    assert capsys.readouterr().out.strip() == "errors = 2"
-
-
-def test_window_command_fails_on_a_missing_run(tmp_path, capsys):
-    stim = window_case(tmp_path, 5e-9, 360e-9, [910e-9])
-    (tmp_path / "window_high.dat").unlink()
-    assert cfdmeas.main(["--dir", str(tmp_path), "window", str(stim)]) == 1
-    assert capsys.readouterr().out == ""
-
-
 def test_zero_crossing_skips_a_wiggle_at_onset():
     t = np.linspace(0.0, 60e-9, 60001)
     # a small rise at onset, the negative lobe, then the crossing at 12 ns and the positive lobe
@@ -469,16 +434,10 @@ def offset_case(tmp_path, cf_trip_mv, arm_trips, thresholds=(0.034, 0.020)):
         zc = np.where(cf > 0.002 + cf_trip_mv * 1e-3, VDD, 0.0)
         ppd = 2.0 * sweep - threshold
         ar = np.where(ppd > arm_trip, VDD, 0.0)
-        # written as the bench sweeps, from zero down and from zero up
-        columns = [sweep, cf, zc, ppd, ar]
-        zero = int(np.argmin(np.abs(sweep)))
-        sweep[zero] = 0.0
-        write_table(tmp_path / ("offset_%s_down.dat" % name), ["sweep", "cf", "zc", "ppd", "ar"],
-                    [c[zero::-1] for c in columns])
-        write_table(tmp_path / ("offset_%s_up.dat" % name), ["sweep", "cf", "zc", "ppd", "ar"],
-                    [c[zero:] for c in columns])
+        write_table(tmp_path / ("offset_%s.dat" % name), ["sweep", "cf", "zc", "ppd", "ar"],
+                    [sweep, cf, zc, ppd, ar])
         (tmp_path / ("offset_base_%s.txt" % name)).write_text(
-            "cf_base = 2.0e-03\nthreshold = %.6e\nnull_cf = -3.5e-01\n" % threshold)
+            "cf_base = 2.0e-03\nthreshold = %.6e\n" % threshold)
     return cfdmeas.main(["--dir", str(tmp_path), "offset"])
 
 
@@ -488,7 +447,6 @@ def test_offset_and_arming_thresholds_from_known_trips(tmp_path, capsys):
     printed = printed_figures(capsys)
     assert float(printed["offset_mv"]) == pytest.approx(3.0, abs=0.1)
     assert float(printed["arm_threshold_fast_pct"]) == pytest.approx(10.0, abs=0.4)
-    assert float(printed["null_cf_mv"]) == pytest.approx(-350.0)
     assert float(printed["arm_threshold_slow_pct"]) == pytest.approx(-20.0, abs=0.6)
     assert offset_case(tmp_path, -3.0, (-0.004, 0.002)) == 0
     printed = printed_figures(capsys)
@@ -497,21 +455,10 @@ def test_offset_and_arming_thresholds_from_known_trips(tmp_path, capsys):
     assert float(printed["arm_threshold_slow_pct"]) == pytest.approx(10.0, abs=0.6)
 
 
-def test_offset_halves_must_start_at_zero_and_run_apart(tmp_path, capsys):
-    assert offset_case(tmp_path, 1.0, (0.0, 0.0)) == 0
-    capsys.readouterr()
-    # the two halves swapped: the down file rises
-    down, up = (tmp_path / "offset_fast_down.dat").read_text(), (tmp_path / "offset_fast_up.dat").read_text()
-    (tmp_path / "offset_fast_down.dat").write_text(up)
-    (tmp_path / "offset_fast_up.dat").write_text(down)
-    assert cfdmeas.main(["--dir", str(tmp_path), "offset"]) == 1
-    assert capsys.readouterr().out == ""
-
-
 def test_offset_without_the_slow_sweep_prints_nothing(tmp_path, capsys):
     assert offset_case(tmp_path, 1.0, (0.0, 0.0)) == 0
     capsys.readouterr()
-    (tmp_path / "offset_slow_down.dat").unlink()
+    (tmp_path / "offset_slow.dat").unlink()
     assert cfdmeas.main(["--dir", str(tmp_path), "offset"]) == 1
     assert capsys.readouterr().out == ""
     with pytest.raises(MeasureError):

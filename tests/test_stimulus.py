@@ -136,26 +136,7 @@ def test_poisson_header_holds_the_exact_pulses(tmp_path):
     assert late and all(len(stamp.split("e")[0]) == len("1.1000000") for stamp in late)
 
 
-def test_onsets_after_the_train_continue_the_amplitude_list(tmp_path):
-    out = tmp_path / "x.pwl"
-    stimulus.main(["--shape", "lso", "--amplitudes-mv", "100,370,150", "--onsets-ns", "300,700", "--poisson-mhz", "10",
-                   "--train-count", "20", "--train-first-ns", "1100", "--uniform-mv", "100,370",
-                   "--after-ns", "6000,6500", "--stop-ns", "7000", "--seed", "3", "--output", str(out)])
-    lines = out.read_text().splitlines()
-    onsets = [float(x) for x in lines[2].split()[2:]]
-    amplitudes = [float(x) for x in lines[3].split()[2:]]
-    assert len(onsets) == 24
-    assert amplitudes[:2] == [100.0, 370.0] and amplitudes[-2:] == [150.0, 100.0]
-    assert onsets[-2] == pytest.approx(6000.0, abs=0.5) and onsets[-1] == pytest.approx(6500.0, abs=0.5)
-    assert onsets[-3] < onsets[-2]
-
-
 @pytest.mark.parametrize("bad", [
-    ["--poisson-mhz", "10", "--train-count", "20", "--train-first-ns", "1100", "--uniform-mv", "100,370",
-     "--after-ns", "2000"],
-    ["--poisson-mhz", "10", "--train-count", "20", "--train-first-ns", "1100", "--uniform-mv", "100,370",
-     "--after-ns", "9000,8000"],
-    ["--after-ns", "9000"],
     ["--train-count", "30", "--train-first-ns", "1100", "--uniform-mv", "100,370"],
     ["--poisson-mhz", "10", "--train-count", "30", "--train-first-ns", "500", "--uniform-mv", "100,370"],
     ["--poisson-mhz", "10", "--train-count", "30", "--train-first-ns", "1100", "--uniform-mv", "370,100"],

@@ -32,23 +32,5 @@ T {out} 75 -86 0 1 0.2 0.2 {}
 B 5 97.5 -62.5 102.5 -57.5 {name=arm dir=out}
 L 4 80 -60 100 -60 {}
 T {arm} 75 -66 0 1 0.2 0.2 {}
-B 5 -102.5 -2.5 -97.5 2.5 {name=dsel dir=in}
-L 4 -100 0 -80 0 {}
-T {dsel} -75 -6 0 0 0.2 0.2 {}
-B 5 -102.5 17.5 -97.5 22.5 {name=cfea dir=in}
-L 4 -100 20 -80 20 {}
-T {cfea} -75 14 0 0 0.2 0.2 {}
-B 5 -102.5 37.5 -97.5 42.5 {name=cfeb dir=in}
-L 4 -100 40 -80 40 {}
-T {cfeb} -75 34 0 0 0.2 0.2 {}
-B 5 97.5 -42.5 102.5 -37.5 {name=nulcf dir=out}
-L 4 80 -40 100 -40 {}
-T {nulcf} 75 -46 0 1 0.2 0.2 {}
-B 5 97.5 -22.5 102.5 -17.5 {name=nularm dir=out}
-L 4 80 -20 100 -20 {}
-T {nularm} 75 -26 0 1 0.2 0.2 {}
-B 5 97.5 -2.5 102.5 2.5 {name=win dir=out}
-L 4 80 0 100 0 {}
-T {win} 75 -6 0 1 0.2 0.2 {}
 T {@symname} -40 -10 0 0 0.25 0.25 {}
 T {@name} -80 -120 0 0 0.2 0.2 {}

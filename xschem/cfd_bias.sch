@@ -24,7 +24,7 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 4100 -380 0 0 {name=MB2 l=0.45u w=2u ng=1 m=4 mod
 C {sg13g2_pr/rppd.sym} 4120 -240 0 0 {name=RB w=1u l=36u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_hv_pmos.sym} 4100 -600 0 0 {name=MPB1 l=2u w=2u ng=1 m=3 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 4440 -600 0 0 {name=MPB3 l=2u w=2u ng=1 m=6 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 4780 -600 0 0 {name=MPB4 l=2u w=2u ng=1 m=4 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4780 -600 0 0 {name=MPB4 l=2u w=2u ng=1 m=5 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 740 0 0 {name=MT0 l=2u w=2u ng=1 m=5 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 340 100 0 0 {name=MT2 l=2u w=4u ng=1 m=5 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 340 740 0 0 {name=MT1 l=2u w=2u ng=1 m=5 model=sg13_hv_nmos spiceprefix=X}
@@ -173,9 +173,9 @@ N 2060 130 2060 350 {}
 N 2060 710 2060 560 {}
 N 2400 130 2400 350 {}
 N 2400 710 2400 560 {}
-N 1040 350 2480 350 {}
+N 1040 350 2700 350 {}
 N 2700 350 2780 350 {}
-N 1040 560 2480 560 {}
+N 1040 560 2700 560 {}
 N 2700 560 2780 560 {}
 N 2700 350 2700 380 {}
 N 2700 440 2700 455 {}
@@ -333,10 +333,10 @@ T {three 2/2 units, the output
 diode} 4220 -628 0 0 0.2 0.2 {}
 T {six units: 20 uA for the timing
 comparator} 4560 -628 0 0 0.2 0.2 {}
-T {four units: the arming trip is
-nulled, so these set only its
-delay; at five the supply passed
-5 mA with the null sections} 4900 -628 0 0 0.2 0.2 {}
+T {five units: at three the arming
+threshold rose above 34.5 mV at
+ss_hot, at six the supply
+current passed 5 mA} 4900 -628 0 0 0.2 0.2 {}
 T {five 2/2 units: ithr pin near 1
 V at 30 uA} 120 712 0 0 0.2 0.2 {}
 T {five 4/2 units: pmos master for
@@ -374,84 +374,3 @@ T {546 ohm: node threshold 0.565 x
 1 mV/uA times first-stage gain
 1.97, halved} 2825 382 0 0 0.2 0.2 {}
 T {546 ohm: as RTP} 2825 472 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2480 350 0 1 {name=l101 lab=thp_sum}
-C {lab_pin.sym} 2480 560 0 1 {name=l102 lab=thn_sum}
-T {threshold off: the currents leave the resistors for the rails while thoff is high} -150 1070 0 0 0.3 0.3 {}
-C {ipin.sym} -150 1200 0 0 {name=p17 lab=thoff}
-C {sg13g2_pr/sg13_hv_pmos.sym} 100 1200 0 0 {name=MH1 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 120 1170 0 1 {name=l103 lab=vdd}
-C {lab_pin.sym} 80 1200 0 0 {name=l104 lab=thoff}
-C {lab_pin.sym} 120 1230 0 1 {name=l105 lab=thoffb}
-C {lab_pin.sym} 120 1200 0 1 {name=l106 lab=vdd}
-T {thoff inverter} 70 1255 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 540 1200 0 0 {name=MH2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 560 1170 0 1 {name=l107 lab=thoffb}
-C {lab_pin.sym} 520 1200 0 0 {name=l108 lab=thoff}
-C {lab_pin.sym} 560 1230 0 1 {name=l109 lab=vss}
-C {lab_pin.sym} 560 1200 0 1 {name=l110 lab=vss}
-T {thoff inverter} 510 1255 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 980 1200 0 0 {name=MH3 l=0.45u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1000 1170 0 1 {name=l111 lab=vdd}
-C {lab_pin.sym} 960 1200 0 0 {name=l112 lab=thoffb}
-C {lab_pin.sym} 1000 1230 0 1 {name=l113 lab=steer}
-C {lab_pin.sym} 1000 1200 0 1 {name=l114 lab=vdd}
-T {steer: thoff again, for the pass
-gates and SWND} 950 1255 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1420 1200 0 0 {name=MH4 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1440 1170 0 1 {name=l115 lab=steer}
-C {lab_pin.sym} 1400 1200 0 0 {name=l116 lab=thoffb}
-C {lab_pin.sym} 1440 1230 0 1 {name=l117 lab=vss}
-C {lab_pin.sym} 1440 1200 0 1 {name=l118 lab=vss}
-T {steer} 1390 1255 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1860 1200 0 0 {name=MH5 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1880 1170 0 1 {name=l119 lab=vdd}
-C {lab_pin.sym} 1840 1200 0 0 {name=l120 lab=steer}
-C {lab_pin.sym} 1880 1230 0 1 {name=l121 lab=steerb}
-C {lab_pin.sym} 1880 1200 0 1 {name=l122 lab=vdd}
-T {steerb, one gate later: SWPD opens
-after the pass gates close} 1830 1255 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2300 1200 0 0 {name=MH6 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2320 1170 0 1 {name=l123 lab=steerb}
-C {lab_pin.sym} 2280 1200 0 0 {name=l124 lab=steer}
-C {lab_pin.sym} 2320 1230 0 1 {name=l125 lab=vss}
-C {lab_pin.sym} 2320 1200 0 1 {name=l126 lab=vss}
-T {steerb} 2270 1255 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 100 1520 0 0 {name=SWPA l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 120 1490 0 1 {name=l127 lab=thp_sum}
-C {lab_pin.sym} 80 1520 0 0 {name=l128 lab=steer}
-C {lab_pin.sym} 120 1550 0 1 {name=l129 lab=thp}
-C {lab_pin.sym} 120 1520 0 1 {name=l130 lab=vdd}
-T {4/0.45 pass gate: tens of mV at 29
-uA, so the sources keep their
-drain voltage} 70 1575 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 540 1520 0 0 {name=SWNA l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 560 1490 0 1 {name=l131 lab=thn}
-C {lab_pin.sym} 520 1520 0 0 {name=l132 lab=steer}
-C {lab_pin.sym} 560 1550 0 1 {name=l133 lab=thn_sum}
-C {lab_pin.sym} 560 1520 0 1 {name=l134 lab=vdd}
-T {pmos as SWPA on the same gate:
-both draw the same channel charge
-when they close, which thp - thn
-does not see} 510 1575 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 980 1520 0 0 {name=SWPD l=0.8u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1000 1490 0 1 {name=l135 lab=thp_sum}
-C {lab_pin.sym} 960 1520 0 0 {name=l136 lab=steerb}
-C {lab_pin.sym} 1000 1550 0 1 {name=l137 lab=vss}
-C {lab_pin.sym} 1000 1520 0 1 {name=l138 lab=vdd}
-T {1/0.8 dump to vss: thp_sum stays
-near its running level while thoff
-is high} 950 1575 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1420 1520 0 0 {name=SWND l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1440 1490 0 1 {name=l139 lab=vdd}
-C {lab_pin.sym} 1400 1520 0 0 {name=l140 lab=steer}
-C {lab_pin.sym} 1440 1550 0 1 {name=l141 lab=thn_sum}
-C {lab_pin.sym} 1440 1520 0 1 {name=l142 lab=vss}
-T {2/0.45 dump from vdd for the sinks
-while thoff is high} 1390 1575 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1860 1520 0 0 {name=CTH model=cap_cmim w=18.3u l=18.3u m=1 spiceprefix=X}
-C {lab_pin.sym} 1860 1490 0 1 {name=l143 lab=thp}
-C {lab_pin.sym} 1860 1550 0 1 {name=l144 lab=thn}
-T {0.5 pF across thp and thn: takes
-the rest of the switching charge
-and settles in 0.6 ns with RTP and
-RTN} 1830 1575 0 0 0.2 0.2 {}

@@ -56,8 +56,5 @@ T {ig_czc} 75 -6 0 1 0.2 0.2 {}
 B 5 97.5 17.5 102.5 22.5 {name=ig_carm dir=out}
 L 4 80 20 100 20 {}
 T {ig_carm} 75 14 0 1 0.2 0.2 {}
-B 5 -102.5 -122.5 -97.5 -117.5 {name=thoff dir=in}
-L 4 -100 -120 -80 -120 {}
-T {thoff} -75 -126 0 0 0.2 0.2 {}
 T {@symname} -40 -10 0 0 0.25 0.25 {}
 T {@name} -80 -220 0 0 0.2 0.2 {}

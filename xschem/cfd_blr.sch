@@ -5,9 +5,9 @@ V {}
 S {}
 E {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 100 0 0 {name=MB0 l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 340 -500 0 0 {name=MP2 l=2.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 340 -500 0 0 {name=MP2 l=2u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 340 100 0 0 {name=MB2 l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 680 -500 0 0 {name=MP3 l=2.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 680 -500 0 0 {name=MP3 l=2u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 680 100 0 0 {name=MB3 l=8u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 1040 -600 0 0 {name=RP1 w=0.5e-6 l=19.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1020 -500 0 0 {name=MP1 l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -72,62 +72,6 @@ C {sg13g2_pr/rppd.sym} 6500 -270 0 0 {name=RLP w=1e-6 l=15.2e-6 model=rppd body=
 C {sg13g2_pr/rppd.sym} 6800 -270 0 0 {name=RLN w=1e-6 l=15.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/cap_cpara.sym} 6300 -270 0 0 {name=CSPW model=cparasitic C=30f spiceprefix=X}
 C {sg13g2_pr/cap_cpara.sym} 6650 -430 2 0 {name=CSNW model=cparasitic C=30f spiceprefix=X}
-C {ipin.sym} 7300 -700 0 0 {name=p11 lab=ea}
-C {ipin.sym} 7300 -660 0 0 {name=p12 lab=eb}
-C {ipin.sym} 7300 -620 0 0 {name=p13 lab=nul}
-C {sg13g2_pr/cap_cpara.sym} 7400 -300 0 0 {name=CEA model=cparasitic C=20f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 7400 -100 0 0 {name=CEB model=cparasitic C=20f spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 7700 0 0 0 {name=MU1 l=2u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 8040 0 0 0 {name=MU2 l=2u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 7890 150 0 0 {name=RU w=0.5e-6 l=170e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/sg13_hv_nmos.sym} 7700 300 0 0 {name=MU3 l=4u w=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 7720 410 0 0 {name=RU3 w=0.5e-6 l=78e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/sg13_hv_nmos.sym} 8040 300 0 0 {name=MU4 l=4u w=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 8060 410 0 0 {name=RU4 w=0.5e-6 l=78e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 7720 -500 0 0 {name=RU5 w=0.5e-6 l=78e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/sg13_hv_pmos.sym} 7700 -400 0 0 {name=MU5 l=1u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 8060 -500 0 0 {name=RU6 w=0.5e-6 l=78e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/sg13_hv_pmos.sym} 8040 -400 0 0 {name=MU6 l=1u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 8400 -500 0 0 {name=RU7 w=0.5e-6 l=78e-6 model=rppd body=vss spiceprefix=X b=0 m=3}
-C {sg13g2_pr/sg13_hv_pmos.sym} 8380 -400 0 0 {name=MU7 l=1u w=8u ng=1 m=3 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 8740 -500 0 0 {name=RU8 w=0.5e-6 l=78e-6 model=rppd body=vss spiceprefix=X b=0 m=3}
-C {sg13g2_pr/sg13_hv_pmos.sym} 8720 -400 0 0 {name=MU8 l=1u w=8u ng=1 m=3 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 8720 0 0 0 {name=MU9 l=4u w=2u ng=1 m=3 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 8740 110 0 0 {name=RU9 w=0.5e-6 l=78e-6 model=rppd body=vss spiceprefix=X b=0 m=3}
-C {sg13g2_pr/sg13_hv_nmos.sym} 9060 0 0 0 {name=MU10 l=4u w=2u ng=1 m=3 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 9080 110 0 0 {name=RU10 w=0.5e-6 l=78e-6 model=rppd body=vss spiceprefix=X b=0 m=3}
-C {sg13g2_pr/sg13_hv_pmos.sym} 9900 -400 0 0 {name=MI1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 9900 -150 0 0 {name=MI2 l=0.45u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 10240 -400 0 0 {name=MW1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 10240 -150 0 0 {name=MW2 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 10240 100 0 0 {name=MW3 l=0.45u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 10700 -150 0 0 {name=CH1 model=cap_cmim w=37.4e-6 l=37.4e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 10700 100 0 0 {name=CH2 model=cap_cmim w=26.5e-6 l=26.5e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 11220 -500 0 0 {name=RX3 w=0.5e-6 l=78e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/sg13_hv_pmos.sym} 11200 -400 0 0 {name=MX3 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 11540 -200 0 0 {name=MX1 l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 11880 -200 0 0 {name=MX2 l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 11540 100 0 0 {name=MX4 l=4u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 11880 100 0 0 {name=MX5 l=4u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 12500 -400 0 0 {name=RN1 w=0.5e-6 l=2880e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 12500 -150 0 0 {name=RN2 w=0.5e-6 l=1440e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 13120 -500 0 0 {name=RV3 w=0.5e-6 l=78e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/sg13_hv_pmos.sym} 13100 -400 0 0 {name=MV3 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 13460 -500 0 0 {name=RV4 w=0.5e-6 l=78e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/sg13_hv_pmos.sym} 13440 -400 0 0 {name=MV4 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 13800 -300 0 0 {name=RV w=0.5e-6 l=340e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/sg13_hv_pmos.sym} 13100 -100 0 0 {name=MV1 l=1u w=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 13440 -100 0 0 {name=MV2 l=1u w=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 13100 200 0 0 {name=MV5 l=4u w=2u ng=1 m=5 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 13120 310 0 0 {name=RV5 w=0.5e-6 l=78e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/sg13_hv_nmos.sym} 13440 200 0 0 {name=MV6 l=4u w=2u ng=1 m=5 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 13460 310 0 0 {name=RV6 w=0.5e-6 l=78e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/sg13_hv_nmos.sym} 13780 200 0 0 {name=MV7 l=4u w=2u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 13800 310 0 0 {name=RV7 w=0.5e-6 l=196e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/sg13_hv_nmos.sym} 14120 200 0 0 {name=MV8 l=4u w=2u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 14140 310 0 0 {name=RV8 w=0.5e-6 l=196e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 6400 0 0 0 {name=RCF w=0.5e-6 l=314e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/cap_cmim.sym} 6400 150 0 0 {name=CCF model=cap_cmim w=25.7e-6 l=25.7e-6 m=1 spiceprefix=X}
 N -150 40 20 40 {}
 N 20 40 20 70 {}
 N -20 100 -20 55 {}
@@ -323,153 +267,6 @@ N 5700 130 5700 340 {}
 N 6140 130 6140 340 {}
 N -150 -700 6140 -700 {}
 N -150 340 6140 340 {}
-N 7400 -330 7400 -350 {}
-N 7400 -270 7400 -250 {}
-N 7400 -130 7400 -150 {}
-N 7400 -70 7400 -50 {}
-N 7720 -30 7720 -50 {}
-N 7720 30 7720 50 {}
-N 7680 0 7660 0 {}
-N 7720 0 7740 0 {}
-N 8060 -30 8060 -50 {}
-N 8060 30 8060 50 {}
-N 8020 0 8000 0 {}
-N 8060 0 8080 0 {}
-N 7890 120 7890 100 {}
-N 7890 180 7890 200 {}
-N 7720 270 7720 250 {}
-N 7680 300 7660 300 {}
-N 7720 300 7740 300 {}
-N 7720 330 7720 380 {}
-N 7720 440 7720 460 {}
-N 8060 270 8060 250 {}
-N 8020 300 8000 300 {}
-N 8060 300 8080 300 {}
-N 8060 330 8060 380 {}
-N 8060 440 8060 460 {}
-N 7720 -530 7720 -550 {}
-N 7720 -470 7720 -430 {}
-N 7720 -370 7720 -350 {}
-N 7680 -400 7660 -400 {}
-N 7720 -400 7740 -400 {}
-N 8060 -530 8060 -550 {}
-N 8060 -470 8060 -430 {}
-N 8060 -370 8060 -350 {}
-N 8020 -400 8000 -400 {}
-N 8060 -400 8080 -400 {}
-N 8400 -530 8400 -550 {}
-N 8400 -470 8400 -430 {}
-N 8400 -370 8400 -350 {}
-N 8360 -400 8340 -400 {}
-N 8400 -400 8420 -400 {}
-N 8740 -530 8740 -550 {}
-N 8740 -470 8740 -430 {}
-N 8740 -370 8740 -350 {}
-N 8700 -400 8680 -400 {}
-N 8740 -400 8760 -400 {}
-N 8740 -30 8740 -50 {}
-N 8700 0 8680 0 {}
-N 8740 0 8760 0 {}
-N 8740 30 8740 80 {}
-N 8740 140 8740 160 {}
-N 9080 -30 9080 -50 {}
-N 9040 0 9020 0 {}
-N 9080 0 9100 0 {}
-N 9080 30 9080 80 {}
-N 9080 140 9080 160 {}
-N 9920 -430 9920 -450 {}
-N 9920 -370 9920 -350 {}
-N 9880 -400 9860 -400 {}
-N 9920 -400 9940 -400 {}
-N 9920 -180 9920 -200 {}
-N 9920 -120 9920 -100 {}
-N 9880 -150 9860 -150 {}
-N 9920 -150 9940 -150 {}
-N 10260 -430 10260 -450 {}
-N 10260 -370 10260 -350 {}
-N 10220 -400 10200 -400 {}
-N 10260 -400 10280 -400 {}
-N 10260 -180 10260 -200 {}
-N 10260 -120 10260 -100 {}
-N 10220 -150 10200 -150 {}
-N 10260 -150 10280 -150 {}
-N 10260 70 10260 50 {}
-N 10260 130 10260 150 {}
-N 10220 100 10200 100 {}
-N 10260 100 10280 100 {}
-N 10700 -180 10700 -200 {}
-N 10700 -120 10700 -100 {}
-N 10700 70 10700 50 {}
-N 10700 130 10700 150 {}
-N 11220 -530 11220 -550 {}
-N 11220 -470 11220 -430 {}
-N 11220 -370 11220 -350 {}
-N 11180 -400 11160 -400 {}
-N 11220 -400 11240 -400 {}
-N 11560 -230 11560 -250 {}
-N 11560 -170 11560 -150 {}
-N 11520 -200 11500 -200 {}
-N 11560 -200 11580 -200 {}
-N 11900 -230 11900 -250 {}
-N 11900 -170 11900 -150 {}
-N 11860 -200 11840 -200 {}
-N 11900 -200 11920 -200 {}
-N 11560 70 11560 50 {}
-N 11560 130 11560 150 {}
-N 11520 100 11500 100 {}
-N 11560 100 11580 100 {}
-N 11900 70 11900 50 {}
-N 11900 130 11900 150 {}
-N 11860 100 11840 100 {}
-N 11900 100 11920 100 {}
-N 12500 -430 12500 -450 {}
-N 12500 -370 12500 -350 {}
-N 12500 -180 12500 -200 {}
-N 12500 -120 12500 -100 {}
-N 13120 -530 13120 -550 {}
-N 13120 -470 13120 -430 {}
-N 13120 -370 13120 -350 {}
-N 13080 -400 13060 -400 {}
-N 13120 -400 13140 -400 {}
-N 13460 -530 13460 -550 {}
-N 13460 -470 13460 -430 {}
-N 13460 -370 13460 -350 {}
-N 13420 -400 13400 -400 {}
-N 13460 -400 13480 -400 {}
-N 13800 -330 13800 -350 {}
-N 13800 -270 13800 -250 {}
-N 13120 -130 13120 -150 {}
-N 13120 -70 13120 -50 {}
-N 13080 -100 13060 -100 {}
-N 13120 -100 13140 -100 {}
-N 13460 -130 13460 -150 {}
-N 13460 -70 13460 -50 {}
-N 13420 -100 13400 -100 {}
-N 13460 -100 13480 -100 {}
-N 13120 170 13120 150 {}
-N 13080 200 13060 200 {}
-N 13120 200 13140 200 {}
-N 13120 230 13120 280 {}
-N 13120 340 13120 360 {}
-N 13460 170 13460 150 {}
-N 13420 200 13400 200 {}
-N 13460 200 13480 200 {}
-N 13460 230 13460 280 {}
-N 13460 340 13460 360 {}
-N 13800 170 13800 150 {}
-N 13760 200 13740 200 {}
-N 13800 200 13820 200 {}
-N 13800 230 13800 280 {}
-N 13800 340 13800 360 {}
-N 14140 170 14140 150 {}
-N 14100 200 14080 200 {}
-N 14140 200 14160 200 {}
-N 14140 230 14140 280 {}
-N 14140 340 14140 360 {}
-N 6400 -30 6400 -50 {}
-N 6400 30 6400 50 {}
-N 6400 120 6400 100 {}
-N 6400 180 6400 200 {}
 C {ipin.sym} -150 40 0 0 {name=p1 lab=ib}
 C {lab_pin.sym} 1680 -500 0 0 {name=l1 lab=vbp}
 C {lab_pin.sym} 1880 -110 1 1 {name=l2 lab=vss}
@@ -494,7 +291,7 @@ C {lab_pin.sym} 5100 0 0 0 {name=l16 lab=vcn}
 C {lab_pin.sym} 5400 -40 1 1 {name=l17 lab=vss}
 C {lab_pin.sym} 5660 -500 0 0 {name=l18 lab=vbp}
 C {lab_pin.sym} 6100 -500 0 0 {name=l19 lab=vbp}
-C {lab_pin.sym} 6100 -100 0 0 {name=l20 lab=vcref_lp}
+C {lab_pin.sym} 6100 -100 0 0 {name=l20 lab=vcref}
 C {lab_pin.sym} 5660 100 0 0 {name=l21 lab=ib}
 C {lab_pin.sym} 6100 100 0 0 {name=l22 lab=ib}
 C {lab_pin.sym} 6300 -240 1 1 {name=l23 lab=vss}
@@ -569,161 +366,13 @@ C {lab_wire.sym} 5700 -550 1 0 {name=l86 lab=dra}
 C {lab_wire.sym} 6140 -550 1 0 {name=l87 lab=drb}
 C {lab_wire.sym} 5810 -40 0 0 {name=l88 lab=ka}
 C {lab_wire.sym} 6030 20 0 0 {name=l89 lab=kb}
-C {lab_pin.sym} 7400 -350 3 1 {name=l90 lab=ea}
-C {lab_pin.sym} 7400 -250 1 1 {name=l91 lab=vss}
-C {lab_pin.sym} 7400 -150 3 1 {name=l92 lab=eb}
-C {lab_pin.sym} 7400 -50 1 1 {name=l93 lab=vss}
-C {lab_pin.sym} 7720 -50 3 1 {name=l94 lab=ua}
-C {lab_pin.sym} 7720 50 1 1 {name=l95 lab=us1}
-C {lab_pin.sym} 7660 0 0 0 {name=l96 lab=ea}
-C {lab_pin.sym} 7740 0 0 1 {name=l97 lab=vss}
-C {lab_pin.sym} 8060 -50 3 1 {name=l98 lab=ub}
-C {lab_pin.sym} 8060 50 1 1 {name=l99 lab=us2}
-C {lab_pin.sym} 8000 0 0 0 {name=l100 lab=eb}
-C {lab_pin.sym} 8080 0 0 1 {name=l101 lab=vss}
-C {lab_pin.sym} 7890 100 3 1 {name=l102 lab=us1}
-C {lab_pin.sym} 7890 200 1 1 {name=l103 lab=us2}
-C {lab_pin.sym} 7720 250 3 1 {name=l104 lab=us1}
-C {lab_pin.sym} 7660 300 0 0 {name=l105 lab=ib}
-C {lab_pin.sym} 7740 300 0 1 {name=l106 lab=vss}
-C {lab_wire.sym} 7720 355 1 0 {name=l107 lab=su1}
-C {lab_pin.sym} 7720 460 1 1 {name=l108 lab=vss}
-C {lab_pin.sym} 8060 250 3 1 {name=l109 lab=us2}
-C {lab_pin.sym} 8000 300 0 0 {name=l110 lab=ib}
-C {lab_pin.sym} 8080 300 0 1 {name=l111 lab=vss}
-C {lab_wire.sym} 8060 355 1 0 {name=l112 lab=su2}
-C {lab_pin.sym} 8060 460 1 1 {name=l113 lab=vss}
-C {lab_pin.sym} 7720 -550 3 1 {name=l114 lab=vdd}
-C {lab_wire.sym} 7720 -450 1 0 {name=l115 lab=pa}
-C {lab_pin.sym} 7720 -350 1 1 {name=l116 lab=ua}
-C {lab_pin.sym} 7660 -400 0 0 {name=l117 lab=ua}
-C {lab_pin.sym} 7740 -400 0 1 {name=l118 lab=vdd}
-C {lab_pin.sym} 8060 -550 3 1 {name=l119 lab=vdd}
-C {lab_wire.sym} 8060 -450 1 0 {name=l120 lab=pb}
-C {lab_pin.sym} 8060 -350 1 1 {name=l121 lab=ub}
-C {lab_pin.sym} 8000 -400 0 0 {name=l122 lab=ub}
-C {lab_pin.sym} 8080 -400 0 1 {name=l123 lab=vdd}
-C {lab_pin.sym} 8400 -550 3 1 {name=l124 lab=vdd}
-C {lab_wire.sym} 8400 -450 1 0 {name=l125 lab=pc}
-C {lab_pin.sym} 8400 -350 1 1 {name=l126 lab=uo}
-C {lab_pin.sym} 8340 -400 0 0 {name=l127 lab=ua}
-C {lab_pin.sym} 8420 -400 0 1 {name=l128 lab=vdd}
-C {lab_pin.sym} 8740 -550 3 1 {name=l129 lab=vdd}
-C {lab_wire.sym} 8740 -450 1 0 {name=l130 lab=pd}
-C {lab_pin.sym} 8740 -350 1 1 {name=l131 lab=uc}
-C {lab_pin.sym} 8680 -400 0 0 {name=l132 lab=ub}
-C {lab_pin.sym} 8760 -400 0 1 {name=l133 lab=vdd}
-C {lab_pin.sym} 8740 -50 3 1 {name=l134 lab=uc}
-C {lab_pin.sym} 8680 0 0 0 {name=l135 lab=uc}
-C {lab_pin.sym} 8760 0 0 1 {name=l136 lab=vss}
-C {lab_wire.sym} 8740 55 1 0 {name=l137 lab=nd}
-C {lab_pin.sym} 8740 160 1 1 {name=l138 lab=vss}
-C {lab_pin.sym} 9080 -50 3 1 {name=l139 lab=uo}
-C {lab_pin.sym} 9020 0 0 0 {name=l140 lab=uc}
-C {lab_pin.sym} 9100 0 0 1 {name=l141 lab=vss}
-C {lab_wire.sym} 9080 55 1 0 {name=l142 lab=ne}
-C {lab_pin.sym} 9080 160 1 1 {name=l143 lab=vss}
-C {lab_pin.sym} 9920 -450 3 1 {name=l144 lab=vdd}
-C {lab_pin.sym} 9920 -350 1 1 {name=l145 lab=nulb}
-C {lab_pin.sym} 9860 -400 0 0 {name=l146 lab=nul}
-C {lab_pin.sym} 9940 -400 0 1 {name=l147 lab=vdd}
-C {lab_pin.sym} 9920 -200 3 1 {name=l148 lab=nulb}
-C {lab_pin.sym} 9920 -100 1 1 {name=l149 lab=vss}
-C {lab_pin.sym} 9860 -150 0 0 {name=l150 lab=nul}
-C {lab_pin.sym} 9940 -150 0 1 {name=l151 lab=vss}
-C {lab_pin.sym} 10260 -450 3 1 {name=l152 lab=uo}
-C {lab_pin.sym} 10260 -350 1 1 {name=l153 lab=wm}
-C {lab_pin.sym} 10200 -400 0 0 {name=l154 lab=nul}
-C {lab_pin.sym} 10280 -400 0 1 {name=l155 lab=vss}
-C {lab_pin.sym} 10260 -200 3 1 {name=l156 lab=wm}
-C {lab_pin.sym} 10260 -100 1 1 {name=l157 lab=vnul}
-C {lab_pin.sym} 10200 -150 0 0 {name=l158 lab=nul}
-C {lab_pin.sym} 10280 -150 0 1 {name=l159 lab=vss}
-C {lab_pin.sym} 10260 50 3 1 {name=l160 lab=wm}
-C {lab_pin.sym} 10260 150 1 1 {name=l161 lab=wf}
-C {lab_pin.sym} 10200 100 0 0 {name=l162 lab=nulb}
-C {lab_pin.sym} 10280 100 0 1 {name=l163 lab=vss}
-C {lab_pin.sym} 10700 -200 3 1 {name=l164 lab=vnul}
-C {lab_pin.sym} 10700 -100 1 1 {name=l165 lab=vss}
-C {lab_pin.sym} 10700 50 3 1 {name=l166 lab=vnul}
-C {lab_pin.sym} 10700 150 1 1 {name=l167 lab=vdd}
-C {lab_pin.sym} 11220 -550 3 1 {name=l168 lab=vdd}
-C {lab_wire.sym} 11220 -450 1 0 {name=l169 lab=px}
-C {lab_pin.sym} 11220 -350 1 1 {name=l170 lab=xt}
-C {lab_pin.sym} 11160 -400 0 0 {name=l171 lab=vbp}
-C {lab_pin.sym} 11240 -400 0 1 {name=l172 lab=vdd}
-C {lab_pin.sym} 11560 -250 3 1 {name=l173 lab=xt}
-C {lab_pin.sym} 11560 -150 1 1 {name=l174 lab=xd}
-C {lab_pin.sym} 11500 -200 0 0 {name=l175 lab=vnul}
-C {lab_pin.sym} 11580 -200 0 1 {name=l176 lab=vdd}
-C {lab_pin.sym} 11900 -250 3 1 {name=l177 lab=xt}
-C {lab_pin.sym} 11900 -150 1 1 {name=l178 lab=wf}
-C {lab_pin.sym} 11840 -200 0 0 {name=l179 lab=wf}
-C {lab_pin.sym} 11920 -200 0 1 {name=l180 lab=vdd}
-C {lab_pin.sym} 11560 50 3 1 {name=l181 lab=xd}
-C {lab_pin.sym} 11560 150 1 1 {name=l182 lab=vss}
-C {lab_pin.sym} 11500 100 0 0 {name=l183 lab=xd}
-C {lab_pin.sym} 11580 100 0 1 {name=l184 lab=vss}
-C {lab_pin.sym} 11900 50 3 1 {name=l185 lab=wf}
-C {lab_pin.sym} 11900 150 1 1 {name=l186 lab=vss}
-C {lab_pin.sym} 11840 100 0 0 {name=l187 lab=xd}
-C {lab_pin.sym} 11920 100 0 1 {name=l188 lab=vss}
-C {lab_pin.sym} 12500 -450 3 1 {name=l189 lab=vdd}
-C {lab_pin.sym} 12500 -350 1 1 {name=l190 lab=vnref}
-C {lab_pin.sym} 12500 -200 3 1 {name=l191 lab=vnref}
-C {lab_pin.sym} 12500 -100 1 1 {name=l192 lab=vss}
-C {lab_pin.sym} 13120 -550 3 1 {name=l193 lab=vdd}
-C {lab_wire.sym} 13120 -450 1 0 {name=l194 lab=pv1}
-C {lab_pin.sym} 13120 -350 1 1 {name=l195 lab=vs1}
-C {lab_pin.sym} 13060 -400 0 0 {name=l196 lab=vbp}
-C {lab_pin.sym} 13140 -400 0 1 {name=l197 lab=vdd}
-C {lab_pin.sym} 13460 -550 3 1 {name=l198 lab=vdd}
-C {lab_wire.sym} 13460 -450 1 0 {name=l199 lab=pv2}
-C {lab_pin.sym} 13460 -350 1 1 {name=l200 lab=vs2}
-C {lab_pin.sym} 13400 -400 0 0 {name=l201 lab=vbp}
-C {lab_pin.sym} 13480 -400 0 1 {name=l202 lab=vdd}
-C {lab_pin.sym} 13800 -350 3 1 {name=l203 lab=vs1}
-C {lab_pin.sym} 13800 -250 1 1 {name=l204 lab=vs2}
-C {lab_pin.sym} 13120 -150 3 1 {name=l205 lab=vs1}
-C {lab_pin.sym} 13120 -50 1 1 {name=l206 lab=vd1}
-C {lab_pin.sym} 13060 -100 0 0 {name=l207 lab=vnul}
-C {lab_pin.sym} 13140 -100 0 1 {name=l208 lab=vdd}
-C {lab_pin.sym} 13460 -150 3 1 {name=l209 lab=vs2}
-C {lab_pin.sym} 13460 -50 1 1 {name=l210 lab=vd2}
-C {lab_pin.sym} 13400 -100 0 0 {name=l211 lab=vnref}
-C {lab_pin.sym} 13480 -100 0 1 {name=l212 lab=vdd}
-C {lab_pin.sym} 13120 150 3 1 {name=l213 lab=vd1}
-C {lab_pin.sym} 13060 200 0 0 {name=l214 lab=vd1}
-C {lab_pin.sym} 13140 200 0 1 {name=l215 lab=vss}
-C {lab_wire.sym} 13120 255 1 0 {name=l216 lab=nv1}
-C {lab_pin.sym} 13120 360 1 1 {name=l217 lab=vss}
-C {lab_pin.sym} 13460 150 3 1 {name=l218 lab=vd2}
-C {lab_pin.sym} 13400 200 0 0 {name=l219 lab=vd2}
-C {lab_pin.sym} 13480 200 0 1 {name=l220 lab=vss}
-C {lab_wire.sym} 13460 255 1 0 {name=l221 lab=nv2}
-C {lab_pin.sym} 13460 360 1 1 {name=l222 lab=vss}
-C {lab_pin.sym} 13800 150 3 1 {name=l223 lab=fb}
-C {lab_pin.sym} 13740 200 0 0 {name=l224 lab=vd1}
-C {lab_pin.sym} 13820 200 0 1 {name=l225 lab=vss}
-C {lab_wire.sym} 13800 255 1 0 {name=l226 lab=nv3}
-C {lab_pin.sym} 13800 360 1 1 {name=l227 lab=vss}
-C {lab_pin.sym} 14140 150 3 1 {name=l228 lab=fa}
-C {lab_pin.sym} 14080 200 0 0 {name=l229 lab=vd2}
-C {lab_pin.sym} 14160 200 0 1 {name=l230 lab=vss}
-C {lab_wire.sym} 14140 255 1 0 {name=l231 lab=nv4}
-C {lab_pin.sym} 14140 360 1 1 {name=l232 lab=vss}
-C {lab_pin.sym} 6400 -50 3 1 {name=l233 lab=vcref}
-C {lab_pin.sym} 6400 50 1 1 {name=l234 lab=vcref_lp}
-C {lab_pin.sym} 6400 100 3 1 {name=l235 lab=vcref_lp}
-C {lab_pin.sym} 6400 200 1 1 {name=l236 lab=vss}
 T {bias} 0 -820 0 0 0.4 0.4 {}
 T {4/1: ib diode, 0.83 V at 10 uA,
 unit sink} 120 72 0 0 0.2 0.2 {}
-T {1/2.5: weak diode, vcp near vdd -
-2 V, which leaves the fold sources
-0.2 V over V_DSsat at ss_cold} 460 -528 0 0 0.2 0.2 {}
+T {1/2: weak diode, vcp near vdd -
+1.75 V} 460 -528 0 0 0.2 0.2 {}
 T {4/1: unit sink} 460 72 0 0 0.2 0.2 {}
-T {1/2.5: mirrors MP2, so vcn needs
+T {1/2: mirrors MP2, so vcn needs
 no vbp} 800 -528 0 0 0.2 0.2 {}
 T {2/8: weak diode, vcn near 1.6 V
 above the degenerated mirror} 800 72 0 0 0.2 0.2 {}
@@ -841,85 +490,3 @@ T {4k: summing node load} 6520 -180 0 0 0.2 0.2 {}
 T {4k: as RLP} 6820 -180 0 0 0.2 0.2 {}
 T {30 fF: wire} 6190 -210 0 0 0.2 0.2 {}
 T {30 fF: as CSPW} 6675 -450 0 0 0.2 0.2 {}
-T {null amplifier} 7300 -820 0 0 0.4 0.4 {}
-T {20 fF: route from the
-comparator's follower} 7425 -310 0 0 0.2 0.2 {}
-T {20 fF: as CEA} 7425 -110 0 0 0.2 0.2 {}
-T {8/2: its offset over 41
-is 0.06 mV} 7770 -28 0 0 0.2 0.2 {}
-T {8/2: as MU1} 8110 -28 0 0 0.2 0.2 {}
-T {87k: 35 uS of null
-gm, 56 ns loop} 7915 125 0 0 0.2 0.2 {}
-T {8/4, 2 fingers: 2.2 uA
-from ib, a tail each side} 7770 272 0 0 0.2 0.2 {}
-T {40k: 0.09 V} 7745 385 0 0 0.2 0.2 {}
-T {8/4, 2 fingers: as MU3} 8110 272 0 0 0.2 0.2 {}
-T {40k: as RU3} 8085 385 0 0 0.2 0.2 {}
-T {40k: 0.1 V} 7745 -525 0 0 0.2 0.2 {}
-T {8/1: diode load} 7770 -428 0 0 0.2 0.2 {}
-T {40k: as RU5} 8085 -525 0 0 0.2 0.2 {}
-T {8/1: as MU5} 8110 -428 0 0 0.2 0.2 {}
-T {3 x 40k} 8425 -525 0 0 0.2 0.2 {}
-T {3 x 8/1: 13 uA of
-slew into the hold node} 8450 -428 0 0 0.2 0.2 {}
-T {3 x 40k} 8765 -525 0 0 0.2 0.2 {}
-T {3 x 8/1: as MU7} 8790 -428 0 0 0.2 0.2 {}
-T {3 x 2/4: return
-mirror} 8790 -28 0 0 0.2 0.2 {}
-T {3 x 40k: 0.1 V} 8765 85 0 0 0.2 0.2 {}
-T {3 x 2/4: as MU9} 9130 -28 0 0 0.2 0.2 {}
-T {3 x 40k} 9105 85 0 0 0.2 0.2 {}
-T {hold and switches} 9900 -820 0 0 0.4 0.4 {}
-T {1/0.45: inverter} 9970 -428 0 0 0.2 0.2 {}
-T {0.6/0.45} 9970 -178 0 0 0.2 0.2 {}
-T {1/0.45: amplifier side} 10310 -428 0 0 0.2 0.2 {}
-T {0.3/0.45: least junction on
-the hold node, 2 fA at 85 C.
-NMOS only: a PMOS well would
-leak 0.1 to 0.4 pA into it} 10310 -178 0 0 0.2 0.2 {}
-T {0.6/0.45: holds the far side
-of MW2 at the follower} 10310 72 0 0 0.2 0.2 {}
-T {37.4x37.4: 2.1 pF, 3.15 pF with CH2:
-fast enough that a window of 288 ns
-at ss_hot_bcs acquires a hold 0.3 V off
-(5 pF left 21 mV)} 10725 -160 0 0 0.2 0.2 {}
-T {26.5x26.5: 1.05 pF to vdd, so the
-hold node powers up at vdd / 3,
-near vnref} 10725 90 0 0 0.2 0.2 {}
-T {follower} 11200 -820 0 0 0.4 0.4 {}
-T {40k: 0.1 V} 11245 -525 0 0 0.2 0.2 {}
-T {1/0.45: 2.5 uA tail} 11270 -428 0 0 0.2 0.2 {}
-T {2/1: input on the hold
-node, gate only} 11610 -228 0 0 0.2 0.2 {}
-T {2/1: unity feedback} 11950 -228 0 0 0.2 0.2 {}
-T {2/4: undegenerated, the
-follower's offset only moves
-the far side of MW2} 11610 72 0 0 0.2 0.2 {}
-T {2/4: as MX4} 11950 72 0 0 0.2 0.2 {}
-T {mid reference} 12400 -820 0 0 0.4 0.4 {}
-T {1.47M: vnref at vdd / 3,
-which the hold node follows
-through CH2 while it holds} 12525 -425 0 0 0.2 0.2 {}
-T {735k: 1.5 uA} 12525 -175 0 0 0.2 0.2 {}
-T {correction pair} 13100 -820 0 0 0.4 0.4 {}
-T {40k: 0.1 V} 13145 -525 0 0 0.2 0.2 {}
-T {1/0.45: 2.5 uA tail} 13170 -428 0 0 0.2 0.2 {}
-T {40k: as RV3} 13485 -525 0 0 0.2 0.2 {}
-T {1/0.45: as MV3} 13510 -428 0 0 0.2 0.2 {}
-T {173k: +/-40 mV at the comparator
-input over +/-0.57 V of hold swing} 13825 -325 0 0 0.2 0.2 {}
-T {16/1: wide, for gm beside RV} 13170 -128 0 0 0.2 0.2 {}
-T {16/1: as MV1} 13510 -128 0 0 0.2 0.2 {}
-T {5 x 2/4: diode} 13170 172 0 0 0.2 0.2 {}
-T {40k: 0.1 V} 13145 285 0 0 0.2 0.2 {}
-T {5 x 2/4: as MV5} 13510 172 0 0 0.2 0.2 {}
-T {40k: as RV5} 13485 285 0 0 0.2 0.2 {}
-T {2 x 2/4: 2/5 of the pair into
-fb, at most 2 uA} 13850 172 0 0 0.2 0.2 {}
-T {100k: 0.1 V, the 5:2
-ratio follows RV5} 13825 285 0 0 0.2 0.2 {}
-T {2 x 2/4: as MV7, into fa} 14190 172 0 0 0.2 0.2 {}
-T {100k: as RV7} 14165 285 0 0 0.2 0.2 {}
-T {vcref filter} 6350 -200 0 0 0.4 0.4 {}
-T {160k: with CCF 1 MHz} 6425 -25 0 0 0.2 0.2 {}
-T {25.7x25.7: 1 pF} 6425 140 0 0 0.2 0.2 {}

@@ -21,9 +21,6 @@ B 5 -142.5 -62.5 -137.5 -57.5 {name=xp dir=in}
 B 5 -142.5 -42.5 -137.5 -37.5 {name=xn dir=in}
 B 5 -142.5 37.5 -137.5 42.5 {name=rp dir=in}
 B 5 -142.5 57.5 -137.5 62.5 {name=rn dir=in}
-B 5 -142.5 77.5 -137.5 82.5 {name=ea dir=in}
-B 5 -142.5 97.5 -137.5 102.5 {name=eb dir=in}
-B 5 -142.5 117.5 -137.5 122.5 {name=nul dir=in}
 L 4 0 -160 0 -140 {}
 L 4 0 140 0 160 {}
 L 4 -140 -120 -120 -120 {}
@@ -34,9 +31,6 @@ L 4 -140 -60 -120 -60 {}
 L 4 -140 -40 -120 -40 {}
 L 4 -140 40 -120 40 {}
 L 4 -140 60 -120 60 {}
-L 4 -140 80 -120 80 {}
-L 4 -140 100 -120 100 {}
-L 4 -140 120 -120 120 {}
 T {vdd} 5 -135 0 0 0.2 0.2 {}
 T {vss} 5 120 0 0 0.2 0.2 {}
 T {ib} -115 -127 0 0 0.2 0.2 {}
@@ -47,8 +41,5 @@ T {xp} -115 -67 0 0 0.2 0.2 {}
 T {xn} -115 -47 0 0 0.2 0.2 {}
 T {rp} -115 33 0 0 0.2 0.2 {}
 T {rn} -115 53 0 0 0.2 0.2 {}
-T {ea} -115 73 0 0 0.2 0.2 {}
-T {eb} -115 93 0 0 0.2 0.2 {}
-T {nul} -115 113 0 0 0.2 0.2 {}
 T {@symname} -40 90 0 0 0.3 0.3 {}
 T {@name} 125 145 0 0 0.2 0.2 {}

@@ -14,8 +14,8 @@ C {sg13g2_pr/rppd.sym} 320 -40 0 0 {name=R3 w=1u l=4.76u model=rppd body=vss spi
 C {sg13g2_pr/rppd.sym} 660 -40 0 0 {name=R4 w=1u l=4.76u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/cap_cpara.sym} 480 -310 0 0 {name=C2 model=cparasitic C=20f spiceprefix=X}
 C {sg13g2_pr/cap_cpara.sym} 820 -260 0 0 {name=C1 model=cparasitic C=20f spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 980 -120 0 0 {name=M4 l=1u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1320 -120 0 0 {name=M5 l=1u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 980 -120 0 0 {name=M4 l=0.45u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1320 -120 0 0 {name=M5 l=0.45u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 1000 -420 0 0 {name=R5 w=1u l=23u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} 1340 -420 0 0 {name=R6 w=1u l=23u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1150 90 0 0 {name=M6 l=1u w=2u ng=1 m=12 model=sg13_hv_nmos spiceprefix=X}
@@ -65,14 +65,6 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 7680 -380 0 0 {name=M18 l=0.45u w=6u ng=1 m=1 mod
 C {sg13g2_pr/sg13_hv_nmos.sym} 7680 -120 0 0 {name=M19 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 8020 -380 0 0 {name=M20 l=0.45u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 8020 -120 0 0 {name=M21 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2300 450 0 0 {name=MQA l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2300 650 0 0 {name=MSA l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 2320 760 0 0 {name=RSA w=0.5e-6 l=78e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2700 450 0 0 {name=MQB l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2700 650 0 0 {name=MSB l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 2720 760 0 0 {name=RSB w=0.5e-6 l=78e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {opin.sym} 2150 380 0 0 {name=p12 lab=ea}
-C {opin.sym} 2150 420 0 0 {name=p13 lab=eb}
 N -150 30 20 30 {}
 N 20 30 20 60 {}
 N -20 90 -20 45 {}
@@ -344,24 +336,6 @@ N 8040 -380 8040 -410 {}
 N 8040 -120 8040 -90 {}
 N -150 -600 8040 -600 {}
 N -150 210 8040 210 {}
-N 2320 420 2320 400 {}
-N 2280 450 2260 450 {}
-N 2320 450 2340 450 {}
-N 2320 480 2320 500 {}
-N 2320 620 2320 600 {}
-N 2280 650 2260 650 {}
-N 2320 650 2340 650 {}
-N 2320 680 2320 730 {}
-N 2320 790 2320 810 {}
-N 2720 420 2720 400 {}
-N 2680 450 2660 450 {}
-N 2720 450 2740 450 {}
-N 2720 480 2720 500 {}
-N 2720 620 2720 600 {}
-N 2680 650 2660 650 {}
-N 2720 650 2740 650 {}
-N 2720 680 2720 730 {}
-N 2720 790 2720 810 {}
 C {ipin.sym} -150 30 0 0 {name=p1 lab=ib}
 C {ipin.sym} 150 -120 0 0 {name=p2 lab=inp}
 C {ipin.sym} 580 -120 0 0 {name=p3 lab=inn}
@@ -407,9 +381,9 @@ C {lab_wire.sym} 1420 -290 0 0 {name=l31 lab=xa}
 C {lab_wire.sym} 2050 -340 0 0 {name=l32 lab=cb}
 C {lab_wire.sym} 1760 20 0 0 {name=l33 lab=t3}
 C {lab_wire.sym} 2100 -290 0 0 {name=l34 lab=ca}
-C {lab_wire.sym} 2730 -340 0 0 {name=l35 lab=eb4}
+C {lab_wire.sym} 2730 -340 0 0 {name=l35 lab=eb}
 C {lab_wire.sym} 2440 20 0 0 {name=l36 lab=t5}
-C {lab_wire.sym} 2780 -290 0 0 {name=l37 lab=ea4}
+C {lab_wire.sym} 2780 -290 0 0 {name=l37 lab=ea}
 C {lab_wire.sym} 4670 -200 0 0 {name=l38 lab=fb}
 C {lab_wire.sym} 3120 20 0 0 {name=l39 lab=t6}
 C {lab_wire.sym} 3460 -290 0 0 {name=l40 lab=fa}
@@ -420,24 +394,6 @@ C {lab_wire.sym} 4230 20 0 0 {name=l44 lab=t4}
 C {lab_wire.sym} 6270 -120 0 0 {name=l45 lab=dm}
 C {lab_wire.sym} 6610 -250 0 0 {name=l46 lab=y}
 C {lab_wire.sym} 7510 -250 0 0 {name=l47 lab=yn}
-C {lab_pin.sym} 2320 400 3 1 {name=l48 lab=vdd}
-C {lab_pin.sym} 2260 450 0 0 {name=l49 lab=ea4}
-C {lab_pin.sym} 2340 450 0 1 {name=l50 lab=vss}
-C {lab_pin.sym} 2320 500 1 1 {name=l51 lab=ea}
-C {lab_pin.sym} 2320 600 3 1 {name=l52 lab=ea}
-C {lab_pin.sym} 2260 650 0 0 {name=l53 lab=ib}
-C {lab_pin.sym} 2340 650 0 1 {name=l54 lab=vss}
-C {lab_wire.sym} 2320 705 1 0 {name=l55 lab=sqa}
-C {lab_pin.sym} 2320 810 1 1 {name=l56 lab=vss}
-C {lab_pin.sym} 2720 400 3 1 {name=l57 lab=vdd}
-C {lab_pin.sym} 2660 450 0 0 {name=l58 lab=eb4}
-C {lab_pin.sym} 2740 450 0 1 {name=l59 lab=vss}
-C {lab_pin.sym} 2720 500 1 1 {name=l60 lab=eb}
-C {lab_pin.sym} 2720 600 3 1 {name=l61 lab=eb}
-C {lab_pin.sym} 2660 650 0 0 {name=l62 lab=ib}
-C {lab_pin.sym} 2740 650 0 1 {name=l63 lab=vss}
-C {lab_wire.sym} 2720 705 1 0 {name=l64 lab=sqb}
-C {lab_pin.sym} 2720 810 1 1 {name=l65 lab=vss}
 T {2/1 diode, unit of the first-
 stage tail} 120 62 0 0 0.2 0.2 {}
 T {20/0.45: small input
@@ -454,9 +410,9 @@ T {1.3 kohm per side for a gain of
 T {as R3} 785 -50 0 0 0.2 0.2 {}
 T {wire} 495 -270 0 0 0.2 0.2 {}
 T {wire} 835 -220 0 0 0.2 0.2 {}
-T {20/1: 1 um against length
-mismatch, 20 um for the gm of
-8/0.45; 1 deg of cf margin} 1100 -148 0 0 0.2 0.2 {}
+T {8/0.45: a larger pair loads
+pp/pn and cost the cf restorer
+13 deg of margin} 1100 -148 0 0 0.2 0.2 {}
 T {as M4, separate instance} 1440 -148 0 0 0.2 0.2 {}
 T {6 kohm} 1125 -445 0 0 0.2 0.2 {}
 T {as R5} 1465 -445 0 0 0.2 0.2 {}
@@ -522,12 +478,3 @@ T {drives the latch} 7800 -408 0 0 0.2 0.2 {}
 T {drives the latch} 7800 -148 0 0 0.2 0.2 {}
 T {complement, one stage later} 8140 -408 0 0 0.2 0.2 {}
 T {complement} 8140 -148 0 0 0.2 0.2 {}
-T {null sense followers} 2300 300 0 0 0.4 0.4 {}
-T {2/1: follower, keeps the route
-and the null input off the
-fourth stage} 2370 422 0 0 0.2 0.2 {}
-T {4/4: 2.2 uA from ib} 2370 622 0 0 0.2 0.2 {}
-T {40k: 0.09 V} 2345 735 0 0 0.2 0.2 {}
-T {2/1: as MQA} 2770 422 0 0 0.2 0.2 {}
-T {4/4: as MSA} 2770 622 0 0 0.2 0.2 {}
-T {40k: as RSA} 2745 735 0 0 0.2 0.2 {}

@@ -44,11 +44,5 @@ T {q} 75 34 0 1 0.2 0.2 {}
 B 5 97.5 57.5 102.5 62.5 {name=qb dir=out}
 L 7 80 60 100 60 {}
 T {qb} 75 54 0 1 0.2 0.2 {}
-B 5 97.5 77.5 102.5 82.5 {name=ea dir=out}
-L 7 80 80 100 80 {}
-T {ea} 75 74 0 1 0.2 0.2 {}
-B 5 97.5 97.5 102.5 102.5 {name=eb dir=out}
-L 7 80 100 100 100 {}
-T {eb} 75 94 0 1 0.2 0.2 {}
 T {@symname} -40 145 0 0 0.25 0.25 {}
 T {@name} -40 -35 0 0 0.25 0.25 {}

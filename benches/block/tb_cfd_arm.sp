@@ -6,20 +6,8 @@ cfd_arm block testbench at tt
 .include cfd_arm.spice
 .option method=gear reltol=1e-4
 
-x1 vdd 0 zc zcb ar arb out arm dsel cfea cfeb nulcf nularm win cfd_arm
+x1 vdd 0 zc zcb ar arb out arm cfd_arm
 vdd vdd 0 3.3
-vdsel dsel 0 0
-
-* fourth stage of the cf comparator at rest
-xrla vdd cfea 0 rppd w=1u l=25u m=1 b=0
-xrlb vdd cfeb 0 rppd w=1u l=25u m=1 b=0
-ia cfea 0 60u
-ib cfeb 0 60u
-
-* win pinned low keeps the null window and its blocking out of the latch cases
-vwin win 0 0
-cnulcf nulcf 0 5f
-cnularm nularm 0 5f
 cout out 0 50f
 carm arm 0 50f
 

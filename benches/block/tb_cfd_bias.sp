@@ -5,12 +5,11 @@ cfd_bias block testbench at tt
 .temp 27
 .include cfd_bias.spice
 
-x1 vdd 0 ibias ithr dsel b1 b2 b3 b4 b5 b6 vref thp thn g1 g2 thoff cfd_bias
+x1 vdd 0 ibias ithr dsel b1 b2 b3 b4 b5 b6 vref thp thn g1 g2 cfd_bias
 vdd vdd 0 3.3
 iib vdd ibias 20u
 ith vdd ithr 30u
 vds dsel 0 0
-vthoff thoff 0 0
 
 * block bias pins held at a diode level
 vb1 b1 0 0.9
@@ -51,11 +50,5 @@ alter vds dc=3.3
 op
 let th_slow_mv = (v(thp) - v(thn)) * 1e3
 print th_slow_mv
-
-* threshold currents steered to the rails
-alter vthoff dc=3.3
-op
-let th_off_uv = (v(thp) - v(thn)) * 1e6
-print th_off_uv
 .endc
 .end

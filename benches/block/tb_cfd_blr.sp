@@ -9,10 +9,7 @@ cfd_blr block testbench at tt
 
 * restorer with its summing node loads and a comparator first stage stand-in (gain 2, 0.7 ns)
 .subckt fixture vdd vss ib vref rp rn sp sn xp xn dif sense
-xblr vdd vss ib vref sp sn xp xn rp rn eq eq vss cfd_blr
-* null section held at zero correction, its sense inputs equal
-veq eq vss 2.9
-rnul xblr.vnul xblr.vnref 1
+xblr vdd vss ib vref sp sn xp xn rp rn cfd_blr
 csp sp vss 0.3p
 csn sn vss 0.3p
 edif dif vss sp sn 1

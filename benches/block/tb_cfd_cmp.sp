@@ -35,7 +35,7 @@ rsn sn an 4k noisy=0
 vmp ap inp 0
 vmn an inn 0
 
-x1 vdd vss ib ig hysb inp inn pp pn q qb ea eb cfd_cmp
+x1 vdd vss ib ig hysb inp inn pp pn q qb cfd_cmp
 
 * restorer sampling network and arming latch inputs
 rfp pp fp 2k noisy=0

@@ -7,10 +7,7 @@ signal is the input delayed with gain two minus the undelayed input, with the de
 current-mode lowpass of grounded-gate stages instead of a delay line ("A 10-Mc/s, 0.5-um CMOS
 constant-fraction discriminator having built-in pulse tail cancellation", IEEE Trans. Nucl. Sci., 2002,
 sections III and IV). Continuous-time baseline restorers on the CF and arming paths cancel offset and
-pulse tails, and an arming latch with slow-rise-time reject gives the output. A null loop on each
-restorer takes out what offset the restorer and the comparator leave: the CF path is nulled whenever
-the channel is quiet, and the arming path at zero threshold in a short window, after which the
-threshold is applied (datasheet, Offset nulls).
+pulse tails, and an arming latch with slow-rise-time reject gives the output.
 
 ```
                dp/dn (x2)   +-------------+  cfp/cfn

@@ -43,7 +43,11 @@ figure that the CI run of ee80ebb also printed is the same to the printed digit,
 of the model bench; the mode bench, whose pulses now start 200 ns sooner, moved its delay changes by
 0.2 ps at most. The run of da88c67 on the same machine took 32 min 18 s for the same
 figures: the CPU time of the same benches moved by about a fifth with the machine's load (design
-notes, CI time), so the margin under the 30-minute aim is small. The channel benches simulate
+notes, CI time), so the margin under the 30-minute aim is small. The CI run of 412c69c, whose
+circuits, benches and model are those of dd5cbfa, repeated every row figure on a fresh clone (exit 0,
+the same two verdicts) but took 45 min 2 s (spec stage 36.3 min, faults 8.2 min), over the aim. The
+offset nulls that met the offset and both mismatch threshold rows are not on main: their model rows
+missed (design notes, Offset nulls). The channel benches simulate
 the five cells cfd_bias, cfd_gm, cfd_blr, cfd_cmp and cfd_arm from their schematics and cfd_delay from
 its extracted layout, with the fingers of each device merged; the rows of the delay filter alone run
 on its extraction. The model rows compare the Verilog-A model, fitted at each corner, with the same

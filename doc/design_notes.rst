@@ -144,26 +144,29 @@ Offset nulls (built, taken back out)
    Commit 1a1e161 built a gated null loop on each restorer: it senses ea - eb of its comparator,
    integrates on a held cap_cmim and corrects through the OTA's fold nodes, the CF path whenever the
    channel is quiet and the arming path at zero threshold in a window, after which the threshold comes
-   back; c1c63ea records it. Its CI run on a fresh clone met the offset (1.02 mV at 3 sigma over the 30
+   back; c1c63ea records it. Its CI run on a fresh clone, stopped in its faults stage about 100 minutes
+   after it began (the spec stage alone took about 98), met the offset (1.02 mV at 3 sigma over the 30
    samples), both arming threshold rows under mismatch (-4.6 to 3.7 % fast, -7.3 to 5.8 % slow),
-   start-up (1.27 to 1.87 us with the test pulse at the 2 us limit), supply current (4.99 mA) and every
-   other transistor row that had finished, and the jitter estimate fell to 51.7 ps. The model rows
-   missed: model_fast 102.8 ps at ss_cold and 107.8 ps at ss_hot, model_slow 105.9 ps at ss_hot_bcs,
-   against 100 ps, with the model about 60 ps late on every pulse. About half of it is the comparator's
-   first stage: filtering the transistors' own CF node by the model's fitted one-pole first stage (gain
-   2.09, 1.15 ns at tt) puts the pp/pn crossing 27 to 32 ps after the transistors' (model bench data of
-   a signoff sim at tt of the nulled channel, on the working copy just before 1a1e161, whose hold was
-   5.0 pF). The stage's ac run (CI run of 1a1e161, tt) shows why: tan(lag) / omega is 1.15 ns below 50
-   MHz and falls to 0.56 ns at 560 MHz, where the gain is 0.59 against the one pole's 0.50, a phase
-   lead that a pole near 1.25 ns with a zero near 0.1 ns roughly follows (50 deg against 49 at 200 MHz,
-   58 against 63 at 560 MHz), which the model lacks; whether the nulled comparator's 20/1 second pair,
-   which loads the stage more than the 8/0.45 pair of main, brings the lead is not checked. The rest
-   lies in the decision stages and the latch and is not traced (the notes of c1c63ea, Model against the
-   nulled channel, give what was ruled out). CI took about 85 minutes. A row once met may not be
-   missed, so main keeps the channel without the nulls, and the offset and threshold rows stay in
-   signoff/pending, until the model follows the nulls and CI time is paid for. The drift of the held
-   correction, 2.5 to 3.1 mV a minute at the comparator input at 85 C from the switch's junction (make
-   hold-leak on c1c63ea), is also open there.
+   start-up (1.27 to 1.87 us with the test pulse at the 2 us limit), supply current (4.99 mA),
+   arm_window at the five corners and every transistor row that is not in signoff/pending;
+   overload_recovery stayed open (159.6 ps at tt) and the jitter estimate fell to 51.7 ps. The model
+   rows missed: model_fast 102.8 ps at ss_cold and 107.8 ps at ss_hot, model_slow 105.9 ps at
+   ss_hot_bcs, against 100 ps, with the model about 60 ps late on every pulse. About half of it is the
+   comparator's first stage: filtering the transistors' own CF node by the model's fitted one-pole
+   first stage (gain 2.09, 1.15 ns at tt) puts the pp/pn crossing 27 to 32 ps after the transistors'
+   (model bench data of a signoff sim at tt of the nulled channel, on an earlier working copy of the
+   nulls, with 5.0 pF of hold and 1 Tohm shunts). The stage's ac run (CI run of 1a1e161, tt) shows why:
+   tan(lag) / omega is 1.15 ns below 50 MHz and falls to 0.56 ns at 560 MHz, where the gain is 0.59
+   against the one pole's 0.50, a phase lead that a pole near 1.25 ns with a zero near 0.1 ns roughly
+   follows (50 deg against 49 at 200 MHz, 58 against 63 at 560 MHz), which the model lacks; whether the
+   nulled comparator's 20/1 second pair, which loads the stage more than the 8/0.45 pair of main,
+   brings the lead is not checked. The rest lies in the decision stages and the latch and is not traced
+   (the notes of c1c63ea, Model against the nulled channel, give what was ruled out; its commit message
+   and that of 412c69c put the CI run at about 85 minutes, which was an underestimate). A row once met
+   may not be missed, so main keeps the channel without the nulls, and the offset and threshold rows
+   stay in signoff/pending, until the model follows the nulls and CI time is paid for. The drift of the
+   held correction, 2.5 to 3.1 mV a minute at the comparator input at 85 C from the switch's junction
+   (make hold-leak on c1c63ea), is also open there.
 
 Common-mode current into vref
    The first restorer drove 12 uA a side of common-mode current into the loads, because unequal finger

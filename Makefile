@@ -11,7 +11,7 @@ STIMULI := $(wildcard benches/stim/*.pwl)
 SIMDIR = build/signoff/cfd.sim.$(1)/spec/$(1)/tt
 
 .PHONY: all setup netlist layout extract layout-picture stimuli model sim channel plots test signoff check block clean crossings walk-mismatch settle \
-	pileup pileup-train perturb
+	pileup pileup-train perturb rate-bgo-corners
 
 all: check
 
@@ -107,6 +107,12 @@ block: build/netlist/$(CELL).spice
 CROSSINGS := ss_cold_high,ff_hot_low,tt_bcs_hot,tt_bcs_cold,tt_wcs_hot,tt_wcs_cold
 crossings: netlist layout extract
 	signoff sim benches/sweeps/crossings.toml restorer_loop overload threshold_fast --corner $(CROSSINGS) --out build/crossings
+
+# the 10 mc/s bgo trains at the signed corners besides tt and at the crossings, all ten at once (not
+# in CI: about 25 minutes of one core a corner, 40 minutes on 8 cores)
+rate-bgo-corners: netlist layout extract
+	signoff sim benches/sweeps/crossings.toml rate_bgo --corner ss_hot,ss_cold,ff_cold,ss_hot_bcs,$(CROSSINGS) \
+	  -j 10 --out build/rate_bgo_corners
 
 # walk at each of the 30 mismatch samples of the offset row, at tt (not in CI: about ten CPU-hours)
 walk-mismatch: netlist layout extract

@@ -385,6 +385,46 @@ def command_rate(args):
     return 0
 
 
+def largest_shift(delays):
+    """the delay change, signed, of the pulse that moved furthest from the first one"""
+    if 0 not in delays or len(delays) < 2:
+        return None
+    shifts = [delays[i] - delays[0] for i in sorted(delays) if i]
+    return shifts[int(np.argmax(np.abs(shifts)))]
+
+
+def command_train(args):
+    """one channel a stimulus, its output in column out_<mv> of rate_bgo.dat"""
+    trains = [(stimulus, read_stimulus(stimulus)) for stimulus in args.stimuli]
+    labels = []
+    for stimulus, (_, amplitudes, _) in trains:
+        if len(set(np.round(amplitudes * 1e6))) != 1:
+            raise MeasureError("%s is not a train of equal pulses" % stimulus)
+        labels.append("%d" % round(amplitudes[0] * 1e3))
+    if len(set(labels)) != len(labels):
+        raise MeasureError("two trains of the same amplitude")
+    table = read_table(os.path.join(args.dir, "rate_bgo.dat"), ["time"] + ["out_" + label for label in labels])
+    time = table["time"]
+    total = 0
+    figures = []
+    for label, (_, (onsets, amplitudes, stop)) in zip(labels, trains):
+        if time[-1] < stop - 1e-9:
+            raise MeasureError("the run ends at %g ns, before the %s mV train" % (time[-1] * 1e9, label))
+        errors, delays = count_errors(time, table["out_" + label], onsets, amplitudes, stop, args.vdd / 2.0,
+                                      args.threshold)
+        total += errors
+        figures.append(("errors_%smv" % label, errors, "%d"))
+        shift = largest_shift(delays)
+        if shift is not None:
+            figures.append(("shift_%smv_ps" % label, shift * 1e12, "%.4g"))
+        if 0 in delays and len(onsets) - 1 in delays:
+            figures.append(("shift_last_%smv_ps" % label, (delays[len(onsets) - 1] - delays[0]) * 1e12, "%.4g"))
+    emit("errors", total, "%d")
+    for name, value, fmt in figures:
+        emit(name, value, fmt)
+    return 0
+
+
 def command_loop(args):
     for path_name in ("cf", "arm"):
         runs = {}
@@ -604,11 +644,13 @@ def main(argv=None):
             p.add_argument("--delay-tolerance-ps", type=float, default=100.0)
         if name == "jitter":
             p.add_argument("--blocks", default="xgm,xdelay,xblrcf,xcmpcf,xbias,xblrarm,xcmparm,xarm")
+    p = sub.add_parser("train")
+    p.add_argument("stimuli", nargs="+")
     sub.add_parser("loop")
     sub.add_parser("offset")
     args = parser.parse_args(argv)
     handler = {"walk": command_walk, "threshold": command_threshold, "rate": command_rate, "loop": command_loop, "startup": command_startup,
-               "offset": command_offset, "jitter": command_jitter, "mode": command_mode,
+               "offset": command_offset, "train": command_train, "jitter": command_jitter, "mode": command_mode,
                "overload": command_overload, "noise": command_noise, "settle": command_settle}[args.command]
     try:
         return handler(args)

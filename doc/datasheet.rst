@@ -40,6 +40,13 @@ that stage's offset with its own. The arming restorer holds its node at minus th
 comparators detect a zero crossing. The latch gives an edge on the rising CF zero crossing only if the
 arming comparator tripped first, and holds it for the later of disarm and its hold time.
 
+In the slow range a pole-zero network in front of the transconductor's pair puts a zero on the 300 ns
+BGO decay and a pole near 41 ns in its place, so that the pile-up of a 10 Mc/s BGO train at the gates
+stays within the range of the transconductor and the restorers. Per side, 32.5 kohm in parallel with
+9.2 pF joins each pin to its gate, and in the slow range a 5 kohm resistor joins the inp gate to inn
+through a CMOS switch, which gives a dc gain of 0.137. In the fast range the switch is open, and the
+capacitive divider between 9.2 pF and the gate takes 2 % of the gain.
+
 Pins
 ----
 
@@ -55,8 +62,9 @@ Pins
      - 3.0 to 3.6 V
    * - inp, inn
      - input
-     - MOS gates at a common mode of 1.65 V. The pulse is positive on inp, driven through 50 ohm,
-       100 to 370 mV peak
+     - the input network of cfd_gm at a common mode of 1.65 V, no dc current in the fast range and up
+       to 37 uA between the pins in the slow range. The pulse is positive on inp, driven through
+       50 ohm, 100 to 370 mV peak
    * - ibias
      - input
      - reference current of 20 uA into the pin (pin near 0.88 V at tt), from which every bias is
@@ -379,9 +387,10 @@ Setting the threshold and the range
 -----------------------------------
 
 The arming threshold is ithr times 1 mV per uA, referred to the input pulse peak, in either range:
-30 uA sets 30 mV. cfd_bias turns ithr into thp - thn across an rppd pair that dsel switches (five units
-in the fast range, three in the slow), because the restored arming peak is 0.66 times the input for LSO
-and 0.40 times for BGO. The threshold rests on one absolute rppd value, so it moves with the resistor
+30 uA sets 30 mV. cfd_bias turns ithr into thp - thn across an rppd pair, with a current of 4.6 fifths
+of ithr in the fast range and 2.45 fifths in the slow range, because the restored arming peak is smaller
+for BGO, whose pulse the slow-range input network and the restorer's highpass both shorten. The units
+are centred on a 1 mV scan of each range at the five corners. The threshold rests on one absolute rppd value, so it moves with the resistor
 corner. dsel is a static pin: after a change the restorers settle within 500 ns, and pulses from then on
 are timed as in steady state (mode_change row).
 
@@ -412,9 +421,11 @@ as voltages of 1 V per mA.
      - Equations
      - Parameters and where they come from
    * - gibra_gm (gm.va)
-     - each copy i = I_lim tanh(g G_m v / I_lim) through two real poles
+     - each copy i = I_lim tanh(g G_m v / I_lim) through two real poles; in the slow range v is the
+       input less (1 - r) times the input through a pole tau_pz
      - G_m, the copy ratios and poles from the copies' currents into the chain for a 100 mV pulse, I_lim
-       from a dc sweep of cfd_gm into the channel's rest levels
+       from a dc sweep of cfd_gm into the channel's rest levels, r and tau_pz from the ratio of the
+       undelayed copy in the slow range to that in the fast range, ac from 1 kHz to 10 MHz
    * - gibra_delay (delay.va)
      - five stages a side, tau0 di/dt = (i_in - i) sqrt(1 + i / I_b); cf = a P5(d) - u, with an output
        pole in the slow range

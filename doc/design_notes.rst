@@ -396,6 +396,27 @@ Late outputs on the tail of a large pulse (open)
    pulse timed nanoseconds late is worse than a lost one, so a slow-range guard that disarms while
    the CF baseline is far from rest is the second step.
 
+BGO trains at 10 Mc/s
+   A periodic 10 Mc/s train of BGO pulses in the slow range lost 16 of 20 outputs at 185 mV and 18 of
+   20 at 370 mV, and the 100 mV train was timed up to 5.46 ns late (rate_bgo at tt, signoff sim on the
+   circuit before the change). The input is dc coupled, so the 300 ns tails pile up to about 2.9 times
+   the peak before each pulse. The CF filter passes dc as 2 D(0) - 1 = 1 times the undelayed copy, so
+   the CF restorer had to carry the whole pile-up and its integrator ran to its rail, and at 370 mV
+   the transconductor left its linear range as well. cfd_gm now has a pole-zero network in front of
+   its pair: 32.5 kohm and 9.2 pF from each pin to its gate put a zero on the 300 ns decay, and in the
+   slow range a 5 kohm rppd from the inp gate to inn, through a CMOS switch on dsel, gives a dc gain
+   of 0.137 and a pole of about 41 ns. The pile-up at the gates falls to about 0.45 times the peak on
+   average, and the restorers carry at 370 mV what they carried at about 50 mV before. The first
+   drawing returned each gate through 5 kohm to a shared midpoint with an NMOS switch between the
+   halves; review showed that the midpoint rises with half the piled-up input on inp, to about 2.3 V,
+   where the switch loses its drive at 3.0 V and the gate common mode rises by 0.6 V. The resistor now
+   returns to inn, which sits at the source's common mode. The network lowers the restored BGO arming
+   peak by about 15 %, and by about 5 % more with the kit's best-case passives, whose smaller R C
+   shortens the pole. The threshold units were first scaled by 0.9, which left the 34.5 mV pulse
+   unarmed at ff_cold and ss_hot_bcs (arming at 36 and 37 mV on a 1 mV scan), and were then centred
+   on the scan of each range at the five corners: 2.45 units in the slow range and 4.6 in the fast
+   range, where the network's capacitive divider costs 2 % of the gain.
+
 Model
 -----
 

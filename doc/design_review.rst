@@ -7,7 +7,8 @@ before the schematics were started. A second reading of the plan added the cases
 of the first transistor cut, with runs at a fifth corner and over mismatch samples, added R15 to R21.
 A review of the model's plan against the circuit, before the model was written, added R22 to R30.
 A review of the corners, mismatch and drawn-filter landing, with runs of the offset and jitter benches
-and a gate-by-gate offset sensitivity with the CF loop closed, added R31 to R35.
+and a gate-by-gate offset sensitivity with the CF loop closed, added R31 to R35. A review of the
+slow-range input network added R36.
 The column "covered by" names the bench or test that now holds the finding, and says so where nothing
 does yet.
 
@@ -301,3 +302,8 @@ does yet.
        (10 ps, numerical), stated in the characterisation.
      - model_fast, model_slow and the fit tolerances of model/characterise.py; tests in
        tests/test_model_fit.py; the sensitivity record doc/model_perturbation.rst (make perturb).
+   * - R36
+     - A floating midpoint rises with half the piled-up inp, so its switch loses drive at 3.0 V.
+     - high
+     - The shunt resistor returns to inn through a CMOS switch.
+     - rate_bgo at tt; make rate-bgo-corners.

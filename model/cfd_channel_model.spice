@@ -3,7 +3,7 @@
 
 .model gibra_gm_m gibra_gm gm={gm_gm} gain_d={gm_gain_d} gain_a={gm_gain_a} ilim_d={gm_ilim_d}
 + ilim_u={gm_ilim_u} ilim_a={gm_ilim_a} tau={gm_tau} tau2={gm_tau2}
-+ tau_a={gm_tau_a} tau2_a={gm_tau2_a}
++ tau_a={gm_tau_a} tau2_a={gm_tau2_a} pz_ratio={gm_pz_ratio} pz_tau={gm_pz_tau} vsel={dly_vsel}
 .model gibra_delay_m gibra_delay tau_fast={dly_tau_fast} tau_slow={dly_tau_slow}
 + ibias_fast={dly_ibias_fast} ibias_slow={dly_ibias_slow}
 + gain={dly_gain} vsel={dly_vsel} tau_out={dly_tau_out} tau_out_slow={dly_tau_out_slow}
@@ -24,7 +24,7 @@
 ribias ibias vss {pin_ibias_r}
 rithr ithr vss {pin_ithr_r}
 
-ngm inp inn d u a gibra_gm_m
+ngm inp inn dsel d u a gibra_gm_m
 ndelay d u dsel cf gibra_delay_m
 nblrcf cf x s dsel gibra_blr_cf
 ncmpcf s x zc gibra_cmp_cf

@@ -355,6 +355,33 @@ def pole_pulse_fit(time, source, output):
     return float(fit.x[0]), tau_a, tau_b
 
 
+def pole_zero_fit(freq, ratio):
+    """dc ratio r and pole tau of r (1 + s tau / r) / (1 + s tau), from a complex ratio against frequency"""
+    from scipy.optimize import least_squares
+    freq, ratio = np.asarray(freq, dtype=float), np.asarray(ratio, dtype=complex)
+    if len(freq) < 5 or not np.all(np.isfinite(ratio)) or np.any(ratio == 0):
+        raise ModelError("pole-zero fit: no usable ratio")
+    s = 2j * np.pi * freq
+
+    def response(theta):
+        r, tau = math.exp(theta[0]), math.exp(theta[1])
+        return r * (1 + s * tau / r) / (1 + s * tau)
+
+    def residual(theta):
+        error = (response(theta) - ratio) / np.abs(ratio)
+        return np.concatenate([error.real, error.imag])
+
+    low = float(abs(ratio[int(np.argmin(freq))]))
+    # the pole sits where the ratio has come halfway, in the log, from its dc value to one
+    middle = math.sqrt(low)
+    corner = float(freq[int(np.argmin(np.abs(np.abs(ratio) - middle)))])
+    fit = least_squares(residual, [math.log(low), math.log(1 / (2 * np.pi * corner) * math.sqrt(low))])
+    worst = float(np.max(np.abs(fit.fun)))
+    if worst > AC_FIT_SHARE:
+        raise ModelError(f"pole-zero fit: off by up to {worst:.0%}")
+    return math.exp(fit.x[0]), math.exp(fit.x[1]), worst
+
+
 def node_model(params, a1, tau1):
     """closed-loop transfer from the summing-node current (A) to its voltage: R || C, with the restorer
     integrating the first-stage output (a1, tau1) through two equal sampling poles"""
@@ -625,7 +652,7 @@ carm arm 0 50f
 """
 
 GM = BIAS + """vdsel dsel 0 0
-x1 vdd 0 inp inn ib_gm dp dn up un ap an cfd_gm
+x1 vdd 0 inp inn ib_gm dsel dp dn up un ap an cfd_gm
 vip inp 0 dc 1.65
 vin inn 0 dc 1.65
 vdp dp 0 {dp}
@@ -644,6 +671,16 @@ let idl = i(vdp) - i(vdn)
 let iun = i(vup) - i(vun)
 let iar = i(vap) - i(van)
 wrdata gm.dat vd idl iun iar
+* slow-range input network: the undelayed copy in each range, at the rest point
+alter vip dc=1.65
+alter vip ac=1
+ac dec 10 1k 100meg
+let fast = i(vup) - i(vun)
+alter vdsel dc={vdd}
+ac dec 10 1k 100meg
+let slow = i(vup) - i(vun)
+let ratio = slow / ac1.fast
+wrdata gm_ac.dat real(ratio) imag(ratio)
 .endc
 .end
 """
@@ -651,7 +688,7 @@ wrdata gm.dat vd idl iun iar
 DELAY = BIAS + """.param vpeak=0.1 range=0 tdecay=40n tpole=2.5n peakgain=0.76678
 vdsel dsel 0 {{range*{vdd}}}
 * the transconductor drives the chain through ammeters; the cf outputs are held at their rest level
-xgm vdd 0 inp inn ib_gm gdp gdn gup gun gap gan cfd_gm
+xgm vdd 0 inp inn ib_gm dsel gdp gdn gup gun gap gan cfd_gm
 vmdp gdp dp 0
 vmdn gdn dn 0
 vmup gup up 0
@@ -898,6 +935,12 @@ def characterise(header, netlist, folder, vdd):
     if not (gd * gu > 0 and ga * gu > 0):
         raise ModelError(f"transconductor copies of unlike sign: {gd:g} {gu:g} {ga:g}")
     p["gm_ilim_d"], p["gm_ilim_u"], p["gm_ilim_a"] = ld, lu, la
+
+    # slow-range input network: the slow copy against the fast one, up to 10 MHz, above which the
+    # ratio only carries the two ranges' unlike gate loading
+    ac = read_columns(folder / "gm_ac.dat", 3)
+    band = ac[:, 0] <= 10e6
+    p["gm_pz_ratio"], p["gm_pz_tau"], p["gm_pz_fit"] = pole_zero_fit(ac[band, 0], ac[band, 1] + 1j * ac[band, 2])
 
     # transconductor into the chain, the chain's outputs held at the cf rest level: 100 and 370 mV, each range
     data = read_columns(folder / "delay_0_100.dat", 6)

@@ -1,11 +1,12 @@
 // cfd_gm: differential transconductor with three copies, each clipped and lowpassed
 // copy currents are carried as node voltages, 1 V per mA
+// slow range: the input network's pole-zero, vin - (1 - pz_ratio) * vin / (1 + s pz_tau)
 `include "disciplines.vams"
 
-module gibra_gm(inp, inn, d, u, a);
-  inout inp, inn, d, u, a;
-  electrical inp, inn, d, u, a;
-  electrical v1, va1;
+module gibra_gm(inp, inn, dsel, d, u, a);
+  inout inp, inn, dsel, d, u, a;
+  electrical inp, inn, dsel, d, u, a;
+  electrical v1, va1, lp;
 
   parameter real gm = 0.5m;        // undelayed copy at zero input, A/V
   parameter real gain_d = 2.0;     // delay copy against the undelayed copy
@@ -18,14 +19,22 @@ module gibra_gm(inp, inn, d, u, a);
   parameter real tau_a = 1n;       // mirror poles of the arming copy
   parameter real tau2_a = 0.1n;
   parameter real offset = 0;       // input-referred, V
+  parameter real pz_ratio = 1.0;   // slow-range input network, dc against high frequency
+  parameter real pz_tau = 40n;     // its pole
+  parameter real vsel = 1.65;      // dsel switching level
 
-  real vin, id, iu, ia;
+  real sel, vgate, vin, id, iu, ia;
 
   analog begin
+    sel = 0.5 * (1 + tanh(20 * (V(dsel) - vsel)));
+    I(lp) <+ V(lp) - V(inp, inn);
+    I(lp) <+ ddt(pz_tau * V(lp));
+    vgate = V(inp, inn) - sel * (1 - pz_ratio) * V(lp);
+
     // input through the second, faster pole of each mirror
-    I(v1) <+ V(v1) - (V(inp, inn) - offset);
+    I(v1) <+ V(v1) - (vgate - offset);
     I(v1) <+ ddt(tau2 * V(v1));
-    I(va1) <+ V(va1) - (V(inp, inn) - offset);
+    I(va1) <+ V(va1) - (vgate - offset);
     I(va1) <+ ddt(tau2_a * V(va1));
     vin = V(v1);
     id = ilim_d * tanh(gain_d * gm * vin / ilim_d);

@@ -8,7 +8,7 @@
 xbias vdd vss ibias ithr dsel ib_gm ib_dly ib_rcf ib_rarm ib_czc ib_carm vref thp thn ig_czc ig_carm cfd_bias
 
 * transconductor copies
-xgm vdd vss inp inn ib_gm dp dn up un armp armn cfd_gm
+xgm vdd vss inp inn ib_gm dsel dp dn up un armp armn cfd_gm
 
 * delay and subtraction
 xdelay vdd vss dsel ib_dly dp dn up un cfp cfn cfd_delay

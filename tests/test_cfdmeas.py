@@ -524,3 +524,54 @@ def test_settle_command_takes_the_largest_pulse(tmp_path, capsys):
     armd[5] = np.nan
     write_table(tmp_path / "walk.dat", ["time", "cf", "armd"], [t, cf, armd])
     assert cfdmeas.main(["--dir", str(tmp_path), "settle", str(stim)]) == 1
+
+
+def train_files(tmp_path, trains, delays_by_label, stop_ns=2300.0, run_end=2.3e-6):
+    stimuli = []
+    onsets = 300e-9 + 100e-9 * np.arange(20)
+    for label in trains:
+        stim = tmp_path / ("train_%s.pwl" % label)
+        stim.write_text("* onsets_ns %s\n* amplitudes_mv %s\n* stop_ns %g\n"
+                        % (" ".join("%g" % (x * 1e9) for x in onsets), " ".join([label] * 20), stop_ns))
+        stimuli.append(str(stim))
+    t = np.arange(0.0, run_end, 50e-12)
+    columns = [t]
+    for label in trains:
+        rises = [onset + delay for onset, delay in zip(onsets, delays_by_label[label]) if delay is not None]
+        columns.append(square_pulses(t, rises, [8e-9] * len(rises)))
+    write_table(tmp_path / "rate_bgo.dat", ["time"] + ["out_" + label for label in trains], columns)
+    return stimuli
+
+
+def test_train_counts_and_shifts(tmp_path, capsys):
+    steady = [15e-9] * 20
+    late = [15e-9 + 0.1e-9 * k for k in range(20)]
+    early = [15e-9 - 0.05e-9 * min(k, 4) for k in range(20)]
+    # the 370 mV train loses its last five outputs
+    lost = [15e-9] * 15 + [None] * 5
+    stimuli = train_files(tmp_path, ["100", "185", "370"], {"100": late, "185": early, "370": lost})
+    assert cfdmeas.main(["--dir", str(tmp_path), "train"] + stimuli) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert int(figures["errors"]) == 5
+    assert int(figures["errors_100mv"]) == 0 and int(figures["errors_370mv"]) == 5
+    assert float(figures["shift_100mv_ps"]) == pytest.approx(1900.0, abs=2.0)
+    assert float(figures["shift_last_100mv_ps"]) == pytest.approx(1900.0, abs=2.0)
+    assert float(figures["shift_185mv_ps"]) == pytest.approx(-200.0, abs=2.0)
+    assert "shift_last_370mv_ps" not in figures
+
+
+def test_largest_shift_keeps_its_sign_in_either_order():
+    assert cfdmeas.largest_shift({0: 10e-9, 1: 10.3e-9, 2: 9.6e-9}) == pytest.approx(-0.4e-9)
+    assert cfdmeas.largest_shift({0: 10e-9, 1: 9.6e-9, 2: 10.3e-9}) == pytest.approx(-0.4e-9)
+    assert cfdmeas.largest_shift({0: 10e-9, 1: 10.5e-9, 2: 9.7e-9}) == pytest.approx(0.5e-9)
+    assert cfdmeas.largest_shift({1: 10e-9, 2: 10.5e-9}) is None
+
+
+def test_train_fails_on_missing_short_or_garbled_input(tmp_path):
+    delays = {"100": [15e-9] * 20}
+    stimuli = train_files(tmp_path, ["100"], delays, run_end=1.5e-6)
+    assert cfdmeas.main(["--dir", str(tmp_path), "train"] + stimuli) == 1
+    stimuli = train_files(tmp_path, ["100"], delays)
+    assert cfdmeas.main(["--dir", str(tmp_path), "train"] + stimuli + [str(tmp_path / "none.pwl")]) == 1
+    (tmp_path / "rate_bgo.dat").write_text("time out_100\n0 0\nx y\n")
+    assert cfdmeas.main(["--dir", str(tmp_path), "train"] + stimuli) == 1

@@ -425,3 +425,25 @@ def test_perturb_needs_model_runs(tmp_path):
     import perturb
     assert perturb.main([str(tmp_path), str(tmp_path / "record.rst"), "--source", "none"]) == 1
     assert not (tmp_path / "record.rst").exists()
+
+
+def test_pole_zero_fit_known_answer_and_factor_two():
+    freq = np.logspace(3, 7, 41)
+    s = 2j * np.pi * freq
+    ratio = 0.137 * (1 + s * 41e-9 / 0.137) / (1 + s * 41e-9)
+    r, tau, worst = ch.pole_zero_fit(freq, ratio)
+    assert r == pytest.approx(0.137, rel=1e-3) and tau == pytest.approx(41e-9, rel=1e-3) and worst < 1e-3
+    doubled = 0.137 * (1 + s * 82e-9 / 0.137) / (1 + s * 82e-9)
+    assert ch.pole_zero_fit(freq, doubled)[1] == pytest.approx(82e-9, rel=1e-3)
+
+
+def test_pole_zero_fit_fails_on_garbled_or_unlike_data():
+    freq = np.logspace(3, 7, 41)
+    with pytest.raises(ModelError):
+        ch.pole_zero_fit(freq, np.full(41, np.nan, dtype=complex))
+    with pytest.raises(ModelError):
+        ch.pole_zero_fit(freq[:3], np.ones(3, dtype=complex))
+    # two poles are not one pole-zero
+    s = 2j * np.pi * freq
+    with pytest.raises(ModelError):
+        ch.pole_zero_fit(freq, 1 / (1 + s * 1e-6) ** 2 + 0.01)

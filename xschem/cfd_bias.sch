@@ -30,20 +30,20 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 340 100 0 0 {name=MT2 l=2u w=4u ng=1 m=5 model=sg
 C {sg13g2_pr/sg13_hv_nmos.sym} 340 740 0 0 {name=MT1 l=2u w=2u ng=1 m=5 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 680 390 0 0 {name=MI1 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 680 510 0 0 {name=MI2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1020 100 0 0 {name=MTP4 l=2u w=3.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1020 100 0 0 {name=MTP4 l=2u w=4.31u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1020 290 2 1 {name=SWP4 l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1020 610 0 0 {name=SWN4 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1020 740 0 0 {name=MTN4 l=2u w=1.8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1360 100 0 0 {name=MTP5 l=2u w=3.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1020 740 0 0 {name=MTN4 l=2u w=2.155u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1360 100 0 0 {name=MTP5 l=2u w=4.31u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1360 290 2 1 {name=SWP5 l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1360 610 0 0 {name=SWN5 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1360 740 0 0 {name=MTN5 l=2u w=1.8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1700 100 0 0 {name=MTP1 l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1700 740 0 0 {name=MTN1 l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2040 100 0 0 {name=MTP2 l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2040 740 0 0 {name=MTN2 l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2380 100 0 0 {name=MTP3 l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2380 740 0 0 {name=MTN3 l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1360 740 0 0 {name=MTN5 l=2u w=2.155u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1700 100 0 0 {name=MTP1 l=2u w=3.26u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1700 740 0 0 {name=MTN1 l=2u w=1.63u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2040 100 0 0 {name=MTP2 l=2u w=3.26u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2040 740 0 0 {name=MTN2 l=2u w=1.63u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2380 100 0 0 {name=MTP3 l=2u w=3.26u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2380 740 0 0 {name=MTN3 l=2u w=1.63u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 2700 410 0 0 {name=RTP w=2u l=3.94u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} 2700 500 0 0 {name=RTN w=2u l=3.94u model=rppd body=vss spiceprefix=X b=0 m=1}
 N -150 -300 20 -300 {}
@@ -345,31 +345,33 @@ T {five units: ithr into the pmos
 side} 460 712 0 0 0.2 0.2 {}
 T {dsel inverter} 800 362 0 0 0.2 0.2 {}
 T {dsel inverter} 800 482 0 0 0.2 0.2 {}
-T {3.6/2: fast-range unit at 0.9 of
-a unit, as MTN4} 1140 72 0 0 0.2 0.2 {}
+T {4.31/2: fast-range unit at 1.08
+of a unit, as MTN4} 1140 72 0 0 0.2 0.2 {}
 T {4/0.45: as SWN4} 1140 262 0 0 0.2 0.2 {}
 T {2/0.45: series with a current
 source, r_on is harmless} 1140 582 0 0 0.2 0.2 {}
-T {1.8/2: fast-range unit at 0.9 of
-a unit, so the fast threshold
-sits 4 % below five units and
-its window is centred over the
-corners} 1140 712 0 0 0.2 0.2 {}
-T {3.6/2: fast-range unit at 0.9 of
-a unit, as MTN4} 1480 72 0 0 0.2 0.2 {}
+T {2.155/2: fast-range unit at 1.08
+of a unit, so the fast threshold
+takes 4.6 units, centred over
+the corners on a 1 mV scan} 1140 712 0 0 0.2 0.2 {}
+T {4.31/2: fast-range unit at 1.08
+of a unit, as MTN4} 1480 72 0 0 0.2 0.2 {}
 T {4/0.45: as SWN4} 1480 262 0 0 0.2 0.2 {}
 T {2/0.45: as SWN4} 1480 582 0 0 0.2 0.2 {}
-T {1.8/2: fast-range unit at 0.9 of
-a unit, so the fast threshold
-sits 4 % below five units and
-its window is centred over the
-corners} 1480 712 0 0 0.2 0.2 {}
-T {4/2 unit: one fifth of ithr} 1820 72 0 0 0.2 0.2 {}
-T {2/2 unit: one fifth of ithr} 1820 712 0 0 0.2 0.2 {}
-T {4/2 unit: one fifth of ithr} 2160 72 0 0 0.2 0.2 {}
-T {2/2 unit: one fifth of ithr} 2160 712 0 0 0.2 0.2 {}
-T {4/2 unit: one fifth of ithr} 2500 72 0 0 0.2 0.2 {}
-T {2/2 unit: one fifth of ithr} 2500 712 0 0 0.2 0.2 {}
+T {2.155/2: fast-range unit at 1.08
+of a unit, so the fast threshold
+takes 4.6 units, centred over
+the corners on a 1 mV scan} 1480 712 0 0 0.2 0.2 {}
+T {3.26/2: 0.815 of a fifth of ithr} 1820 72 0 0 0.2 0.2 {}
+T {1.63/2: 0.815 of a fifth of ithr,
+so the slow threshold takes 2.45
+units, centred over the corners
+on a 1 mV scan of the slow-range
+input network's arming peak} 1820 712 0 0 0.2 0.2 {}
+T {3.26/2: 0.815 of a fifth of ithr} 2160 72 0 0 0.2 0.2 {}
+T {1.8/2: as MTN1} 2160 712 0 0 0.2 0.2 {}
+T {3.26/2: 0.815 of a fifth of ithr} 2500 72 0 0 0.2 0.2 {}
+T {1.8/2: as MTN1} 2500 712 0 0 0.2 0.2 {}
 T {546 ohm: node threshold 0.565 x
 1 mV/uA times first-stage gain
 1.97, halved} 2825 382 0 0 0.2 0.2 {}

@@ -57,8 +57,8 @@ N 980 -460 980 -420 {}
 N 980 -420 1020 -420 {}
 N 1020 -460 1070 -460 {}
 N 1020 -260 1070 -260 {}
-N 40 -260 180 -260 {}
-N 840 -260 980 -260 {}
+N 140 -260 180 -260 {}
+N 940 -260 980 -260 {}
 N 220 -230 220 -220 {}
 N 220 -220 220 -140 {}
 N 1020 -230 1020 -160 {}
@@ -197,7 +197,7 @@ T {80/0.45: gm near 2 mS, small
 beside the degeneration} 290 -288 0 0 0.2 0.2 {}
 T {as RDA} 1120 -605 0 0 0.2 0.2 {}
 T {as MDA} 1090 -488 0 0 0.2 0.2 {}
-T {40/0.45: as M1} 1090 -288 0 0 0.2 0.2 {}
+T {80/0.45: as M1} 1090 -288 0 0 0.2 0.2 {}
 T {about 2.45 kohm: sets gm = 0.5
 mS with 2/gm of the pair} 720 -215 0 0 0.2 0.2 {}
 T {wire} 580 -120 0 0 0.2 0.2 {}
@@ -223,3 +223,77 @@ T {as MRU1} 2850 -138 0 0 0.2 0.2 {}
 T {as RCA1} 3220 -605 0 0 0.2 0.2 {}
 T {as MCA1} 3190 -488 0 0 0.2 0.2 {}
 T {as MRA1} 3190 -138 0 0 0.2 0.2 {}
+C {lab_pin.sym} 140 -260 0 1 {name=lg1 lab=gp}
+C {lab_pin.sym} 940 -260 0 1 {name=lg2 lab=gn}
+C {sg13g2_pr/rppd.sym} -600 300 0 0 {name=RZP w=1u l=126.2u model=rppd body=vss spiceprefix=X b=0 m=1}
+N -600 270 -600 250 {}
+C {lab_pin.sym} -600 250 0 0 {name=lg3 lab=inp}
+N -600 330 -600 350 {}
+C {lab_pin.sym} -600 350 0 0 {name=lg4 lab=gp}
+C {sg13g2_pr/cap_cmim.sym} -420 300 0 0 {name=CZP model=cap_cmim w=78.5u l=78.5u m=1 spiceprefix=X}
+N -420 270 -420 250 {}
+C {lab_pin.sym} -420 250 0 0 {name=lg5 lab=inp}
+N -420 330 -420 350 {}
+C {lab_pin.sym} -420 350 0 0 {name=lg6 lab=gp}
+C {sg13g2_pr/rppd.sym} -240 300 0 0 {name=RPP w=1u l=19.2u model=rppd body=vss spiceprefix=X b=0 m=1}
+N -240 270 -240 250 {}
+C {lab_pin.sym} -240 250 0 0 {name=lg7 lab=gp}
+N -240 330 -240 350 {}
+C {lab_pin.sym} -240 350 0 0 {name=lg8 lab=ma}
+C {sg13g2_pr/cap_cmim.sym} 420 300 0 0 {name=CZN model=cap_cmim w=78.5u l=78.5u m=1 spiceprefix=X}
+N 420 270 420 250 {}
+C {lab_pin.sym} 420 250 0 0 {name=lg15 lab=inn}
+N 420 330 420 350 {}
+C {lab_pin.sym} 420 350 0 0 {name=lg16 lab=gn}
+C {sg13g2_pr/rppd.sym} 600 300 0 0 {name=RZN w=1u l=126.2u model=rppd body=vss spiceprefix=X b=0 m=1}
+N 600 270 600 250 {}
+C {lab_pin.sym} 600 250 0 0 {name=lg17 lab=inn}
+N 600 330 600 350 {}
+C {lab_pin.sym} 600 350 0 0 {name=lg18 lab=gn}
+C {ipin.sym} -420 120 0 0 {name=p12 lab=dsel}
+T {32.5 kohm: zero with CZP
+at the 300 ns BGO decay} -720 380 0 0 0.2 0.2 {}
+T {9.2 pF: gate capacitance costs
+1.8 % of the fast-range gain} -470 380 0 0 0.2 0.2 {}
+T {5 kohm to inn: dc gain 0.13 and
+a 40 ns pole in the slow range} -290 380 0 0 0.2 0.2 {}
+T {as CZP} 380 380 0 0 0.2 0.2 {}
+T {as RZP} 560 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 300 0 0 {name=MSWN l=0.45u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 20 270 20 250 {}
+C {lab_pin.sym} 20 250 0 0 {name=lg101 lab=ma}
+N 20 330 20 350 {}
+C {lab_pin.sym} 20 350 0 0 {name=lg102 lab=inn}
+N -20 300 -40 300 {}
+C {lab_pin.sym} -40 300 0 0 {name=lg103 lab=dsel}
+N 20 300 40 300 {}
+C {lab_pin.sym} 40 300 0 1 {name=lg104 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 160 300 0 0 {name=MSWP l=0.45u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 180 270 180 250 {}
+C {lab_pin.sym} 180 250 0 0 {name=lg105 lab=ma}
+N 180 330 180 350 {}
+C {lab_pin.sym} 180 350 0 0 {name=lg106 lab=inn}
+N 140 300 120 300 {}
+C {lab_pin.sym} 120 300 0 0 {name=lg107 lab=dselb}
+N 180 300 200 300 {}
+C {lab_pin.sym} 200 300 0 1 {name=lg108 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 520 0 0 {name=MIP l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 20 490 20 470 {}
+C {lab_pin.sym} 20 470 0 0 {name=lg109 lab=vdd}
+N 20 550 20 570 {}
+C {lab_pin.sym} 20 570 0 0 {name=lg110 lab=dselb}
+N -20 520 -40 520 {}
+C {lab_pin.sym} -40 520 0 0 {name=lg111 lab=dsel}
+N 20 520 40 520 {}
+C {lab_pin.sym} 40 520 0 1 {name=lg112 lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 160 520 0 0 {name=MIN l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 180 490 180 470 {}
+C {lab_pin.sym} 180 470 0 0 {name=lg113 lab=dselb}
+N 180 550 180 570 {}
+C {lab_pin.sym} 180 570 0 0 {name=lg114 lab=vss}
+N 140 520 120 520 {}
+C {lab_pin.sym} 120 520 0 0 {name=lg115 lab=dsel}
+N 180 520 200 520 {}
+C {lab_pin.sym} 200 520 0 1 {name=lg116 lab=vss}
+T {20/0.45 pair: below 0.4 kohm\nat the inn level, ss, 3.0 V} -120 380 0 0 0.2 0.2 {}
+T {dsel inverter} -60 600 0 0 0.2 0.2 {}

@@ -23,6 +23,9 @@ T {inn} -75 -106 0 0 0.2 0.2 {}
 B 5 -102.5 -82.5 -97.5 -77.5 {name=ib dir=in}
 L 4 -100 -80 -80 -80 {}
 T {ib} -75 -86 0 0 0.2 0.2 {}
+B 5 -102.5 -62.5 -97.5 -57.5 {name=dsel dir=in}
+L 4 -100 -60 -80 -60 {}
+T {dsel} -75 -66 0 0 0.2 0.2 {}
 B 5 97.5 -122.5 102.5 -117.5 {name=dp dir=out}
 L 4 80 -120 100 -120 {}
 T {dp} 75 -126 0 1 0.2 0.2 {}

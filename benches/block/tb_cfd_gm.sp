@@ -5,11 +5,12 @@ cfd_gm block testbench at tt
 .temp 27
 .include cfd_gm.spice
 
-x1 vdd 0 inp inn ib dp dn up un ap an cfd_gm
+x1 vdd 0 inp inn ib dsel dp dn up un ap an cfd_gm
 vdd vdd 0 3.3
 iib vdd ib 10u
 vip inp 0 dc 1.65
 vin inn 0 dc 1.65
+vdsel dsel 0 0
 
 * outputs held at the levels of the nodes they feed
 vdp dp 0 0.45
@@ -43,5 +44,20 @@ meas dc undelayed_at_370 find undelayed_copy at=2.02
 let compression_pct = 100 * (1 - undelayed_at_370 / (0.37 * gm_undelayed_s))
 let ratio_delay = gm_delay_s / gm_undelayed_s
 print compression_pct ratio_delay
+
+* input pole-zero: undelayed copy against frequency in each range
+alter vip ac=1
+ac dec 20 1k 1g
+let fast = mag(i(vup) - i(vun))
+alter vdsel dc=3.3
+ac dec 20 1k 1g
+let slow = mag(i(vup) - i(vun))
+let ratio = slow / ac1.fast
+meas ac slow_dc_ratio find ratio at=1k
+meas ac slow_ratio_1meg find ratio at=1meg
+meas ac fast_droop find ac1.fast at=1k
+meas ac fast_at_10meg find ac1.fast at=10meg
+let fast_hf_ratio = fast_at_10meg / fast_droop
+print slow_dc_ratio slow_ratio_1meg fast_hf_ratio
 .endc
 .end

@@ -7,7 +7,9 @@ signal is the input delayed with gain two minus the undelayed input, with the de
 current-mode lowpass of grounded-gate stages instead of a delay line ("A 10-Mc/s, 0.5-um CMOS
 constant-fraction discriminator having built-in pulse tail cancellation", IEEE Trans. Nucl. Sci., 2002,
 sections III and IV). Continuous-time baseline restorers on the CF and arming paths cancel offset and
-pulse tails, and an arming latch with slow-rise-time reject gives the output.
+pulse tails, and an arming latch with slow-rise-time reject gives the output. In the slow range a
+pole-zero network at the transconductor's input shortens the 300 ns BGO decay to about 40 ns, so that
+a 10 Mc/s BGO train does not pile up beyond the range of the transconductor and the restorers.
 
 ```
                dp/dn (x2)   +-------------+  cfp/cfn
@@ -147,7 +149,9 @@ perturb`, also after `make check`, moves the data of each group of the model's b
 share, fits the model again and writes how far each model row moves (doc/model_perturbation.rst). Longer
 runs are make targets outside CI: `make crossings` runs the restorer loop, overload and threshold
 benches at six supply, temperature and passive combinations that the signed corners leave out
-(results in the design notes, section Corners and mismatch), `make walk-mismatch` runs both
+(results in the design notes, section Corners and mismatch), `make rate-bgo-corners` runs the
+10 Mc/s BGO trains of the rate_bgo bench at the four other signed corners and the six crossings (about
+40 minutes on 8 cores; results in the datasheet, section BGO trains at 10 Mc/s), `make walk-mismatch` runs both
 walk benches at the 30 mismatch samples of the offset row (about ten CPU-hours) and writes
 doc/walk_mismatch.rst, and `make pileup` (pulse pairs in both ranges, about 25 minutes on two cores)
 and `make pileup-train` (a 10 Mc/s Poisson train, about one CPU-hour) fill in doc/pileup.rst and

@@ -108,11 +108,11 @@ CROSSINGS := ss_cold_high,ff_hot_low,tt_bcs_hot,tt_bcs_cold,tt_wcs_hot,tt_wcs_co
 crossings: netlist layout extract
 	signoff sim benches/sweeps/crossings.toml restorer_loop overload threshold_fast --corner $(CROSSINGS) --out build/crossings
 
-# the 10 mc/s bgo trains at the signed corners besides tt and at the crossings, all ten at once (not
-# in CI: about 25 minutes of one core a corner, 40 minutes on 8 cores)
+# the 10 mc/s bgo trains at the signed corners besides tt and at the crossings (not in CI: about
+# 25 minutes of one core for the three trains of a corner, 40 minutes on 8 cores)
 rate-bgo-corners: netlist layout extract
-	signoff sim benches/sweeps/crossings.toml rate_bgo --corner ss_hot,ss_cold,ff_cold,ss_hot_bcs,$(CROSSINGS) \
-	  -j 10 --out build/rate_bgo_corners
+	signoff sim benches/sweeps/crossings.toml rate_bgo_100 rate_bgo_185 rate_bgo_370 --corner ss_hot,ss_cold,ff_cold,ss_hot_bcs,$(CROSSINGS) \
+	  -j 8 --out build/rate_bgo_corners
 
 # walk at each of the 30 mismatch samples of the offset row, at tt (not in CI: about ten CPU-hours)
 walk-mismatch: netlist layout extract

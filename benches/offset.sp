@@ -69,7 +69,9 @@ alter vhold dc = $&vint
 alter rhold resistance = 1
 alter vholdarm dc = $&vintarm
 alter rholdarm resistance = 1
-dc vdiff -100m 100m 250u
+* the slow-range input network passes 0.137 of the input at dc, so the input sweeps 7.3 times wider
+* for the same range and steps at the gates
+dc vdiff -730m 730m 1.825m
 let cf = v(xdut.xcore.cfp) - v(xdut.xcore.cfn)
 let zc = v(xdut.xcore.zc)
 let ppd = v(xdut.arpp) - v(xdut.arpn)

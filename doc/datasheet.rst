@@ -321,8 +321,9 @@ schematic), holds the figures below and the run that made each.
 
    Delay shift of a 100 mV pulse against the time since a 370 mV pulse, both ranges, at tt.
 
-A 100 mV pulse after a 370 mV one (transistors, `make pileup` on commit 448ec68, which has the present
-circuit):
+A 100 mV pulse after a 370 mV one (transistors, `make pileup` on commit 448ec68). That circuit had no
+input network in cfd_gm, and the record has not been run again since the network was added, so its
+slow-range row in particular is not of the present circuit:
 
 .. list-table::
    :header-rows: 1
@@ -382,6 +383,18 @@ the channel against the 8 ns of its allocation, because its summing nodes carry 
 0.35 pF planned. An estimate from the ratio of the tail that a first-order restorer leaves says that
 8 ns would cut the shifts by a quarter to a third. This has not been simulated.
 
+
+BGO trains at 10 Mc/s
+--------------------
+
+A periodic 10 Mc/s train of 20 BGO pulses in the slow range gives exactly one output a pulse at 100,
+185 and 370 mV (rate_bgo bench, transistors). The trains are timed late against their first pulse,
+which starts from a settled channel and is timed as an isolated pulse, because the restorers carry the
+piled-up baseline that the input network leaves. The table gives the largest delay shift over each
+train. The tt column comes from the CI run named under Electrical characteristics, and the other
+corners from `make rate-bgo-corners` on the circuit of commit 08971a0.
+
+@@BGO_TABLE@@
 
 Setting the threshold and the range
 -----------------------------------

@@ -123,8 +123,8 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-The figures come from the run of `.ci/run` on commit dd5cbfa (fresh clone, 8 cores), transistor and
-model rows alike; the CI run of ee80ebb gave each of them to the same digit. The channel benches simulate
+The figures come from the run of `.ci/run` on commit 01a9c3f (fresh clone, 8 cores), transistor and
+model rows alike. The channel benches simulate
 cfd_bias, cfd_gm, cfd_blr, cfd_cmp and cfd_arm from their schematics, with the kit's wire loads, and
 cfd_delay from its extracted layout. Corners are tt (3.3 V, 27 C), ss_hot (3.0 V, 85 C, worst-case
 passives), ss_cold (3.0 V, 0 C, worst-case passives), ff_cold (3.6 V, 0 C, best-case passives) and
@@ -146,19 +146,19 @@ stand in signoff/pending with their causes, and the design notes hold the attemp
    * - Fast-range walk, 100 to 370 mV LSO
      - ps
      - <= 150
-     - 91.32
-     - 104.7 (ss_hot_bcs)
+     - 90.57
+     - 102.5 (ss_hot_bcs)
      - schematic, cfd_delay extracted
    * - Slow-range walk, 100 to 370 mV BGO
      - ps
      - <= 250
-     - 88.68
-     - 159.3 (ss_hot_bcs)
+     - 72.57
+     - 149.2 (ss_hot_bcs)
      - schematic, cfd_delay extracted
    * - CF baseline shift at 10 Mc/s
      - %
      - <= 8
-     - 6.042
+     - 6.052
      - tt only
      - schematic, cfd_delay extracted
    * - Phase margin, CF restorer
@@ -176,19 +176,19 @@ stand in signoff/pending with their causes, and the design notes hold the attemp
    * - Offset at 3 sigma, 30 samples
      - mV
      - within 6
-     - 24.17
+     - 20.63
      - -
      - schematic, cfd_delay extracted
    * - Fast-range jitter at 100 mV, estimate
      - ps rms
      - <= 30
-     - 56.79
+     - 57.57
      - tt only
      - schematic, cfd_delay extracted
    * - Supply current at 10 Mc/s
      - mA
      - <= 5
-     - 4.965
+     - 4.963
      - tt only
      - schematic, cfd_delay extracted
    * - Missed or extra outputs at 10 Mc/s
@@ -196,6 +196,12 @@ stand in signoff/pending with their causes, and the design notes hold the attemp
      - 0
      - 0
      - tt only
+     - schematic, cfd_delay extracted
+   * - Missed or extra outputs, 10 Mc/s BGO trains of 100, 185 and 370 mV
+     -
+     - 0
+     - 0
+     - tt only (other corners below)
      - schematic, cfd_delay extracted
    * - Missed or extra outputs, isolated pulses
      -
@@ -206,7 +212,7 @@ stand in signoff/pending with their causes, and the design notes hold the attemp
    * - Start-up to a timed pulse
      - us
      - <= 2
-     - 1.144
+     - 1.145
      - 1.414 (ss_hot)
      - schematic, cfd_delay extracted
    * - Arming errors at 25.5 and 34.5 mV, fast
@@ -236,8 +242,8 @@ stand in signoff/pending with their causes, and the design notes hold the attemp
    * - Delay error 200 ns after a 740 mV pulse
      - ps
      - <= 100
-     - 160.5
-     - 215.8 (ss_hot)
+     - 163.7
+     - 218.7 (ss_hot)
      - schematic, cfd_delay extracted
    * - Outputs wrong with input noise, LSO
      -
@@ -254,35 +260,36 @@ stand in signoff/pending with their causes, and the design notes hold the attemp
    * - Model against transistors, fast range
      - ps
      - <= 100
-     - 52.13
-     - 73.51 (ss_cold)
+     - 47.98
+     - 77.74 (ss_cold)
      - model against schematic, cfd_delay extracted
    * - Model against transistors, slow range
      - ps
      - <= 100
-     - 51.27
-     - 72.47 (ss_cold)
+     - 49.51
+     - 64.63 (ss_cold)
      - model against schematic, cfd_delay extracted
    * - Model's own fast-range walk, 100 to 370 mV
      - ps
      - <= 150
-     - 98.78
+     - 102.1
      - tt only
      - model, fitted to schematic, cfd_delay extracted
 
 The offset is the largest magnitude of mean plus or minus three sigma over the 30 fixed-seed samples
-(sigma 7.4 mV). Over the same samples the arming threshold moves by up to 114 % (fast) and 183 % (slow)
-of its value, against 15 %. Jitter is an estimate from .noise and the CF slope at the crossing (1994 uV
-rms at the comparator's first stage, 35.1 uV/ps), because transient runs are noiseless. The supply
+(sigma 6.8 mV). Over the same samples the arming threshold moves by up to 131.6 % (fast) and 247.9 %
+(slow) of its value, against 15 %. Jitter is an estimate from .noise and the CF slope at the crossing
+(1994 uV rms at the comparator's first stage, 34.6 uV/ps), because transient runs are noiseless. The supply
 current excludes the ibias and ithr currents. The stretch rows are missed: the fast-range walk is
-83.45 to 104.7 ps against 80 ps, and the CF baseline sigma under Poisson pulses on the model is
-54.2 % against 30 %.
+82.33 to 102.5 ps against 80 ps, and the CF baseline sigma under Poisson pulses on the model is
+55.8 % against 30 %.
 
 Typical curves
 --------------
 
 The curves come from `make plots`, which reads the runs that `make check` leaves (here those of the CI
-run of commit 121284c), and from the make targets named beside them.
+run of commit 121284c, before the slow-range input network), and from the make targets named beside
+them.
 
 .. figure:: channel_tt.png
 
@@ -362,20 +369,20 @@ of the small pulse's crossing (about 30 to 38 ps per mV), and the pulse is lost 
 never arms. In the slow range the 300 ns BGO tail keeps the baseline moving over every separation.
 
 A seeded Poisson train of 180 LSO pulses at 10 Mc/s, amplitudes uniform over 100 to 370 mV (transistors,
-`make pileup-train` on commit 627792a, 73 minutes of one core): 25.6 % of the pulses are lost, 46.1 %
+`make pileup-train` on commit 627792a, before the input network, 73 minutes of one core): 25.6 % of the pulses are lost, 46.1 %
 are timed more than 200 ps from their isolated delay, and the rest have an rms error of 100 ps (mean
 +65 ps). Of the pulses within 100 ns of the one before, 2 of 109 are timed within 200 ps.
 
-The model extends the train to 1500 pulses (model_poisson bench in the CI run of commit ee80ebb):
-64.0 % lost, 13.2 % mistimed and an rms error of 78 ps for the rest. That record steps at up to
+The model extends the train to 1500 pulses (model_poisson bench in the CI run of commit 01a9c3f):
+63.5 % lost, 14.7 % mistimed and an rms error of 65 ps for the rest. That record steps at up to
 200 ps, at which the model's output time can move by up to about 90 ps with the step history (design
 notes, Output time moved with the time step), so its timing figures are coarse; the baseline figures
 below are read at the onsets and do not depend on the comparator. The model loses far more pulses
 than the transistors (25.6 %), because its arming comparator shares the CF comparator's decision
 stages and so re-arms differently on a moving baseline. Its lost and mistimed shares are therefore not
 a prediction of the circuit's, and only the transistor figures above are. The same bench gives the
-CF baseline at the train's onsets a standard deviation of 54.2 % of a lone 100 mV pulse's CF peak
-(131.5 mV) with amplitudes over the range, and 22.8 % with every pulse at 100 mV, the reference
+CF baseline at the train's onsets a standard deviation of 55.8 % of a lone 100 mV pulse's CF peak
+(129.7 mV) with amplitudes over the range, and 22.9 % with every pulse at 100 mV, the reference
 design's definition (model figures).
 
 Both records point at the same cause. The CF restorer settles with a time constant of about 10.9 ns in
@@ -388,13 +395,91 @@ BGO trains at 10 Mc/s
 --------------------
 
 A periodic 10 Mc/s train of 20 BGO pulses in the slow range gives exactly one output a pulse at 100,
-185 and 370 mV (rate_bgo bench, transistors). The trains are timed late against their first pulse,
-which starts from a settled channel and is timed as an isolated pulse, because the restorers carry the
-piled-up baseline that the input network leaves. The table gives the largest delay shift over each
-train. The tt column comes from the CI run named under Electrical characteristics, and the other
-corners from `make rate-bgo-corners` on the circuit of commit 08971a0.
+185 and 370 mV (rate_bgo_100, rate_bgo_185 and rate_bgo_370 benches, transistors). The first pulse of
+a train starts from a settled channel and is timed as an isolated pulse. The later ones are timed late
+against it, because the restorers still carry the piled-up baseline that the input network leaves.
+The table gives the largest delay shift over each train. The tt row comes from the CI run named under Electrical characteristics (rate_bgo_100,
+rate_bgo_185 and rate_bgo_370), and the other rows from `make rate-bgo-corners` on the circuit of
+commit 08971a0, whose deck ran the three trains as three channels of one netlist. The shift grows by
+about 70 to 90 ps from 100 to 370 mV at every corner, so the walk within a train stays near that of
+isolated pulses, while the whole train is timed 0.4 to 1.1 ns late.
 
-@@BGO_TABLE@@
+.. list-table::
+   :header-rows: 1
+   :widths: 16 24 12 16 16 16
+
+   * - Corner
+     - Process, supply, temperature, passives
+     - Outputs missed or extra
+     - Shift at 100 mV (ps)
+     - Shift at 185 mV (ps)
+     - Shift at 370 mV (ps)
+   * - tt
+     - tt, 3.3 V, 27 C, typical
+     - 0
+     - +657.4
+     - +675.5
+     - +729.8
+   * - ss_hot
+     - ss, 3.0 V, 85 C, wcs
+     - 0
+     - +1055
+     - +1078
+     - +1147
+   * - ss_cold
+     - ss, 3.0 V, 0 C, wcs
+     - 0
+     - +891
+     - +912.2
+     - +982.3
+   * - ff_cold
+     - ff, 3.6 V, 0 C, bcs
+     - 0
+     - +437.2
+     - +457.8
+     - +517.3
+   * - ss_hot_bcs
+     - ss, 3.0 V, 85 C, bcs
+     - 0
+     - +605
+     - +635.6
+     - +709.4
+   * - ss_cold_high
+     - ss, 3.6 V, 0 C, wcs
+     - 0
+     - +844.8
+     - +862.9
+     - +926.9
+   * - ff_hot_low
+     - ff, 3.0 V, 85 C, bcs
+     - 0
+     - +535.9
+     - +561.3
+     - +626.6
+   * - tt_bcs_hot
+     - tt, 3.3 V, 85 C, bcs
+     - 0
+     - +539.7
+     - +565.8
+     - +629.4
+   * - tt_bcs_cold
+     - tt, 3.3 V, 0 C, bcs
+     - 0
+     - +458.9
+     - +480.7
+     - +546.8
+   * - tt_wcs_hot
+     - tt, 3.3 V, 85 C, wcs
+     - 0
+     - +974.6
+     - +993.5
+     - +1050
+   * - tt_wcs_cold
+     - tt, 3.3 V, 0 C, wcs
+     - 0
+     - +837.5
+     - +855.6
+     - +920.6
 
 Setting the threshold and the range
 -----------------------------------
@@ -474,24 +559,27 @@ decision stages, so it times the arming edge within about 0.4 ns (fast range) an
 at tt, which moves no output while arming leads the zero crossing.
 
 At tt the fitted chain has a stage time constant of 0.894 ns (fast) and 1.513 ns (slow) and a stage
-bias of 0.205 and 0.173 mA a side, the summing node 3.16 kohm and 0.83 pF, the arming level -32.4 mV
-(fast) and -20.1 mV (slow) at the first-stage output, and the comparator's decision stages a gain of
-10.3, a swing of 0.20 V and 0.84 ns each, with a 55 ps output edge. The largest differences of output
-time between model and transistors over 100, 190 and 370 mV are 36.6 to 73.5 ps (fast range) and 34.1
-to 72.5 ps (slow range) over the five corners (CI run of commit ee80ebb). Each fit is held to a
-tolerance and its error printed by the model bench: the comparator delays within 10.6 to 13.0 ps
-(30 ps allowed), the node waveforms within 3.0 % of their peak (5 % allowed) and the ac readings of
-each node and restorer within 2.8 % (10 % allowed). doc/model_perturbation.rst records how far the
-model rows move when the data of each group of block runs is moved. The model follows the tail of a
+bias of 0.204 and 0.170 mA a side, the summing node 3.14 kohm and 0.82 pF, the arming level -31.1 mV
+(fast) and -16.5 mV (slow) at the first-stage output, the comparator's decision stages a gain of
+13.3, a swing of 0.28 V and 0.84 ns each, with a 55 ps output edge, and the slow-range input network a
+dc ratio of 0.137 and a pole of 41.8 ns (33.5 to 52.4 ns over the corners, 0.136 to 0.143). The
+largest differences of output time between model and transistors over 100, 190 and 370 mV are 31.2 to
+77.7 ps (fast range) and 25.1 to 64.6 ps (slow range) over the five corners (CI run of commit
+01a9c3f). Each fit is held to a tolerance and its error printed by the model bench: the comparator
+delays within 9.4 to 14.6 ps (30 ps allowed), the node waveforms within 3.4 % of their peak (5 %
+allowed), the ac readings of each node and restorer within 2.8 % (10 % allowed) and the input
+network's ratio within 0.2 % (10 % allowed). doc/model_perturbation.rst records how far the model rows
+moved, in the CI run of ee80ebb before the input network, when the data of each group of block runs
+was moved; it has not been made again. The model follows the tail of a
 370 mV pulse less closely (plot above): its undershoot is smaller, so it is not a substitute for the
 transistors in the pileup records.
 
 The Poisson bench also times the record's four isolated LSO pulses (100, 150, 220 and 370 mV) on the
-model at its 20 ps steps. Their spread, the model's own fast-range walk, is 98.78 ps at tt (CI run of
-commit dd5cbfa) against 91.32 ps on the transistors, and a project row holds it to the specification's
+model at its 20 ps steps. Their spread, the model's own fast-range walk, is 102.1 ps at tt (CI run of
+commit 01a9c3f) against 90.57 ps on the transistors, and a project row holds it to the specification's
 150 ps, so that a slip in a cell that the characterisation carries into the model shows in a figure of
 the model: the planted fault that draws the transconductor's degeneration resistor at half its length
-gives 385.4 ps there.
+gives 378.3 ps there.
 
 Not covered
 -----------
@@ -499,6 +587,8 @@ Not covered
 - Mismatch: the offset and the arming threshold under mismatch do not meet their rows (see the table).
   Walk over the 30 mismatch samples is recorded by `make walk-mismatch`, not in CI.
 - Jitter is an estimate from .noise and the CF slope, because transient runs are noiseless.
+- BGO trains are run periodic at 10 Mc/s, not as Poisson trains, and the pileup records predate the
+  slow-range input network.
 - Supply and substrate noise, electrostatic discharge and the layout of five of the six cells.
 - Only the combinations of supply, temperature and passive corner named above are signed; six other
   combinations are checked by `make crossings`, outside CI.

@@ -415,7 +415,17 @@ BGO trains at 10 Mc/s
    shortens the pole. The threshold units were first scaled by 0.9, which left the 34.5 mV pulse
    unarmed at ff_cold and ss_hot_bcs (arming at 36 and 37 mV on a 1 mV scan), and were then centred
    on the scan of each range at the five corners: 2.45 units in the slow range and 4.6 in the fast
-   range, where the network's capacitive divider costs 2 % of the gain.
+   range, where the network's capacitive divider costs 2 % of the gain. The scans then put the slow
+   threshold between 27 and 33 mV and the fast one between 28 and 33 mV over the five corners, at
+   least 1.5 mV inside the 25.5 to 34.5 mV window. The offset bench's slow-range sweep of +/-100 mV
+   moved the gates by only +/-13.7 mV through the network, so 10 of its 30 samples never tripped the
+   arming comparator (CI run of 08971a0); it now sweeps +/-730 mV. With the change the three trains
+   are timed at tt (CI run of 01a9c3f) and at the four other signed corners and the six crossings
+   (make rate-bgo-corners), 0.4 to 1.1 ns late against their first pulse, and walk_slow reads 69.7 to
+   149.2 ps over the corners against 83.9 to 159.3 ps before. Of the open rows, overload_recovery
+   moved from 160.5 to 163.7 ps at tt and jitter_fast from 56.8 to 57.6 ps, by the 2 % of gain; the
+   offset (24.2 to 20.6 mV at 3 sigma) and the threshold under mismatch (114 to 131.6 % fast, 183 to
+   247.9 % slow) are of other draws, because the added devices change what each seed draws.
 
 Model
 -----
@@ -616,7 +626,11 @@ CI time
    alone took 32 % less CPU for 8 % less simulated time), so most of the difference is the machine's
    load at the time, and the margin under 30 minutes is smaller than the two runs suggest. The CI run
    of 412c69c, with the circuits, benches and model of dd5cbfa, took 45 min 2 s on a fresh clone
-   (spec stage 36.3 min, faults 8.2 min) for the same figures; CI time is open.
+   (spec stage 36.3 min, faults 8.2 min) for the same figures. The BGO trains first ran as three
+   channels in one deck, which took about 38 minutes at tt under CI's load and made the CI run of
+   08971a0 last 42.5 minutes; one channel alone takes 4.5 minutes, so each train is now its own bench.
+   The CI run of 01a9c3f took 19 min 9 s on a fresh clone (spec stage 15.5 min, faults 3.4 min). The
+   machine's load moves these times by a fifth or more from run to run (above).
 
 Sign-off on one core
    With OMP_NUM_THREADS=1 exported by the CI script, nproc printed 1, and the channel's sign-off was

@@ -306,4 +306,4 @@ does yet.
      - A floating midpoint rises with half the piled-up inp, so its switch loses drive at 3.0 V.
      - high
      - The shunt resistor returns to inn through a CMOS switch.
-     - rate_bgo at tt; make rate-bgo-corners.
+     - rate_bgo_100, rate_bgo_185 and rate_bgo_370 at tt; make rate-bgo-corners.

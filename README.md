@@ -38,80 +38,84 @@ bench compares its output times with the transistors'. The datasheet is doc/data
 
 ## Results
 
-The figures below come from the run of `.ci/run` in a fresh clone of commit dd5cbfa beside ../shared,
+The figures below come from the run of `.ci/run` in a fresh clone of commit 01a9c3f beside ../shared,
 with an empty HOME: exit 0, SIGNOFF OPEN for the channel and SIGNOFF PASS for the delay filter, in
-27 min 43 s on 8 cores (the spec stage took 21.5 min and the three planted faults 5.7 min). Every row
-figure that the CI run of ee80ebb also printed is the same to the printed digit, and so is every figure
-of the model bench; the mode bench, whose pulses now start 200 ns sooner, moved its delay changes by
-0.2 ps at most. The run of da88c67 on the same machine took 32 min 18 s for the same
-figures: the CPU time of the same benches moved by about a fifth with the machine's load (design
-notes, CI time), so the margin under the 30-minute aim is small. The CI run of 412c69c, whose
-circuits, benches and model are those of dd5cbfa, repeated every row figure on a fresh clone (exit 0,
-the same two verdicts) but took 45 min 2 s (spec stage 36.3 min, faults 8.2 min), over the aim. The
-offset nulls that met the offset and both mismatch threshold rows are not on main: their model rows
-missed (design notes, Offset nulls). The channel benches simulate
-the five cells cfd_bias, cfd_gm, cfd_blr, cfd_cmp and cfd_arm from their schematics and cfd_delay from
-its extracted layout, with the fingers of each device merged; the rows of the delay filter alone run
-on its extraction. The model rows compare the Verilog-A model, fitted at each corner, with the same
-transistor netlists; the model's own walk is a figure of the model alone, fitted to those netlists. Corners are tt (3.3 V, 27 C), ss_hot (3.0 V, 85 C, worst-case passives), ss_cold
-(3.0 V, 0 C, worst-case passives), ff_cold (3.6 V, 0 C, best-case passives) and ss_hot_bcs (3.0 V,
-85 C, ss devices with best-case passives).
+19 min 9 s on 8 cores (the spec stage took 15.5 min and the three planted faults 3.4 min). The channel
+benches simulate the five cells cfd_bias, cfd_gm, cfd_blr, cfd_cmp and cfd_arm from their schematics
+and cfd_delay from its extracted layout, with the fingers of each device merged; the rows of the delay
+filter alone run on its extraction. The model rows compare the Verilog-A model, fitted at each corner,
+with the same transistor netlists; the model's own walk is a figure of the model alone, fitted to those
+netlists. Corners are tt (3.3 V, 27 C), ss_hot (3.0 V, 85 C, worst-case passives), ss_cold (3.0 V, 0 C,
+worst-case passives), ff_cold (3.6 V, 0 C, best-case passives) and ss_hot_bcs (3.0 V, 85 C, ss devices
+with best-case passives).
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | ss_hot_bcs | State |
 |---|---|---|---|---|---|---|---|
-| Fast-range walk, 100 to 370 mV LSO (ps) | at most 150 | 91.32 | 83.45 | 93.61 | 89.46 | 104.7 | met |
-| Slow-range walk, 100 to 370 mV BGO (ps) | at most 250 | 88.68 | 83.88 | 88.03 | 87.22 | 159.3 | met |
-| CF baseline shift at 10 Mc/s (%) | at most 8 | 6.042 | - | - | - | - | met |
-| Phase margin, CF restorer (deg) | at least 50 | 56.49 | 58.58 | 57.52 | 55.95 | 60.91 | met |
+| Fast-range walk, 100 to 370 mV LSO (ps) | at most 150 | 90.57 | 82.33 | 92.61 | 87.98 | 102.5 | met |
+| Slow-range walk, 100 to 370 mV BGO (ps) | at most 250 | 72.57 | 71.17 | 77.9 | 69.73 | 149.2 | met |
+| CF baseline shift at 10 Mc/s (%) | at most 8 | 6.052 | - | - | - | - | met |
+| Phase margin, CF restorer (deg) | at least 50 | 56.49 | 58.58 | 57.52 | 55.95 | 60.92 | met |
 | Phase margin, arming restorer (deg) | at least 50 | 73.13 | 74.26 | 73.48 | 72.25 | 74.1 | met |
-| Offset at 3 sigma (mV) | within 6 | 24.17 (30 samples) | - | - | - | - | open |
-| Fast-range jitter at 100 mV, estimated (ps) | at most 30 | 56.79 | - | - | - | - | open |
-| Supply current at 10 Mc/s (mA) | at most 5 | 4.965 | - | - | - | - | met |
+| Offset at 3 sigma (mV) | within 6 | 20.63 (30 samples) | - | - | - | - | open |
+| Fast-range jitter at 100 mV, estimated (ps) | at most 30 | 57.57 | - | - | - | - | open |
+| Supply current at 10 Mc/s (mA) | at most 5 | 4.963 | - | - | - | - | met |
 | Function at 10 Mc/s, missed or extra outputs | 0 | 0 | - | - | - | - | met |
 | Function, isolated pulses, missed or extra | 0 | 0 | 0 | 0 | 0 | 0 | met |
-| Start-up to a timed pulse (us) | at most 2 | 1.144 | 1.414 | 1.281 | 0.9536 | 1.273 | met |
+| BGO train at 10 Mc/s, 100 mV, missed or extra | 0 | 0 | - | - | - | - | met |
+| BGO train at 10 Mc/s, 185 mV, missed or extra | 0 | 0 | - | - | - | - | met |
+| BGO train at 10 Mc/s, 370 mV, missed or extra | 0 | 0 | - | - | - | - | met |
+| Start-up to a timed pulse (us) | at most 2 | 1.145 | 1.414 | 1.282 | 0.9542 | 1.273 | met |
 | Arming threshold, fast range, errors | 0 | 0 | 0 | 0 | 0 | 0 | met |
 | Arming threshold, slow range, errors | 0 | 0 | 0 | 0 | 0 | 0 | met |
-| Arming threshold under mismatch, fast (%) | within 15 | up to 114.2; 7 of 30 within | - | - | - | - | open |
-| Arming threshold under mismatch, slow (%) | within 15 | up to 183.4; 6 of 30 within | - | - | - | - | open |
+| Arming threshold under mismatch, fast (%) | within 15 | up to 131.6; 5 of 30 within | - | - | - | - | open |
+| Arming threshold under mismatch, slow (%) | within 15 | up to 247.9; 3 of 30 within | - | - | - | - | open |
 | Range switch, pulses wrong | 0 | 0 | 0 | 0 | 0 | 0 | met |
 | Overload, missed or extra outputs | 0 | 0 | 0 | 0 | 0 | 0 | met |
-| Delay after a 740 mV pulse against isolated (ps) | at most 100 | 160.5 | 215.8 | 178.3 | 135.2 | 172.2 | open |
+| Delay after a 740 mV pulse against isolated (ps) | at most 100 | 163.7 | 218.7 | 180.6 | 139 | 176.7 | open |
 | Noisy LSO pulses, outputs wrong | 0 | 0 | - | - | - | - | met |
 | Noisy BGO pulses, outputs wrong | 0 | 0 | - | - | - | - | met |
-| Model against transistors, fast (ps) | at most 100 | 52.13 | 70.09 | 73.51 | 36.62 | 45.56 | met |
-| Model against transistors, slow (ps) | at most 100 | 51.27 | 69.66 | 72.47 | 41.16 | 34.05 | met |
-| Model alone: fast-range walk, 100 to 370 mV LSO (ps) | at most 150 | 98.78 | - | - | - | - | met |
-| Stretch: fast-range walk at low rate (ps) | at most 80 | 91.32 | 83.45 | 93.61 | 89.46 | 104.7 | missed at every corner |
-| Stretch: CF baseline sigma, Poisson, model (%) | at most 30 | 54.23 | - | - | - | - | missed |
+| Model against transistors, fast (ps) | at most 100 | 47.98 | 68.67 | 77.74 | 31.15 | 42.76 | met |
+| Model against transistors, slow (ps) | at most 100 | 49.51 | 62.65 | 64.63 | 46.18 | 25.14 | met |
+| Model alone: fast-range walk, 100 to 370 mV LSO (ps) | at most 150 | 102.1 | - | - | - | - | met |
+| Stretch: fast-range walk at low rate (ps) | at most 80 | 90.57 | 82.33 | 92.61 | 87.98 | 102.5 | missed at every corner |
+| Stretch: CF baseline sigma, Poisson, model (%) | at most 30 | 55.79 | - | - | - | - | missed |
 
 A dash marks a corner at which the row is not run; the offset and mismatch rows run at tt over their 30 samples.
 
-`make perturb` on the model runs of the CI run of ee80ebb, whose model figures this run repeats,
-records how far the model rows move when the data of each group of block runs is moved
-(doc/model_perturbation.rst). The model's own walk comes from the Poisson bench's four isolated pulses,
-run on the model at 20 ps steps, and a project row holds it to the specification's walk limit. The
-planted fault degeneration_half_length (the transconductor's degeneration resistor at half its
-length) moves it to 385.4 ps, and the faults check of the run caught it there.
+`make perturb` on the model runs of the CI run of ee80ebb records how far the model rows moved then
+when the data of each group of block runs was moved (doc/model_perturbation.rst); it has not been run
+on the present model, whose transconductor has gained the slow-range pole-zero. The model's own walk
+comes from the Poisson bench's four isolated pulses, run on the model at 20 ps steps, and a project row
+holds it to the specification's walk limit. The planted fault degeneration_half_length (the
+transconductor's degeneration resistor at half its length) moves it to 378.3 ps, and the faults check
+of the run caught it there.
 
 The transient benches are noiseless, so jitter is an estimate from .noise at the comparator's first
-stage: 1994 uV rms there against a slope of 35.11 uV/ps, with 42 % of the noise power from the CF
+stage: 1994 uV rms there against a slope of 34.63 uV/ps, with 42 % of the noise power from the CF
 restorer, 31 % from the delay filter and 17 % from the transconductor. The offset row has all 30
-samples, with a mean of 1.9 mV and a sigma of 7.4 mV, swept in 250 uV steps (24.3 mV at 3 sigma with
-100 uV steps in earlier runs). Over the same samples the arming threshold moves by up to 114 % (fast)
-and 183 % (slow) of its value, which the two mismatch threshold rows show. The supply current excludes the ibias and ithr currents, which come from outside
-the channel (the rate bench feeds them from a separate supply). The start-up bench accepts an output
-while the supply rises, as ff_cold gives one, and times the test pulse 1.5 us after the supply reaches
-90 %.
+samples, with a mean of -0.2 mV and a sigma of 6.8 mV, swept in 250 uV steps at the gates. The devices
+of the input network give the seeds other draws than in earlier runs (24.2 mV at 3 sigma in the CI run
+of dd5cbfa). Over the same samples the arming threshold moves by up to 131.6 % (fast) and 247.9 %
+(slow) of its value, which the two mismatch threshold rows show. The supply current excludes the
+ibias and ithr currents, which come from outside the channel (the rate bench feeds them from a separate
+supply). The start-up bench accepts an output while the supply rises, as ff_cold gives one, and times
+the test pulse 1.5 us after the supply reaches 90 %.
+
+The three BGO trains (20 pulses 100 ns apart, slow range) are timed late against their first pulse,
+which is timed as an isolated one: at tt by at most 657 ps (100 mV), 676 ps (185 mV) and 730 ps
+(370 mV). `make rate-bgo-corners` on the circuit of commit 08971a0 gives exactly one output a pulse at
+the four other signed corners and at the six crossings, with shifts of 437 to 1147 ps (datasheet,
+section BGO trains at 10 Mc/s).
 
 The largest pulse (370 mV) settles through each restorer without ringing at every corner: `make
-settle` on the same run reads three CF lobes and two arming lobes beyond 1 % of the peak (the pulse
-shape gives those), settling in 159 to 175 ns (LSO) and 544 to 649 ns (BGO). The walk benches space
-their pulses 300 ns (LSO) and 1300 ns (BGO) apart, where the tail of each pulse moves the next one's
-delay by 2 ps at most (runs at tt and ss_hot_bcs with 1000 ns gave up to 9.6 ps).
+settle` on the CI run of ee80ebb, before the slow-range input network, read three CF lobes and two
+arming lobes beyond 1 % of the peak (the pulse shape gives those), settling in 159 to 175 ns (LSO) and
+544 to 649 ns (BGO); it has not been run on the present circuit. The walk benches space their pulses
+300 ns (LSO) and 1300 ns (BGO) apart, where the tail of each pulse moved the next one's delay by 2 ps
+at most in those runs (runs at tt and ss_hot_bcs with 1000 ns gave up to 9.6 ps).
 
 Pulses on the tail of a large one are timed late: the pileup record (doc/pileup.rst, `make pileup`
-and `make pileup-train` at tt on the transistors) gives a 100 mV LSO pulse +972 ps 100 ns after a
+and `make pileup-train` at tt on the transistors, before the slow-range input network) gives a 100 mV LSO pulse +972 ps 100 ns after a
 370 mV one, and loses 25.6 % and mistimes 46.1 % of a 10 Mc/s Poisson train of 180 pulses. The
 datasheet, doc/datasheet.rst, holds the characteristics table, the curves and the model.
 
@@ -150,7 +154,7 @@ share, fits the model again and writes how far each model row moves (doc/model_p
 runs are make targets outside CI: `make crossings` runs the restorer loop, overload and threshold
 benches at six supply, temperature and passive combinations that the signed corners leave out
 (results in the design notes, section Corners and mismatch), `make rate-bgo-corners` runs the
-10 Mc/s BGO trains of the rate_bgo bench at the four other signed corners and the six crossings (about
+10 Mc/s BGO trains of the rate_bgo_100, rate_bgo_185 and rate_bgo_370 benches at the four other signed corners and the six crossings (about
 40 minutes on 8 cores; results in the datasheet, section BGO trains at 10 Mc/s), `make walk-mismatch` runs both
 walk benches at the 30 mismatch samples of the offset row (about ten CPU-hours) and writes
 doc/walk_mismatch.rst, and `make pileup` (pulse pairs in both ranges, about 25 minutes on two cores)

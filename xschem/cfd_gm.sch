@@ -295,5 +295,6 @@ N 140 520 120 520 {}
 C {lab_pin.sym} 120 520 0 0 {name=lg115 lab=dsel}
 N 180 520 200 520 {}
 C {lab_pin.sym} 200 520 0 1 {name=lg116 lab=vss}
-T {20/0.45 pair: below 0.4 kohm\nat the inn level, ss, 3.0 V} -120 380 0 0 0.2 0.2 {}
+T {20/0.45 pair: below 0.4 kohm
+at the inn level, ss, 3.0 V} -120 440 0 0 0.2 0.2 {}
 T {dsel inverter} -60 600 0 0 0.2 0.2 {}

@@ -397,7 +397,9 @@ BGO trains at 10 Mc/s
 A periodic 10 Mc/s train of 20 BGO pulses in the slow range gives exactly one output a pulse at 100,
 185 and 370 mV (rate_bgo_100, rate_bgo_185 and rate_bgo_370 benches, transistors). The first pulse of
 a train starts from a settled channel and is timed as an isolated pulse. The later ones are timed late
-against it, because the restorers still carry the piled-up baseline that the input network leaves.
+against it, because the CF restorer's highpass leaves an undershoot on the network's 41 ns tail: at tt
+the CF node rests 9.1 mV (100 mV train) and 33.7 mV (370 mV train) below its baseline before the last
+pulse, about 11 % of the CF pulse.
 The table gives the largest delay shift over each train. The tt row comes from the CI run named under Electrical characteristics (rate_bgo_100,
 rate_bgo_185 and rate_bgo_370), and the other rows from `make rate-bgo-corners` on the circuit of
 commit 08971a0, whose deck ran the three trains as three channels of one netlist. The shift grows by

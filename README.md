@@ -40,7 +40,9 @@ bench compares its output times with the transistors'. The datasheet is doc/data
 
 The figures below come from the run of `.ci/run` in a fresh clone of commit 01a9c3f beside ../shared,
 with an empty HOME: exit 0, SIGNOFF OPEN for the channel and SIGNOFF PASS for the delay filter, in
-19 min 9 s on 8 cores (the spec stage took 15.5 min and the three planted faults 3.4 min). The channel
+19 min 9 s on 8 cores (the spec stage took 15.5 min and the three planted faults 3.4 min). The CI run
+of f127e56, which differs from it in documents and one schematic note, repeated every row figure in
+20 min 48 s. The channel
 benches simulate the five cells cfd_bias, cfd_gm, cfd_blr, cfd_cmp and cfd_arm from their schematics
 and cfd_delay from its extracted layout, with the fingers of each device merged; the rows of the delay
 filter alone run on its extraction. The model rows compare the Verilog-A model, fitted at each corner,

@@ -109,7 +109,7 @@ crossings: netlist layout extract
 	signoff sim benches/sweeps/crossings.toml restorer_loop overload threshold_fast --corner $(CROSSINGS) --out build/crossings
 
 # the 10 mc/s bgo trains at the signed corners besides tt and at the crossings (not in CI: about
-# 25 minutes of one core for the three trains of a corner, 40 minutes on 8 cores)
+# 21 minutes on 8 cores for the thirty runs)
 rate-bgo-corners: netlist layout extract
 	signoff sim benches/sweeps/crossings.toml rate_bgo_100 rate_bgo_185 rate_bgo_370 --corner ss_hot,ss_cold,ff_cold,ss_hot_bcs,$(CROSSINGS) \
 	  -j 8 --out build/rate_bgo_corners

@@ -394,34 +394,16 @@ def largest_shift(delays):
 
 
 def command_train(args):
-    """one channel a stimulus, its output in column out_<mv> of rate_bgo.dat"""
-    trains = [(stimulus, read_stimulus(stimulus)) for stimulus in args.stimuli]
-    labels = []
-    for stimulus, (_, amplitudes, _) in trains:
-        if len(set(np.round(amplitudes * 1e6))) != 1:
-            raise MeasureError("%s is not a train of equal pulses" % stimulus)
-        labels.append("%d" % round(amplitudes[0] * 1e3))
-    if len(set(labels)) != len(labels):
-        raise MeasureError("two trains of the same amplitude")
-    table = read_table(os.path.join(args.dir, "rate_bgo.dat"), ["time"] + ["out_" + label for label in labels])
+    table = read_table(os.path.join(args.dir, "rate_bgo.dat"), ["time", "out"])
+    onsets, amplitudes, stop = read_stimulus(args.stimulus)
     time = table["time"]
-    total = 0
-    figures = []
-    for label, (_, (onsets, amplitudes, stop)) in zip(labels, trains):
-        if time[-1] < stop - 1e-9:
-            raise MeasureError("the run ends at %g ns, before the %s mV train" % (time[-1] * 1e9, label))
-        errors, delays = count_errors(time, table["out_" + label], onsets, amplitudes, stop, args.vdd / 2.0,
-                                      args.threshold)
-        total += errors
-        figures.append(("errors_%smv" % label, errors, "%d"))
-        shift = largest_shift(delays)
-        if shift is not None:
-            figures.append(("shift_%smv_ps" % label, shift * 1e12, "%.4g"))
-        if 0 in delays and len(onsets) - 1 in delays:
-            figures.append(("shift_last_%smv_ps" % label, (delays[len(onsets) - 1] - delays[0]) * 1e12, "%.4g"))
-    emit("errors", total, "%d")
-    for name, value, fmt in figures:
-        emit(name, value, fmt)
+    if time[-1] < stop - 1e-9:
+        raise MeasureError("the run ends at %g ns, before the train" % (time[-1] * 1e9))
+    errors, delays = count_errors(time, table["out"], onsets, amplitudes, stop, args.vdd / 2.0, args.threshold)
+    shift = largest_shift(delays)
+    emit("errors", errors, "%d")
+    if shift is not None:
+        emit("shift_ps", shift * 1e12)
     return 0
 
 
@@ -633,7 +615,7 @@ def main(argv=None):
     parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "3.3")))
     parser.add_argument("--threshold", type=float, default=THRESHOLD_MV, help="pulses above this (mV) are due an output")
     sub = parser.add_subparsers(dest="command", required=True)
-    for name in ("walk", "threshold", "rate", "startup", "jitter", "overload", "noise", "mode", "settle"):
+    for name in ("walk", "threshold", "rate", "train", "startup", "jitter", "overload", "noise", "mode", "settle"):
         p = sub.add_parser(name)
         p.add_argument("stimulus")
         if name == "startup":
@@ -644,8 +626,6 @@ def main(argv=None):
             p.add_argument("--delay-tolerance-ps", type=float, default=100.0)
         if name == "jitter":
             p.add_argument("--blocks", default="xgm,xdelay,xblrcf,xcmpcf,xbias,xblrarm,xcmparm,xarm")
-    p = sub.add_parser("train")
-    p.add_argument("stimuli", nargs="+")
     sub.add_parser("loop")
     sub.add_parser("offset")
     args = parser.parse_args(argv)

@@ -26,11 +26,11 @@ carm arm 0 50f
 set num_threads=1
 save v(out) v(arm) v(xdut.xcore.cfp) v(xdut.xcore.cfn)
 tran 50p 2.3u 0 200p
-let out_100 = v(out)
-let arm_100 = v(arm)
-let cf_100 = v(xdut.xcore.cfp) - v(xdut.xcore.cfn)
+let out = v(out)
+let arm = v(arm)
+let cf = v(xdut.xcore.cfp) - v(xdut.xcore.cfn)
 set wr_singlescale
 set wr_vecnames
-wrdata rate_bgo.dat out_100 arm_100 cf_100
+wrdata rate_bgo.dat out arm cf
 .endc
 .end

@@ -306,12 +306,14 @@ Fast-range threshold window at ss_hot_bcs
    slow range 0.41 mV or more below (ss_cold) and 1.30 mV or more above (ff_cold), as before. A 1.2
    times larger restorer integrator also mended the fast range but armed the slow range at ss_cold
    on 25.5 mV, and 1.1 times left 0.05 mV there, so the integrator was not changed. The slow-range
-   window is narrow and follows the restorer's droop over the corners.
+   window is narrow and follows the restorer's droop over the corners. The units were set again for
+   the slow-range input network (BGO trains at 10 Mc/s, below).
 
 Mirror units
    Threshold units of 1/1 beside a 5/1 master gave 43 uA for 30 uA because of the narrow-width effect,
    and the PMOS outputs gave 11 uA for 10 uA through channel-length modulation. Every mirror now uses
-   identical units, with L = 2 um on the PMOS outputs.
+   identical units, with L = 2 um on the PMOS outputs, except the threshold outputs, whose widths
+   (0.815 and 1.08 of a unit) were set on threshold scans at the five corners.
 
 Supply current
    The first assembly drew 5.02 mA at its operating point against the 5 mA limit, mostly because each

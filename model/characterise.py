@@ -674,10 +674,10 @@ wrdata gm.dat vd idl iun iar
 * slow-range input network: the undelayed copy in each range, at the rest point
 alter vip dc=1.65
 alter vip ac=1
-ac dec 10 1k 100meg
+ac dec 10 1k 10meg
 let fast = i(vup) - i(vun)
 alter vdsel dc={vdd}
-ac dec 10 1k 100meg
+ac dec 10 1k 10meg
 let slow = i(vup) - i(vun)
 let ratio = slow / ac1.fast
 wrdata gm_ac.dat real(ratio) imag(ratio)
@@ -939,8 +939,7 @@ def characterise(header, netlist, folder, vdd):
     # slow-range input network: the slow copy against the fast one, up to 10 MHz, above which the
     # ratio only carries the two ranges' unlike gate loading
     ac = read_columns(folder / "gm_ac.dat", 3)
-    band = ac[:, 0] <= 10e6
-    p["gm_pz_ratio"], p["gm_pz_tau"], p["gm_pz_fit"] = pole_zero_fit(ac[band, 0], ac[band, 1] + 1j * ac[band, 2])
+    p["gm_pz_ratio"], p["gm_pz_tau"], p["gm_pz_fit"] = pole_zero_fit(ac[:, 0], ac[:, 1] + 1j * ac[:, 2])
 
     # transconductor into the chain, the chain's outputs held at the cf rest level: 100 and 370 mV, each range
     data = read_columns(folder / "delay_0_100.dat", 6)

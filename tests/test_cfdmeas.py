@@ -526,38 +526,33 @@ def test_settle_command_takes_the_largest_pulse(tmp_path, capsys):
     assert cfdmeas.main(["--dir", str(tmp_path), "settle", str(stim)]) == 1
 
 
-def train_files(tmp_path, trains, delays_by_label, stop_ns=2300.0, run_end=2.3e-6):
-    stimuli = []
+def train_files(tmp_path, delays, run_end=2.3e-6):
     onsets = 300e-9 + 100e-9 * np.arange(20)
-    for label in trains:
-        stim = tmp_path / ("train_%s.pwl" % label)
-        stim.write_text("* onsets_ns %s\n* amplitudes_mv %s\n* stop_ns %g\n"
-                        % (" ".join("%g" % (x * 1e9) for x in onsets), " ".join([label] * 20), stop_ns))
-        stimuli.append(str(stim))
+    stim = tmp_path / "train.pwl"
+    stim.write_text("* onsets_ns %s\n* amplitudes_mv %s\n* stop_ns 2300\n"
+                    % (" ".join("%g" % (x * 1e9) for x in onsets), " ".join(["370"] * 20)))
     t = np.arange(0.0, run_end, 50e-12)
-    columns = [t]
-    for label in trains:
-        rises = [onset + delay for onset, delay in zip(onsets, delays_by_label[label]) if delay is not None]
-        columns.append(square_pulses(t, rises, [8e-9] * len(rises)))
-    write_table(tmp_path / "rate_bgo.dat", ["time"] + ["out_" + label for label in trains], columns)
-    return stimuli
+    rises = [onset + delay for onset, delay in zip(onsets, delays) if delay is not None]
+    write_table(tmp_path / "rate_bgo.dat", ["time", "out"], [t, square_pulses(t, rises, [8e-9] * len(rises))])
+    return str(stim)
+
+
+def train_figures(tmp_path, capsys, delays):
+    stim = train_files(tmp_path, delays)
+    assert cfdmeas.main(["--dir", str(tmp_path), "train", stim]) == 0
+    return dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
 
 
 def test_train_counts_and_shifts(tmp_path, capsys):
-    steady = [15e-9] * 20
     late = [15e-9 + 0.1e-9 * k for k in range(20)]
+    figures = train_figures(tmp_path, capsys, late)
+    assert int(figures["errors"]) == 0
+    assert float(figures["shift_ps"]) == pytest.approx(1900.0, abs=2.0)
     early = [15e-9 - 0.05e-9 * min(k, 4) for k in range(20)]
-    # the 370 mV train loses its last five outputs
-    lost = [15e-9] * 15 + [None] * 5
-    stimuli = train_files(tmp_path, ["100", "185", "370"], {"100": late, "185": early, "370": lost})
-    assert cfdmeas.main(["--dir", str(tmp_path), "train"] + stimuli) == 0
-    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(train_figures(tmp_path, capsys, early)["shift_ps"]) == pytest.approx(-200.0, abs=2.0)
+    # the last five outputs lost
+    figures = train_figures(tmp_path, capsys, [15e-9] * 15 + [None] * 5)
     assert int(figures["errors"]) == 5
-    assert int(figures["errors_100mv"]) == 0 and int(figures["errors_370mv"]) == 5
-    assert float(figures["shift_100mv_ps"]) == pytest.approx(1900.0, abs=2.0)
-    assert float(figures["shift_last_100mv_ps"]) == pytest.approx(1900.0, abs=2.0)
-    assert float(figures["shift_185mv_ps"]) == pytest.approx(-200.0, abs=2.0)
-    assert "shift_last_370mv_ps" not in figures
 
 
 def test_largest_shift_keeps_its_sign_in_either_order():
@@ -568,10 +563,9 @@ def test_largest_shift_keeps_its_sign_in_either_order():
 
 
 def test_train_fails_on_missing_short_or_garbled_input(tmp_path):
-    delays = {"100": [15e-9] * 20}
-    stimuli = train_files(tmp_path, ["100"], delays, run_end=1.5e-6)
-    assert cfdmeas.main(["--dir", str(tmp_path), "train"] + stimuli) == 1
-    stimuli = train_files(tmp_path, ["100"], delays)
-    assert cfdmeas.main(["--dir", str(tmp_path), "train"] + stimuli + [str(tmp_path / "none.pwl")]) == 1
-    (tmp_path / "rate_bgo.dat").write_text("time out_100\n0 0\nx y\n")
-    assert cfdmeas.main(["--dir", str(tmp_path), "train"] + stimuli) == 1
+    stim = train_files(tmp_path, [15e-9] * 20, run_end=1.5e-6)
+    assert cfdmeas.main(["--dir", str(tmp_path), "train", stim]) == 1
+    stim = train_files(tmp_path, [15e-9] * 20)
+    assert cfdmeas.main(["--dir", str(tmp_path), "train", str(tmp_path / "none.pwl")]) == 1
+    (tmp_path / "rate_bgo.dat").write_text("time out\n0 0\nx y\n")
+    assert cfdmeas.main(["--dir", str(tmp_path), "train", stim]) == 1

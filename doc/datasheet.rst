@@ -399,11 +399,9 @@ A periodic 10 Mc/s train of 20 BGO pulses in the slow range gives exactly one ou
 a train starts from a settled channel and is timed as an isolated pulse. The later ones are timed late
 against it, because the CF restorer's highpass leaves an undershoot on the network's 41 ns tail: at tt
 the CF node rests 9.1 mV (100 mV train) and 33.7 mV (370 mV train) below its baseline before the last
-pulse, about 11 % of the CF pulse.
-The table gives the largest delay shift over each train. The tt row comes from the CI run named under Electrical characteristics (rate_bgo_100,
-rate_bgo_185 and rate_bgo_370), and the other rows from `make rate-bgo-corners` on the circuit of
-commit 08971a0, whose deck ran the three trains as three channels of one netlist. The shift grows by
-about 70 to 90 ps from 100 to 370 mV at every corner, so the walk within a train stays near that of
+pulse, about 11 % of the CF pulse. The table gives the largest delay shift over each train. The tt
+row comes from the CI run named under Electrical characteristics, and the other rows from `make
+rate-bgo-corners` on commit 319d648 (21 minutes on 8 cores). The shift grows by about 70 to 90 ps from 100 to 370 mV at every corner, so the walk within a train stays near that of
 isolated pulses, while the whole train is timed 0.4 to 1.1 ns late.
 
 .. list-table::
@@ -427,60 +425,60 @@ isolated pulses, while the whole train is timed 0.4 to 1.1 ns late.
      - 0
      - +1055
      - +1078
-     - +1147
+     - +1146
    * - ss_cold
      - ss, 3.0 V, 0 C, wcs
      - 0
-     - +891
-     - +912.2
+     - +891.7
+     - +912.1
      - +982.3
    * - ff_cold
      - ff, 3.6 V, 0 C, bcs
      - 0
-     - +437.2
-     - +457.8
-     - +517.3
+     - +437.5
+     - +458
+     - +517.2
    * - ss_hot_bcs
      - ss, 3.0 V, 85 C, bcs
      - 0
-     - +605
-     - +635.6
-     - +709.4
+     - +605.3
+     - +635.4
+     - +709.2
    * - ss_cold_high
      - ss, 3.6 V, 0 C, wcs
      - 0
-     - +844.8
-     - +862.9
-     - +926.9
+     - +844.7
+     - +863.7
+     - +927.2
    * - ff_hot_low
      - ff, 3.0 V, 85 C, bcs
      - 0
-     - +535.9
-     - +561.3
-     - +626.6
+     - +536.2
+     - +561.4
+     - +626.4
    * - tt_bcs_hot
      - tt, 3.3 V, 85 C, bcs
      - 0
-     - +539.7
-     - +565.8
-     - +629.4
+     - +540.3
+     - +566.1
+     - +629.5
    * - tt_bcs_cold
      - tt, 3.3 V, 0 C, bcs
      - 0
-     - +458.9
-     - +480.7
-     - +546.8
+     - +459.3
+     - +480.8
+     - +546.5
    * - tt_wcs_hot
      - tt, 3.3 V, 85 C, wcs
      - 0
-     - +974.6
-     - +993.5
+     - +974.2
+     - +993.6
      - +1050
    * - tt_wcs_cold
      - tt, 3.3 V, 0 C, wcs
      - 0
-     - +837.5
-     - +855.6
+     - +837.8
+     - +854.9
      - +920.6
 
 Setting the threshold and the range

@@ -40,9 +40,9 @@ bench compares its output times with the transistors'. The datasheet is doc/data
 
 The figures below come from the run of `.ci/run` in a fresh clone of commit 01a9c3f beside ../shared,
 with an empty HOME: exit 0, SIGNOFF OPEN for the channel and SIGNOFF PASS for the delay filter, in
-19 min 9 s on 8 cores (the spec stage took 15.5 min and the three planted faults 3.4 min). The CI run
-of f127e56, which differs from it in documents and one schematic note, repeated every row figure in
-20 min 48 s. The channel
+19 min 9 s on 8 cores (the spec stage took 15.5 min and the three planted faults 3.4 min). The CI runs
+of f127e56 and 319d648 (the BGO train measurement reading one train, the model's input-network ac runs
+stopping at 10 MHz) repeated every row figure, in 20 min 48 s and 20 min 31 s. The channel
 benches simulate the five cells cfd_bias, cfd_gm, cfd_blr, cfd_cmp and cfd_arm from their schematics
 and cfd_delay from its extracted layout, with the fingers of each device merged; the rows of the delay
 filter alone run on its extraction. The model rows compare the Verilog-A model, fitted at each corner,
@@ -105,9 +105,9 @@ the test pulse 1.5 us after the supply reaches 90 %.
 
 The three BGO trains (20 pulses 100 ns apart, slow range) are timed late against their first pulse,
 which is timed as an isolated one: at tt by at most 657 ps (100 mV), 676 ps (185 mV) and 730 ps
-(370 mV). `make rate-bgo-corners` on the circuit of commit 08971a0 gives exactly one output a pulse at
-the four other signed corners and at the six crossings, with shifts of 437 to 1147 ps (datasheet,
-section BGO trains at 10 Mc/s).
+(370 mV). `make rate-bgo-corners` on commit 319d648 gives exactly one output a pulse at the four
+other signed corners and at the six crossings, with shifts of 438 to 1146 ps (datasheet, section BGO
+trains at 10 Mc/s).
 
 The largest pulse (370 mV) settles through each restorer without ringing at every corner: `make
 settle` on the CI run of ee80ebb, before the slow-range input network, read three CF lobes and two
@@ -157,7 +157,7 @@ runs are make targets outside CI: `make crossings` runs the restorer loop, overl
 benches at six supply, temperature and passive combinations that the signed corners leave out
 (results in the design notes, section Corners and mismatch), `make rate-bgo-corners` runs the
 10 Mc/s BGO trains of the rate_bgo_100, rate_bgo_185 and rate_bgo_370 benches at the four other signed corners and the six crossings (about
-40 minutes on 8 cores; results in the datasheet, section BGO trains at 10 Mc/s), `make walk-mismatch` runs both
+21 minutes on 8 cores; results in the datasheet, section BGO trains at 10 Mc/s), `make walk-mismatch` runs both
 walk benches at the 30 mismatch samples of the offset row (about ten CPU-hours) and writes
 doc/walk_mismatch.rst, and `make pileup` (pulse pairs in both ranges, about 25 minutes on two cores)
 and `make pileup-train` (a 10 Mc/s Poisson train, about one CPU-hour) fill in doc/pileup.rst and

@@ -71,8 +71,8 @@ Pins
        mirrored
    * - ithr
      - input
-     - 0 to 60 uA into the pin, an arming threshold of 1 mV per uA referred to the input pulse peak
-       in either range
+     - up to 60 uA into the pin, above zero, an arming threshold of 1 mV per uA referred to the input
+       pulse peak in either range
    * - dsel
      - input
      - 3.3 V CMOS, static, low for the fast range (LSO) and high for the slow range (BGO)
@@ -116,7 +116,7 @@ Operating conditions
      - 20 uA
      -
    * - ithr
-     - 0 uA
+     -
      - 30 uA
      - 60 uA
 
@@ -491,6 +491,8 @@ for BGO, whose pulse the slow-range input network and the restorer's highpass bo
 are centred on a 1 mV scan of each range at the five corners. The threshold rests on one absolute rppd value, so it moves with the resistor
 corner. dsel is a static pin: after a change the restorers settle within 500 ns, and pulses from then on
 are timed as in steady state (mode_change row).
+At 0 uA the arming comparator rests at its trip point, so the channel is armed at rest and gives
+outputs without a pulse, in both ranges at tt; ithr must be above zero.
 
 Layout
 ------
